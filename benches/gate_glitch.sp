@@ -1,0 +1,16 @@
+Short gate closings from 0.5 to 4 ns with no arrival, started awake
+.include rig.spice
+.include awake.spice
+.include ../tests/cases/gate_glitch.sources.spice
+
+vpd pd_src 0 0
+
+.save v(pulse) v(anode) v(fire) v(afterpulse) v(ready)
+
+.control
+tran 0.2n 0.9u
+set wr_singlescale
+set wr_vecnames
+wrdata gate_glitch.dat v(pulse) v(anode) v(fire) v(afterpulse) v(ready)
+.endc
+.end

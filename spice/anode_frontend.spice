@@ -1,0 +1,53 @@
+* Anode front end
+.subckt anode_frontend anode vddh vss vq gateb rchb
+
+* Passive quench
+xnq anode vq vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ replica of the vq diode, about 1 uA
+
+* Time-gate switch and its driver
+xng1 gon gateb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpg1 gon gateb vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ turns the switch off fast at opening
+xpg anode gon vddh vddh sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ lifts 0.68 pF to vddh in a few ns
+
+* Opening one-shot
+* Four slow inverters delay gateb, which sets a pulse of about 1.5 ns after the opening edge.
+xnd1 d1 gateb vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpd1 d1 gateb vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xnd2 d2 d1 vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpd2 d2 d1 vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xnd3 d3 d2 vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpd3 d3 d2 vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xnd4 gdly d3 vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpd4 gdly d3 vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+cd1 d1 vss 4f
+cd2 d3 vss 4f
+
+* Pulse, active low: gon high and the delayed gateb still high
+xnp1 pulseb gon np vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnp2 np gdly vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpp1 pulseb gon vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpp2 pulseb gdly vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Recharge request: opening pulse or rchb low
+xno1 on pulseb nr vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xno2 nr rchb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpo1 on pulseb vddh vddh sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpo2 on rchb vddh vddh sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Recharge driver, fan-out of four
+xnb1 onb on vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpb1 onb on vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnb2 rg onb vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpb2 rg onb vddh vddh sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* Active recharge
+* Wide enough to stay below 190 ohm at ss_cold and 3.0 V, so a held avalanche keeps the anode under the Schmitt's falling threshold.
+xnr anode rg vss vss sg13_hv_nmos w=24u l=0.45u ng=4 as=4.08p ad=4.08p ps=16.68u pd=16.68u
+
+* Wire loads
+cwa anode vss 80f
+cw1 gon vss 3f
+cw2 rg vss 5f
+cw3 on vss 2f
+cw4 pulseb vss 2f
+.ends anode_frontend
