@@ -3,10 +3,12 @@
 export TMPDIR := /tmp
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all clean
+.PHONY: all records test tool-tests signoff clean
 
-all: build/wake_sequencer.spice
+all: build/wake_sequencer.spice records
 
 # Sequencer netlist
 build/wake_sequencer.v: rtl/wake_sequencer.sv synth/wake_sequencer.tcl
@@ -15,6 +17,22 @@ build/wake_sequencer.v: rtl/wake_sequencer.sv synth/wake_sequencer.tcl
 
 build/wake_sequencer.spice: build/wake_sequencer.v tools/verilog_to_spice.tcl
 	tclsh tools/verilog_to_spice.tcl $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# Stimulus records, checked against a fresh run of their generator
+records:
+	tclsh tools/gen_records.tcl --check
+
+# Tool tests, then every sign-off configuration
+test: all tool-tests signoff
+
+tool-tests:
+	tclsh tests/test_judge.tcl
+
+signoff:
+	@for config in $(SIGNED); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -2,20 +2,24 @@ Active current at a 10 MHz count rate, gate open
 .include rig.spice
 .include awake.spice
 
-* Awake, gate open, an arrival every 100 ns
-vpd pd_src 0 0
-vgate gate_src 0 pwl(0 0 5n 0 5.1n {vdd})
-varrival arrival 0 pulse(0 1 50n 50p 50p 100p 100n)
+* Gate open at 1.9 us, an arrival every 100 ns from 2 us
+vgate gate_src 0 pwl(0 0 1.9u 0 1.9001u {vdd})
+varrival arrival 0 pulse(0 1 2u 50p 50p 100p 100n)
 vrelease release 0 0
 
-.save v(pulse) i(vdd) i(vddh)
-
-.meas tran vdd_active avg i(vdd) from=0.5u to=2.5u
-.meas tran vddh_active avg i(vddh) from=0.5u to=2.5u
-.meas tran counted when v(pulse)={vdd/2} rise=20
+.save v(vdd) v(pulse) i(vdd) i(vddh)
 
 .control
-tran 0.5n 2.5u
+* A 0.1 ns step limit keeps Newton from diverging at the switching that follows a slow ramp
+tran 0.1n 4.05u
+let half = v(vdd)[0] / 2
+
+* Prove that it counted
+meas tran at_twentieth when v(pulse)=$&half rise=20 td=1.95u
+
+* Average over 2 us of counting
+meas tran vdd_active avg i(vdd) from=2.05u to=4.05u
+meas tran vddh_active avg i(vddh) from=2.05u to=4.05u
 let vdd_current_ua = -vdd_active * 1e6
 let vddh_current_ua = -vddh_active * 1e6
 let supply_current_ua = vdd_current_ua + vddh_current_ua

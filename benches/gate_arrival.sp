@@ -3,12 +3,11 @@ Arrivals from 1 to 4 ns after gate opening, started awake
 .include awake.spice
 .include ../tests/cases/gate_arrival.sources.spice
 
-vpd pd_src 0 0
-
 .save v(pulse) v(anode) v(fire) v(afterpulse) v(ready)
 
 .control
-tran 0.2n 1.2u
+* A 0.1 ns step limit keeps Newton from diverging at the switching that follows a slow ramp
+tran 0.1n 3.05u
 set wr_singlescale
 set wr_vecnames
 wrdata gate_arrival.dat v(pulse) v(anode) v(fire) v(afterpulse) v(ready)

@@ -3,12 +3,11 @@ Short gate closings from 0.5 to 4 ns with no arrival, started awake
 .include awake.spice
 .include ../tests/cases/gate_glitch.sources.spice
 
-vpd pd_src 0 0
-
 .save v(pulse) v(anode) v(fire) v(afterpulse) v(ready)
 
 .control
-tran 0.2n 0.9u
+* A 0.1 ns step limit keeps Newton from diverging at the switching that follows a slow ramp
+tran 0.1n 2.85u
 set wr_singlescale
 set wr_vecnames
 wrdata gate_glitch.dat v(pulse) v(anode) v(fire) v(afterpulse) v(ready)

@@ -2,27 +2,33 @@ Gate opening of the channel, started awake
 .include rig.spice
 .include awake.spice
 
-* Awake, gate opening at 20 ns
-vpd pd_src 0 0
-vgate gate_src 0 pwl(0 0 20n 0 20.1n {vdd})
+* Gate opening at 2 us, once awake
+vgate gate_src 0 pwl(0 0 2u 0 2.0001u {vdd})
 varrival arrival 0 0
 vrelease release 0 0
 
-.save v(gate) v(anode) v(xchan.xcore.gonb) v(xchan.xcore.rchhb) v(xchan.xcore.xfront.rg)
-
-* Crossing times from the gate edge at its pin
-.meas tran gate_shifter trig v(gate) val={vdd/2} rise=1 targ v(xchan.xcore.gonb) val={vddh/2} fall=1
-.meas tran gate_recharge trig v(gate) val={vdd/2} rise=1 targ v(xchan.xcore.xfront.rg) val={vddh/2} rise=1 td=15n
-.meas tran gate_anode_half trig v(gate) val={vdd/2} rise=1 targ v(anode) val={0.5*vex} fall=1 td=15n
-.meas tran gate_open trig v(gate) val={vdd/2} rise=1 targ v(anode) val={0.1*vex} fall=1 td=15n
-.meas tran anode_closed find v(anode) at=19n
+.save v(vdd) v(vddh) v(cathode) v(gate) v(anode) v(xchan.xcore.gonb) v(xchan.xcore.xfront.rg)
 
 .control
-tran 0.2n 60n
-let shifter_ns = gate_shifter * 1e9
-let recharge_gate_ns = gate_recharge * 1e9
-let anode_half_ns = gate_anode_half * 1e9
-let gate_open_ns = gate_open * 1e9
+* A 0.1 ns step limit keeps Newton from diverging at the switching that follows a slow ramp
+tran 0.1n 2.04u
+let half = v(vdd)[0] / 2
+let halfh = v(vddh)[0] / 2
+let vex = v(cathode)[0] - 15
+let back = vex * 0.1
+let mid = vex * 0.5
+
+* Crossing times from the gate edge at its pin
+meas tran at_gate when v(gate)=$&half rise=1 td=1.99u
+meas tran at_shifter when v(xchan.xcore.gonb)=$&halfh fall=1 td=1.99u
+meas tran at_recharge when v(xchan.xcore.xfront.rg)=$&halfh rise=1 td=1.99u
+meas tran at_half when v(anode)=$&mid fall=1 td=1.99u
+meas tran at_open when v(anode)=$&back fall=1 td=1.99u
+meas tran anode_closed find v(anode) at=1.99u
+let shifter_ns = (at_shifter - at_gate) * 1e9
+let recharge_gate_ns = (at_recharge - at_gate) * 1e9
+let anode_half_ns = (at_half - at_gate) * 1e9
+let gate_open_ns = (at_open - at_gate) * 1e9
 print anode_closed shifter_ns recharge_gate_ns anode_half_ns gate_open_ns
 .endc
 .end

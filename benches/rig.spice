@@ -1,9 +1,14 @@
 * Channel test rig
 
 * Solver settings
-* KLU and a 10 Gohm shunt on every node keep the operating point from diverging where deep-off devices
-* at 0 C leave nodes with almost no conductance. The shunts draw at most about 0.1 nA a node.
-.option method=gear klu rshunt=1e10
+* The kit's MOS models have no Newton limiting, and an iterate that flies off at a large switching
+* event turns every node to NaN, which ngspice reports as 'timestep too small'. Gear integration
+* did so after clock and comparator edges, and the trapezoidal rule with the default truncation
+* tolerance did so once in twelve wake-ups. Trapezoidal integration with a looser truncation
+* tolerance, under the 0.1 ns step limit that every deck sets, passed every point tried. KLU and a
+* 1 Tohm shunt on every node help the operating point; the shunts draw at most 3.6 pA a node, under
+* 1 nA in all, which the supply currents include.
+.option method=trap trtol=30 klu rshunt=1e12
 .include ../spice/spad_channel.spice
 .include ../build/wake_sequencer.spice
 .include spad_model.spice

@@ -7,11 +7,12 @@ cjunction cathode junction 0.5p
 rseries junction anode 500
 
 * Avalanche branch
-* While the state is set the junction discharges toward vbd through 20 ohm, and the current then flows
-* out through the 500 ohm series resistance.
+* Once the state passes one half the junction discharges toward vbd through 20 ohm, and the current
+* then flows out through the 500 ohm series resistance. Conducting only past the half-way point makes
+* every trigger either fire in full or leave the junction alone.
 bexcess excess 0 v = v(cathode, junction) - vbd
-bavalanche cathode junction i = v(state) * max(v(excess), 0) / 20
-bcurrent current 0 v = v(state) * max(v(excess), 0) / 20
+bavalanche cathode junction i = v(on) * max(v(excess), 0) / 20
+bcurrent current 0 v = v(on) * max(v(excess), 0) / 20
 
 * Smooth conditions
 * Every condition is a clamped tanh step, because hard switches in these sources stalled the

@@ -45,8 +45,9 @@ xo2 rch recb rcht vdds vss sg13g2_nand2_1
 xpb pulse hold vdds vss sg13g2_buf_4
 
 * Ramp capacitor on ir, and its reset
-* CH is sized for t_h of about 21 ns with 2 uA and 0.32 V; the comparator gate and switch add about 15% that does not follow the cap_cmim corner.
-xch ir vss cap_cmim w=9u l=9u                                                         $ about 120 fF
+* CH sets t_h near 19.5 ns with 2 uA and 0.3 V, so that t_dead is centred at tt. The comparator gate and
+* switch junction add about 15 fF that does not follow the cap_cmim corner.
+xch ir vss cap_cmim w=8.5u l=8.5u                                                     $ about 108 fF
 xnrs ir holdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ small junction on the ramp
 
 * Threshold resistor on ith

@@ -50,7 +50,7 @@ proc expect_figures {name record wave expected {error_lines {}}} {
     lassign [run_tool $judge [list --record $record --wave $wave --vex 2.25]] status output
     set seen {}
     set ok [expr {$status == 0}]
-    foreach key {count_errors arrivals judged not_judged afterpulses} value $expected {
+    foreach key {count_errors arrivals judged not_judged afterpulses pulses_before_ready} value $expected {
         set got [figure $output $key]
         lappend seen "$key $got"
         if {$got ne $value} {
@@ -108,37 +108,37 @@ set clean_record [file join $cases judge_clean.record.txt]
 puts "test_judge: known answers"
 
 # Check known answers
-# Figures are count_errors, arrivals, judged, not_judged and afterpulses.
-expect_figures "clean record gives no error" $clean_record $clean_wave {0 5 6 1 1}
-expect_figures "two pulses a count give one error a count" $clean_record [file join $cases judge_double.dat] {4 5 6 1 1}
+# Figures are count_errors, arrivals, judged, not_judged, afterpulses and pulses_before_ready.
+expect_figures "clean record gives no error" $clean_record $clean_wave {0 5 6 1 1 0}
+expect_figures "two pulses a count give one error a count" $clean_record [file join $cases judge_double.dat] {4 5 6 1 1 0}
 expect_figures "pulse goes to the later of two firings" \
-    [file join $cases judge_latest.record.txt] [file join $cases judge_latest.dat] {1 2 2 0 0} \
+    [file join $cases judge_latest.record.txt] [file join $cases judge_latest.dat] {1 2 2 0 0 0} \
     {{error at 100.000 ns: photon arrival expected to count gave 0 pulses}}
 expect_figures "pulse between two firings goes to the earlier" \
-    [file join $cases judge_latest.record.txt] [file join $cases judge_earlier.dat] {0 2 2 0 0}
+    [file join $cases judge_latest.record.txt] [file join $cases judge_earlier.dat] {0 2 2 0 0 0}
 expect_figures "dead time ends at the anode before a later firing" \
-    [file join $cases judge_end_anode.record.txt] [file join $cases judge_end_anode.dat] {1 3 3 0 0}
+    [file join $cases judge_end_anode.record.txt] [file join $cases judge_end_anode.dat] {1 3 3 0 0 0}
 expect_figures "dead time ends at a firing before the anode recovers" \
-    [file join $cases judge_end_firing.record.txt] [file join $cases judge_end_firing.dat] {1 3 2 1 0}
+    [file join $cases judge_end_firing.record.txt] [file join $cases judge_end_firing.dat] {1 3 2 1 0 0}
 expect_figures "pulses before READY, without a firing and stuck high" \
-    [file join $cases judge_ready.record.txt] [file join $cases judge_ready.dat] {3 4 4 0 0} {
+    [file join $cases judge_ready.record.txt] [file join $cases judge_ready.dat] {3 4 4 0 0 1} {
     {error at 21.000 ns: pulse before READY}
     {error at 60.000 ns: pulse with no firing}
     {error at 201.000 ns: pulse longer than 50.0 ns}
 }
 expect_figures "firing goes to the later of two arrivals in its window" \
-    [file join $cases judge_window.record.txt] [file join $cases judge_window.dat] {1 1 2 0 0} \
+    [file join $cases judge_window.record.txt] [file join $cases judge_window.dat] {1 1 2 0 0 0} \
     {{error at 99.800 ns: dark arrival expected to count gave 0 pulses}}
 expect_figures "thresholds on a slow anode, a runt fire mark and a runt pulse" \
-    [file join $cases judge_levels.record.txt] [file join $cases judge_levels.dat] {0 2 2 0 0}
+    [file join $cases judge_levels.record.txt] [file join $cases judge_levels.dat] {0 2 2 0 0 0}
 
 # Check swapped edges
 set inverted_pulse [file join $scratch inverted_pulse.dat]
 transform_column $clean_wave $inverted_pulse v(pulse) {1.2 - $x}
-expect_figures "inverted PULSE gives errors" $clean_record $inverted_pulse {8 5 6 1 1}
+expect_figures "inverted PULSE gives errors" $clean_record $inverted_pulse {8 5 6 1 1 0}
 set inverted_fire [file join $scratch inverted_fire.dat]
 transform_column $clean_wave $inverted_fire v(fire) {1.0 - $x}
-expect_figures "inverted fire mark gives errors" $clean_record $inverted_fire {9 5 5 1 0}
+expect_figures "inverted fire mark gives errors" $clean_record $inverted_fire {9 5 5 1 0 0}
 
 # Check that columns are found by name
 set lines [read_lines $clean_wave]
@@ -149,7 +149,7 @@ foreach line [lrange $lines 1 end] {
 }
 set permuted [file join $scratch permuted.dat]
 write_text $permuted $text
-expect_figures "columns in another order with hierarchical names" $clean_record $permuted {0 5 6 1 1}
+expect_figures "columns in another order with hierarchical names" $clean_record $permuted {0 5 6 1 1 0}
 
 puts "test_judge: inputs that must be refused"
 

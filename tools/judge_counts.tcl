@@ -408,6 +408,7 @@ foreach mark $afterpulse_marks {
 # Each pulse keeps the start and end of its dead window.
 set windows {}
 set pulse_index 0
+set early_pulses 0
 foreach pulse $pulses {
     lassign $pulse rise fall
     set firing -1
@@ -423,6 +424,7 @@ foreach pulse $pulses {
     }
     if {$rise < $ready_time} {
         add_error $rise "pulse before READY"
+        incr early_pulses
     } elseif {$firing < 0} {
         add_error $rise "pulse with no firing"
     }
@@ -512,3 +514,4 @@ puts "arrivals = $photons"
 puts "judged = $judged"
 puts "not_judged = $not_judged"
 puts "afterpulses = $afterpulses"
+puts "pulses_before_ready = $early_pulses"

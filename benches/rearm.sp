@@ -1,0 +1,82 @@
+Re-arm during the recharge, started awake
+.include rig.spice
+.include awake.spice
+
+* Gate open at 1.9 us, first arrivals at 2.0, 2.2 and 2.4 us
+vgate gate_src 0 pwl(0 0 1.9u 0 1.9001u {vdd})
+vfirst first 0 pwl(0 0 1.99995u 0 2u 1 2.0001u 1 2.00015u 0 2.19995u 0 2.2u 1 2.2001u 1 2.20015u 0
++ 2.39995u 0 2.4u 1 2.4001u 1 2.40015u 0)
+vrelease release 0 0
+
+* Second arrivals at 55, 75 and 95% of excess bias
+* The level marks a window in each recharge, and the second arrival is made as the junction first
+* passes that share of the excess bias inside it. A 0.1 ns delay line shapes the edge into a pulse.
+vlevel level 0 pwl(0 0 2.01u 0 2.0101u 0.55 2.04u 0.55 2.0401u 0 2.21u 0 2.2101u 0.75 2.24u 0.75
++ 2.2401u 0 2.41u 0 2.4101u 0.95 2.44u 0.95 2.4401u 0)
+bopen open 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(level) - 0.1) / 0.01))))
+bpass pass 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(xspad.excess) - v(level) * {vex}) / 0.01)))) * v(open) * (1 - v(used))
+tpass pass 0 passed 0 z0=50 td=0.1n
+rpass passed 0 50
+bsecond second 0 v = max(0, v(pass) - v(passed))
+
+* Allow one second arrival a window
+* The firing empties the junction, which passes the level again later, so the first pulse is
+* remembered from its delayed copy until the window closes.
+bused 0 used i = 1m * (min(1, max(2 * v(passed), v(used) * v(open))) - v(used))
+cused used 0 10f
+rused used 0 1g
+
+* Third arrivals 3 ns after the dead-time end of the hold-off that the second one started
+vlate late 0 pwl(0 0 2.045u 0 2.0451u 1 2.09u 1 2.0901u 0 2.245u 0 2.2451u 1 2.29u 1 2.2901u 0
++ 2.445u 0 2.4451u 1 2.49u 1 2.4901u 0)
+bback back 0 v = 0.5 * (1 + tanh(max(-20, min(20, (0.1 * {vex} - v(anode)) / 0.01)))) * v(late) * (1 - v(done))
+tback back 0 backed 0 z0=50 td=3n
+rback backed 0 50
+bbacked backcopy 0 v = v(backed)
+tcopy backcopy 0 copied 0 z0=50 td=0.1n
+rcopy copied 0 50
+bthird third 0 v = max(0, v(backed) - v(copied))
+
+* Allow one third arrival a window
+bdone 0 done i = 1m * (min(1, max(2 * v(copied), v(done) * v(late))) - v(done))
+cdone done 0 10f
+rdone done 0 1g
+
+* All arrivals
+barrival arrival 0 v = v(first) + v(second) + v(third)
+
+.save v(vdd) v(pulse) v(anode) v(fire) v(afterpulse) v(ready) v(second) v(third)
+
+.control
+* A 0.1 ns step limit keeps Newton from diverging at the switching that follows a slow ramp
+tran 0.1n 2.52u
+
+* Find the arrivals that were made
+meas tran at_second1 when v(second)=0.5 rise=1 td=2.01u
+meas tran at_second2 when v(second)=0.5 rise=1 td=2.21u
+meas tran at_second3 when v(second)=0.5 rise=1 td=2.41u
+meas tran at_third1 when v(third)=0.5 rise=1 td=2.045u
+meas tran at_third2 when v(third)=0.5 rise=1 td=2.245u
+meas tran at_third3 when v(third)=0.5 rise=1 td=2.445u
+
+* Write the record for the count judge
+echo "# rearm record, written by the rearm deck from the arrivals it made" > rearm.record.txt
+echo "record rearm seed none" >> rearm.record.txt
+echo "gate close 0" >> rearm.record.txt
+echo "gate open 1.9e-06" >> rearm.record.txt
+echo "arrival 2e-06 photon" >> rearm.record.txt
+echo "arrival $&at_second1 photon" >> rearm.record.txt
+echo "arrival $&at_third1 photon" >> rearm.record.txt
+echo "arrival 2.2e-06 photon" >> rearm.record.txt
+echo "arrival $&at_second2 photon" >> rearm.record.txt
+echo "arrival $&at_third2 photon" >> rearm.record.txt
+echo "arrival 2.4e-06 photon" >> rearm.record.txt
+echo "arrival $&at_second3 photon" >> rearm.record.txt
+echo "arrival $&at_third3 photon" >> rearm.record.txt
+
+* Waveform for the count judge
+set wr_singlescale
+set wr_vecnames
+wrdata rearm.dat v(pulse) v(anode) v(fire) v(afterpulse) v(ready)
+.endc
+.end
