@@ -6,7 +6,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all records test tool-tests signoff clean
+.PHONY: all records test tool-tests sequencer-bench signoff clean
 
 all: build/wake_sequencer.spice records
 
@@ -25,8 +25,18 @@ records:
 # Tool tests, then every sign-off configuration
 test: all tool-tests signoff
 
-tool-tests:
+tool-tests: sequencer-bench
 	tclsh tests/test_judge.tcl
+
+# Sequencer RTL bench in Icarus
+# Icarus cannot compile the kit's whole cell library, so only the clock-gate cell is taken from it.
+build/lgcp.v: $(STDCELL)/verilog/sg13g2_stdcell.v
+	mkdir -p build
+	(echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $<) > $@
+
+sequencer-bench: build/lgcp.v
+	iverilog -g2012 -o build/wake_sequencer_tb.vvp tb/wake_sequencer_tb.sv rtl/wake_sequencer.sv build/lgcp.v $(STDCELL)/verilog/sg13g2_udp.v
+	vvp -n build/wake_sequencer_tb.vvp
 
 signoff:
 	@for config in $(SIGNED); do \

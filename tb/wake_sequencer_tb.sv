@@ -169,6 +169,8 @@ module wake_sequencer_tb;
 
         check(unknown_outputs == 0, $sformatf("%0d unknown outputs after reset", unknown_outputs));
         $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "sequencer bench failed");
         $finish;
     end
 
@@ -178,6 +180,8 @@ module wake_sequencer_tb;
         failed++;
         $display("FAIL: time-out");
         $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "sequencer bench failed");
         $finish;
     end
 

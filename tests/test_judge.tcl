@@ -267,16 +267,7 @@ result "committed counting record holds 200 photon arrivals" [expr {$photons == 
 set other_photons [llength [lsearch -all -glob $other_arrivals {* photon}]]
 result "another seed still gives 200 photon arrivals" [expr {$other_photons == 200}] "found $other_photons"
 
-# Check re-arm offsets and committed records
-set rearm [file join $scratch rearm]
-file mkdir $rearm
-lassign [run_tool $generator [list --record rearm --rearm-second 25,26,27 --rearm-third 33 --out $rearm]] status
-set times {}
-foreach line [arrival_lines [file join $rearm rearm.record.txt]] {
-    lappend times [format %.1f [expr {[lindex $line 1] * 1e9}]]
-}
-set expected {20.0 45.0 53.0 220.0 246.0 253.0 420.0 447.0 453.0}
-result "re-arm offsets follow the options" [expr {$status == 0 && $times eq $expected}] "got $times"
+# Check garbled options and committed records
 lassign [run_tool $generator {--record counting --seed x}] status
 result "generator refuses a garbled seed" [expr {$status != 0}] "exit $status"
 lassign [run_tool $generator {--check}] status output

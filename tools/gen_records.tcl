@@ -6,7 +6,7 @@ package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script_name tools/gen_records.tcl
-set record_names {counting rearm gate_glitch gate_arrival}
+set record_names {counting gate_glitch gate_arrival}
 set default_seed(counting) 20261219
 set mask64 0xFFFFFFFFFFFFFFFF
 
@@ -52,13 +52,6 @@ proc seconds {ps} {
 
 proc spice_time {ps} {
     return [format %.3fn [expr {$ps / 1000.0}]]
-}
-
-proc ns_to_ps {text} {
-    if {![string is double -strict $text] || $text < 0} {
-        fail "not a time in ns: '$text'"
-    }
-    return [expr {round($text * 1000.0)}]
 }
 
 proc clear_of {times t margin} {
@@ -196,17 +189,6 @@ proc build_counting {seed command} {
     dict set record arrivals $arrivals
     dict set record releases [lsort -integer [dict get $record releases]]
     return $record
-}
-
-# Re-arm record
-proc build_rearm {command second_offsets third_offset} {
-    set record [new_record rearm none $command awake 600000 open]
-    foreach first {20000 220000 420000} second $second_offsets {
-        dict lappend record arrivals [list $first photon 0]
-        dict lappend record arrivals [list [expr {$first + $second}] photon 0]
-        dict lappend record arrivals [list [expr {$first + $third_offset}] photon 0]
-    }
-    return [sort_arrivals $record]
 }
 
 # Gate glitch record
@@ -413,11 +395,11 @@ proc write_record {record folder} {
 
 # Options
 proc parse_options {arguments} {
-    set options [dict create records {} seed {} second {24.0 24.3 24.6} third 31.0 out {} check 0]
+    set options [dict create records {} seed {} out {} check 0]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments option]
         switch -- $option {
-            --record - --seed - --rearm-second - --rearm-third - --out {
+            --record - --seed - --out {
                 if {[llength $arguments] == 0} {
                     fail "$option needs a value"
                 }
@@ -435,16 +417,6 @@ proc parse_options {arguments} {
                         }
                         dict set options seed $value
                     }
-                    --rearm-second {
-                        set offsets [split $value ,]
-                        if {[llength $offsets] != 3} {
-                            fail "--rearm-second takes three offsets in ns, separated by commas"
-                        }
-                        dict set options second $offsets
-                    }
-                    --rearm-third {
-                        dict set options third $value
-                    }
                     --out {
                         dict set options out $value
                     }
@@ -454,7 +426,7 @@ proc parse_options {arguments} {
                 dict set options check 1
             }
             default {
-                fail "unknown option '$option'; use --record NAME, --seed N, --rearm-second A,B,C, --rearm-third T, --out DIR or --check"
+                fail "unknown option '$option'; use --record NAME, --seed N, --out DIR or --check"
             }
         }
     }
@@ -475,20 +447,6 @@ proc build_record {name options} {
             }
             set record [build_counting $seed "$command --seed $seed"]
             set expected 200
-        }
-        rearm {
-            set second {}
-            set second_text {}
-            foreach offset [dict get $options second] {
-                set ps [ns_to_ps $offset]
-                lappend second $ps
-                lappend second_text [format %g [expr {$ps / 1000.0}]]
-            }
-            set third [ns_to_ps [dict get $options third]]
-            set third_text [format %g [expr {$third / 1000.0}]]
-            append command " --rearm-second [join $second_text ,] --rearm-third $third_text"
-            set record [build_rearm $command $second $third]
-            set expected 9
         }
         gate_glitch {
             set record [build_gate_glitch $command]

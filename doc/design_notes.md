@@ -19,8 +19,49 @@ The kit's corners move rppd and cap_cmim by 10% each in the same direction, and 
 20 to 30 ns exists only where 0.8165 f_ss - 1.2048 f_ff is below 0.40 ns, and the design is accepted
 for centring only where it is at most 0.25 ns.
 
-TERMS_TABLE
+The deadtime bench prints every term of its first event. The table below is from the run of
+`signoff run signoff/channel.toml` in CI of the first-cut schematic (all times in ns).
+
+| Corner and point | t_det | t_logic | t_h | t_cmp | t_shift | t_rch | f | t_dead | t_dead - t_arm |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot, VDDH 3.0, vex 2.0 | ngspice stopped during the wake-up, no value | | | | | | | | |
+| ff_hot, VDDH 3.0, vex 2.5 | ngspice stopped during the wake-up, no value | | | | | | | | |
+| ff_hot, VDDH 3.6, vex 2.0 | 0.93 | 0.57 | 15.80 | 2.74 | 0.53 | 0.12 | 2.14 | 20.69 | -0.08 |
+| ff_hot, VDDH 3.6, vex 2.5 | 0.39 | 0.62 | 15.77 | 2.74 | 0.51 | 0.11 | 1.62 | 20.13 | -0.09 |
+| ss_cold, VDDH 3.0, vex 2.0 | 0.60 | 1.31 | 22.56 | 5.01 | 0.60 | 0.14 | 2.65 | 30.22 | -0.09 |
+| ss_cold, VDDH 3.0, vex 2.5 | 0.38 | 1.30 | 22.56 | 5.01 | 0.62 | 0.15 | 2.44 | 30.01 | -0.09 |
+| ss_cold, VDDH 3.6, vex 2.0 | 1.22 | 1.34 | 22.56 | 5.01 | 0.61 | 0.10 | 3.27 | 30.84 | -0.10 |
+| ss_cold, VDDH 3.6, vex 2.5 | 0.43 | 1.34 | 22.57 | 5.01 | 0.60 | 0.12 | 2.48 | 30.06 | -0.10 |
+| tt, VDDH 3.0, vex 2.0 | 0.54 | 0.85 | 19.00 | 3.68 | 0.54 | 0.13 | 2.05 | 24.73 | -0.09 |
+| tt, VDDH 3.0, vex 2.5 | 0.35 | 0.83 | 19.00 | 3.68 | 0.54 | 0.14 | 1.85 | 24.53 | -0.09 |
+| tt, VDDH 3.6, vex 2.0 | 1.00 | 0.87 | 18.99 | 3.68 | 0.54 | 0.12 | 2.52 | 25.20 | -0.08 |
+| tt, VDDH 3.6, vex 2.5 | 0.40 | 0.86 | 18.99 | 3.68 | 0.54 | 0.12 | 1.92 | 24.59 | -0.09 |
+
+The centring figure 0.8165 f_ss - 1.2048 f_ff is 0.091 ns at VDDH 3.6 V and vex 2.0 V and 0.077 ns at
+VDDH 3.6 V and vex 2.5 V. It could not be formed at VDDH 3.0 V, where both ff_hot runs stopped. The
+fixed part therefore leaves room for a centring, but t_cmp does not follow R times C: it is 2.74,
+3.68 and 5.01 ns at ff_hot, tt and ss_cold, because the comparator's tail current comes from the
+reference and falls at ss_cold. With it, t_rc spans 1.216 (ss_cold) to 0.817 (ff_hot) of typical,
+and the dead time runs from 20.1 to 30.8 ns, so no shift of CH alone brings both ends inside 20 to
+30 ns. A larger comparator tail current, which shortens t_cmp, is the next step.
+
+t_dead - t_arm stays between -0.10 and -0.08 ns, inside the 0.15 ns bound, because the recharge
+NMOS is strong enough that the anode reaches its 90% point just before the junction regains half the
+excess bias. t_det is longest at vex 2.0 V and VDDH 3.6 V (1.0 to 1.2 ns), where the anode rises least
+above the Schmitt trigger's rising threshold.
 
 ## Run times
 
-RUN_TIMES
+The CI run of the first cut (`bash .ci/run` on a clean clone, 8 cores) took 71 minutes of wall
+time and 474 minutes of CPU time. signoff runs eight simulations at a time. Under that load one
+deadtime run took about 6 minutes, because every short deck first wakes the channel from power-down
+(about 2 us of simulated time at a 0.1 ns step limit), and one counting run took 34 minutes at each
+corner. Both are over their targets: the counting run is aimed at 10 minutes and the whole run at
+30 minutes. The step limit, set by the solver faults in the failure notes, is the main cost.
+
+## Currents
+
+The active current at tt is 25.3 uA (VDD 14.8 uA, VDDH 10.5 uA) against 50 uA. The VDD current of
+the whole channel falls from 24.8 to 12.5 uA at tt when the sequencer stops its clock after READY
+(19.7 to 8.9 uA at ss_cold, 28.0 to 17.9 uA at ff_hot). The wakeup bench cannot separate the
+sequencer's own share, because the sequencer shares VDDS with the rest of the lv circuits.

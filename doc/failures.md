@@ -41,3 +41,23 @@ trip, after a slow ramp had let the step grow. A 0.1 ns limit removed these, but
 with Gear integration still stopped 760 ns into the wake-up, after a clock edge, and trapezoidal
 integration passed the same point. Fix: trapezoidal integration, KLU, a 0.1 ns step limit, and a
 1 Tohm shunt on every node for the operating point.
+
+**Partial firings in the SPAD model.** In the first rearm run at tt, second and third arrivals made by
+the bench raised the avalanche state only to 0.4, and the anode rose to 1.5 V without a count. The
+avalanche branch conducted in proportion to the state, so a short trigger discharged the junction
+before the state could latch. Fix: the branch conducts only once the state passes one half, so each
+trigger fires in full or not at all.
+
+**Re-arm stimulus fired more than once a window.** The first rearm deck made a second arrival each
+time the junction passed the set share of excess bias, and the junction passes it again after every
+firing, so window one made three arrivals and the record named the wrong ones. Fix: each window keeps
+a mark of its first arrival, and each arrival time is measured inside its own window.
+
+## Dead time over the corners
+
+**Attempt 1: CH centred at tt.** CH was cut from 120 fF to 108 fF so that the dead time is 24.5 to
+25.2 ns at tt (deadtime bench in the CI run of the first cut). ss_cold then gives 30.0 to 30.8 ns,
+over the specification's 30 ns, and ff_hot gives 20.1 to 20.7 ns. Cause: the comparator delay t_cmp
+(2.7, 3.7 and 5.0 ns at ff_hot, tt and ss_cold) follows the tail current rather than R times C, which
+widens the spread to 1.53 against the 1.5 that a 20 to 30 ns window allows. The row stays pending;
+the next attempt raises the comparator tail current.
