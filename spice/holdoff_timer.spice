@@ -12,6 +12,7 @@ xnob enopen eoa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xpob enopen eoa vdds vdds sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ARM latch, reset while disabled
+* Minimum-size kit gates throughout, since only the pin buffer drives more than a few gates.
 xdb detb det vdds vss sg13g2_inv_1
 xa1 armt enopen detb arm vdds vss sg13g2_a21oi_1
 xa2 arm armt enb vdds vss sg13g2_nor2_1
@@ -28,7 +29,7 @@ xr2 rec rect armb recend vdds vss sg13g2_nor3_1
 xrb recb rec vdds vss sg13g2_inv_1
 
 * End of recharge
-* Recharge ends about 1 ns after DET falls, or after about 8 ns if DET never falls.
+* Recharge ends about 0.5 ns after DET falls, or after about 8 ns if DET never falls.
 xnda dla detb vss vss sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ starved pull-down sets the delay
 xpda dla detb vdds vdds sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcda dla vss cap_cmim w=2u l=2u
@@ -42,7 +43,7 @@ xo1 rcht en armb vdds vss sg13g2_nand2_1
 xo2 rch recb rcht vdds vss sg13g2_nand2_1
 
 * Output
-xpb pulse hold vdds vss sg13g2_buf_4
+xpb pulse hold vdds vss sg13g2_buf_4                                                  $ drives the pin and its load
 
 * Ramp capacitor on ir, and its reset
 * CH sets t_h near 19.5 ns with 2 uA and 0.3 V, so that t_dead is centred at tt. The comparator gate and
