@@ -65,3 +65,19 @@ The active current at tt is 25.3 uA (VDD 14.8 uA, VDDH 10.5 uA) against 50 uA. T
 the whole channel falls from 24.8 to 12.5 uA at tt when the sequencer stops its clock after READY
 (19.7 to 8.9 uA at ss_cold, 28.0 to 17.9 uA at ff_hot). The wakeup bench cannot separate the
 sequencer's own share, because the sequencer shares VDDS with the rest of the lv circuits.
+
+## Reference-good flag
+
+REFOK comes from a settling timer rather than from a comparison of the unit current with a fraction
+of itself. Once the start-up branch has faded, a copy of the unit current charges a cap_cmim, and
+REFOK rises at a fixed charge, so the delay scales with the loop's own settling time. A comparator
+built first tripped at 86 to 88% of the final current at the corners, but its spread under mismatch
+put 11 of 30 samples outside 80 to 100%, and in 4 of 30 REFOK never rose, which would hold the
+sequencer in reset. The ref_startup bench prints the current at REFOK as current_at_refok_pct: 94 to
+99% at the three corners and 97.0 to 97.4% over 30 samples at tt (block runs before the first CI run).
+The flag does not fall again if the current later drops; power-down resets it.
+
+The ramp, threshold and comparator mirrors hang on their own PMOS line (vbm) instead of the
+reference's vbp, because their 1 pF of gate on vbp slowed the reference's start-up and let the unit
+current overshoot by 30% after REFOK. IR settles to 99% 0.9 to 1.4 us after PD release, which is why
+the short decks start their events at 2 us.
