@@ -5,7 +5,8 @@
 * event turns every node to NaN, which ngspice reports as 'timestep too small'. Gear integration
 * did so after clock and comparator edges, and the trapezoidal rule with the default truncation
 * tolerance did so once in twelve wake-ups. Trapezoidal integration with a looser truncation
-* tolerance, under the 0.1 ns step limit that every deck sets, passed every point tried. KLU and a
+* tolerance, under the 0.1 ns step limit that every deck sets, passed most points tried, but
+* still stops at ff_hot with VDDH 3.0 V and in the re-arm deck. KLU and a
 * 1 Tohm shunt on every node help the operating point; the shunts draw at most 3.6 pA a node, under
 * 1 nA in all, which the supply currents include.
 .option method=trap trtol=30 klu rshunt=1e12
