@@ -24,18 +24,20 @@ module wake_sequencer (
     );
 
     // Synchronise refok
+    // The pair also releases the counter's reset on a clock edge, so that only
+    // these two flops leave reset at the asynchronous refok edge.
     always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) sync <= '0;
-        else          sync <= {sync[0], refok};
+        else          sync <= {sync[0], 1'b1};
 
     // Count 32 cycles
-    always_ff @(posedge gated_clk or negedge reset_n)
-        if (!reset_n)     count <= '0;
-        else if (sync[1]) count <= count + 5'd1;
+    always_ff @(posedge gated_clk or negedge sync[1])
+        if (!sync[1]) count <= '0;
+        else          count <= count + 5'd1;
 
     // Raise ready
-    always_ff @(posedge gated_clk or negedge reset_n)
-        if (!reset_n)                ready <= 1'b0;
-        else if (sync[1] && &count) ready <= 1'b1;
+    always_ff @(posedge gated_clk or negedge sync[1])
+        if (!sync[1])    ready <= 1'b0;
+        else if (&count) ready <= 1'b1;
 
 endmodule

@@ -15,6 +15,7 @@ synth -top wake_sequencer -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+splitnets
 opt_clean -purge
 
 # Check and write
