@@ -10,8 +10,7 @@ vrelease release 0 0
 .save v(vdd) v(pulse) i(vdd) i(vddh)
 
 .control
-* A 0.1 ns step limit keeps Newton from diverging at the switching that follows a slow ramp
-tran 0.1n 4.05u
+tran 0.1n 4.05u 0 1n
 let half = v(vdd)[0] / 2
 
 * Prove that it counted

@@ -6,8 +6,7 @@ Arrivals from 1 to 4 ns after gate opening, started awake
 .save v(pulse) v(anode) v(fire) v(afterpulse) v(ready)
 
 .control
-* A 0.1 ns step limit keeps Newton from diverging at the switching that follows a slow ramp
-tran 0.1n 3.05u
+tran 0.1n 3.05u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata gate_arrival.dat v(pulse) v(anode) v(fire) v(afterpulse) v(ready)

@@ -6,8 +6,7 @@ Short gate closings from 0.5 to 4 ns with no arrival, started awake
 .save v(pulse) v(anode) v(fire) v(afterpulse) v(ready)
 
 .control
-* A 0.1 ns step limit keeps Newton from diverging at the switching that follows a slow ramp
-tran 0.1n 2.85u
+tran 0.1n 2.85u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata gate_glitch.dat v(pulse) v(anode) v(fire) v(afterpulse) v(ready)

@@ -3,7 +3,10 @@ Power-down entered during a hold-off, then released
 
 * Wake at 5 ns, power-down from 2.01 us in the hold-off of the arrival at 2 us, release at 3.51 us
 vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 2.01u 0 2.0101u {vdd} 3.51u {vdd} 3.5101u 0)
-vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+* The clock runs in two bursts, one for each wake-up, because each of its edges costs the
+* simulator more than the rest of the deck.
+vclk1 clk_first 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 75)
+vclk2 clk_src clk_first pulse(0 {vdd} 3.52u 100p 100p 9.9n 20n 80)
 vgate gate_src 0 pwl(0 0 1.9u 0 1.9001u {vdd})
 varrival arrival 0 pwl(0 0 1.99995u 0 2u 1 2.0001u 1 2.00015u 0)
 vrelease release 0 0
@@ -11,8 +14,7 @@ vrelease release 0 0
 .save v(vdd) v(pd) v(ready) v(pulse) v(xchan.vdds) i(vdd) i(vddh)
 
 .control
-* A 0.1 ns step limit keeps Newton from diverging at the switching that follows a slow ramp
-tran 0.1n 5.6u
+tran 0.1n 5.6u 0 1n
 let half = v(vdd)[0] / 2
 
 * Prove the hold-off was running

@@ -48,8 +48,7 @@ barrival arrival 0 v = v(first) + v(second) + v(third)
 .save v(vdd) v(pulse) v(anode) v(fire) v(afterpulse) v(ready) v(second) v(third)
 
 .control
-* A 0.1 ns step limit keeps Newton from diverging at the switching that follows a slow ramp
-tran 0.1n 2.52u
+tran 0.1n 2.52u 0 1n
 
 * Find the arrivals that were made
 meas tran at_second1 when v(second)=0.5 rise=1 td=2.01u

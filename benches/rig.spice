@@ -1,15 +1,14 @@
 * Channel test rig
 
 * Solver settings
-* The kit's MOS models have no Newton limiting, and an iterate that flies off at a large switching
-* event turns every node to NaN, which ngspice reports as 'timestep too small'. Gear integration
-* did so after clock and comparator edges, and the trapezoidal rule with the default truncation
-* tolerance did so once in twelve wake-ups. Trapezoidal integration with a looser truncation
-* tolerance, under the 0.1 ns step limit that every deck sets, passed most points tried, but
-* still stops at ff_hot with VDDH 3.0 V and in the re-arm deck. KLU and a
-* 1 Tohm shunt on every node help the operating point; the shunts draw at most 3.6 pA a node, under
-* 1 nA in all, which the supply currents include.
-.option method=trap trtol=30 klu rshunt=1e12
+* The kit's MOS models have no Newton limiting, and ngspice starts a rejected step again from its
+* last iterate, so a step taken straight through a full-swing edge turns every node to NaN
+* ('timestep too small'). The charge tolerance is set below the charge of a femtofarad logic node,
+* and the truncation tolerance tightened, so that the step control itself shortens the step through
+* every switching edge. Gear integration keeps the supply currents free of the ringing of the
+* trapezoidal rule. KLU and a 1 Tohm shunt on every node help the operating point; the shunts draw
+* at most 3.6 pA a node, under 1 nA in all, which the supply currents include.
+.option method=gear chgtol=1e-16 trtol=3 klu rshunt=1e12
 .include ../spice/spad_channel.spice
 .include ../build/wake_sequencer.spice
 .include spad_model.spice

@@ -8,11 +8,10 @@ vgate gate_src 0 {vdd}
 varrival arrival 0 0
 vrelease release 0 0
 
-.save v(vdd) v(pd) v(ready) v(pulse) v(anode) v(fire) v(afterpulse) i(vdd)
+.save v(vdd) v(xchan.vdds) v(pd) v(ready) v(pulse) v(anode) v(fire) v(afterpulse) i(vdd)
 
 .control
-* A 0.1 ns step limit keeps Newton from diverging at the switching that follows a slow ramp
-tran 0.1n 2.5u
+tran 0.1n 2.5u 0 1n
 let half = v(vdd)[0] / 2
 
 * Time the wake-up
@@ -27,6 +26,11 @@ meas tran vdd_after avg i(vdd) from=2.3u to=2.5u
 let vdd_current_before_ready_ua = -vdd_before * 1e6
 let vdd_current_after_ready_ua = -vdd_after * 1e6
 print vdd_current_before_ready_ua vdd_current_after_ready_ua
+
+* Deepest dip of the switched rail below VDD after the rail is up
+meas tran vdds_lowest min v(xchan.vdds) from=0.4u to=2.5u
+let vdds_droop_mv = (v(vdd)[0] - vdds_lowest) * 1e3
+print vdds_droop_mv
 
 * Waveform for the count judge
 set wr_singlescale
