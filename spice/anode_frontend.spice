@@ -28,17 +28,13 @@ xnp2 np gdly vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xpp1 pulseb gon vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpp2 pulseb gdly vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Recharge request: opening pulse or rchb low
-xno1 on pulseb nr vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xno2 nr rchb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpo1 on pulseb vddh vddh sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpo2 on rchb vddh vddh sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* Recharge driver, fan-out of four
-xnb1 onb on vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpb1 onb on vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnb2 rg onb vss vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xpb2 rg onb vddh vddh sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Recharge driver, opening pulse or rchb low
+* One NAND drives the recharge gate. Its wide pull-ups give the fast turn-on. Its narrow stack turns
+* the switch off slowly, so most of the channel charge drains to vss instead of the anode.
+xpr1 rg pulseb vddh vddh sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xpr2 rg rchb vddh vddh sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xnr1 rg pulseb nr vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnr2 nr rchb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Active recharge
 * Wide enough to stay below 190 ohm at ss_cold and 3.0 V, so a held avalanche keeps the anode under the Schmitt's falling threshold.
@@ -48,6 +44,6 @@ xnr anode rg vss vss sg13_hv_nmos w=24u l=0.45u ng=4 as=4.08p ad=4.08p ps=16.68u
 cwa anode vss 80f
 cw1 gon vss 3f
 cw2 rg vss 5f
-cw3 on vss 2f
-cw4 pulseb vss 2f
+cw3 pulseb vss 2f
+cw4 rchb vss 2f
 .ends anode_frontend

@@ -25,7 +25,7 @@ xp6 pth vbm vdds vdds sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.6
 xp7 ith vpc pth vdds sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * Comparator tail current
-xp8 icmp vbm vdds vdds sg13_lv_pmos w=6u l=3u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xp8 icmp vbm vdds vdds sg13_lv_pmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ about 8 uA, the regenerative load needs it at ss_cold
 
 * Crossing to the 3.3 V domain
 xn4 nx vbn vss vss sg13_lv_nmos w=1.6u l=2u as=0.54p ad=0.54p ps=3.88u pd=3.88u  $ 0.5 uA

@@ -5,9 +5,9 @@
 .include holdoff_timer.spice
 
 .subckt spad_core anode gate ready pulse vdds vddh vss pdh vq vcasc ir ith icmp
-xtimer gate ready det ir ith icmp vdds vss en rch pulse holdoff_timer
+xtimer gate ready detb ir ith icmp vdds vss en rch pulse holdoff_timer
 xshift_gate en vdds vddh vss vcasc pdh gon gonb level_shifter
 xshift_rch rch vdds vddh vss vcasc pdh rchh rchhb level_shifter
 xfront anode vddh vss vq gonb rchhb anode_frontend
-xdisc anode vdds vddh vss det discriminator
+xdisc anode vdds vddh vss detb discriminator
 .ends spad_core

@@ -1,0 +1,130 @@
+Dead time of the core alone
+
+* Solver settings
+* chgtol sits below the charge of a femtofarad logic node, so the step follows every full-swing edge.
+* The operating point starts with gmin stepping, and the SPAD model's state nodes are set to idle,
+* because plain Newton iterations reached NaN at a few corners. KLU is left out because the operating
+* point failed with it at ss_cold. The 1 Tohm shunts give the stacked switch nodes a DC path.
+.option chgtol=1e-16 rshunt=1e12 noopiter
+
+* Supplies
+* The switched rail comes through the supply switch's on-resistance with the channel's decoupling.
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+rswitch vdd vdds 100
+xcdec vdds 0 cap_cmim w=36u l=36u
+cwdds vdds 0 60f
+
+* Reference current at the corner
+* The channel's reference is a beta multiplier near weak inversion, so its unit current goes as absolute
+* temperature over rppd, times a process factor that is 0.85 at the slow and 1.15 at the fast corner.
+bunit unit 0 v = (temper + 273.15) / 300.15 / ({rsh_rppd} / 260 * (1 + 170e-6 * (temper - 27)))
++ * (1 - 1.5 * ({rsh_rppd} / 260 - 1))
+
+* Bias lines as in the channel
+bline vbm 0 i = 0.95u * v(unit)
+xpline vbm vbm vdds vdds sg13_lv_pmos w=2.7u l=6u as=0.92p ad=0.92p ps=6.08u pd=6.08u
+xcline vdds vbm cap_cmim w=7u l=7u
+bcasc vpc 0 i = 0.25u * v(unit)
+xpcasc vpc vpc vdds vdds sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xccasc vdds vpc cap_cmim w=7u l=7u
+
+* Ramp and threshold currents, cascoded mirrors as in the channel
+xpir pir vbm vdds vdds sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xcir irsrc vpc pir vdds sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+vmir irsrc ir 0
+xpth pth vbm vdds vdds sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xcth ith vpc pth vdds sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+cwir ir 0 3f
+cwth ith 0 3f
+
+* Comparator tail current
+xpcmp icmp vbm vdds vdds sg13_lv_pmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+cwcmp icmp 0 3f
+
+* Quench gate and cascode gate, diode-connected as in the channel
+bvq vddh vq i = 1u * v(unit)
+xnvq vq vq 0 0 sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcvq vq 0 cap_cmim w=5u l=5u
+bvcasc vddh vcasc i = 0.5u * v(unit)
+xnca vcasc vcasc nca 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xncb nca nca 0 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcvcasc vcasc 0 cap_cmim w=7u l=7u
+
+* Control pins through their source impedance
+rpdh pdh 0 5k
+vready ready_src 0 {vdd}
+rready ready_src ready 1k
+vgate gate_src 0 pwl(0 0 5n 0 5.1n {vdd})
+rgate gate_src gate 1k
+
+* Core with its output load
+xcore anode gate ready pulse vdds vddh 0 pdh vq vcasc ir ith icmp spad_core
+xload pulse_load pulse vdd 0 sg13g2_inv_1
+
+* SPAD on the bench cathode, three isolated arrivals
+.include spad_model.spice
+vcathode cathode 0 {15 + vex}
+xspad cathode anode arrival tag release fire afterpulse spad_model vbd=15 vex={vex}
+varrival arrival 0 pwl(0 0 39.95n 0 40n 1 40.1n 1 40.15n 0 139.95n 0 140n 1 140.1n 1 140.15n 0
++ 239.95n 0 240n 1 240.1n 1 240.15n 0)
+vrelease release 0 0
+.nodeset v(xspad.state)=0 v(xspad.trap)=0 v(xspad.caused)=0
+
+.save v(vdd) v(vddh) v(cathode) v(anode) v(fire) v(xspad.excess) v(xcore.detb) v(ir) v(ith)
++ v(xcore.rch) v(xcore.xfront.rg) i(vmir)
+
+.control
+* The step limit keeps the truncation error control from striding across the comparator and logic
+* edges, which it did with a 0.5 ns limit and moved single events by 0.2 ns.
+tran 10p 275n 0 50p
+let half = v(vdd)[0] / 2
+let halfh = v(vddh)[0] / 2
+let back = (v(cathode)[0] - 15) * 0.1
+let armed = (v(cathode)[0] - 15) * 0.5
+
+* Time every step of the first event
+* The comparator may trip a little before the ramp reaches VTH, so the crossing is extrapolated from
+* the ramp 40 mV and 20 mV below VTH, where the ramp is still straight.
+let ramp = v(ir) - v(ith)
+meas tran at_onset when v(fire)=0.5 rise=1 td=35n
+meas tran at_det when v(xcore.detb)=$&half fall=1 td=35n
+meas tran at_low when ramp=-0.04 rise=1 td=45n
+meas tran at_near when ramp=-0.02 rise=1 td=45n
+meas tran at_trip when v(xcore.rch)=$&half rise=1 td=45n
+meas tran at_gate when v(xcore.xfront.rg)=$&halfh rise=1 td=45n
+meas tran at_back when v(anode)=$&back fall=1 td=45n
+meas tran at_armed when v(xspad.excess)=$&armed rise=1 td=45n
+let at_cross = 2 * at_near - at_low
+let at_ramp = at_det + 1n
+meas tran ir_ramp find i(vmir) at=$&at_ramp
+
+* Time the later events
+meas tran at_onset2 when v(fire)=0.5 rise=1 td=135n
+meas tran at_back2 when v(anode)=$&back fall=1 td=145n
+meas tran at_onset3 when v(fire)=0.5 rise=1 td=235n
+meas tran at_back3 when v(anode)=$&back fall=1 td=245n
+
+* Split the first event into its terms
+* DET releases the ramp and the latched trip drives the RCH shifter, so no gate stands in either path
+* and t_logic is zero by construction.
+let t_det_ns = (at_det - at_onset) * 1e9
+let t_logic_ns = 0
+let t_h_ns = (at_cross - at_det) * 1e9
+let t_cmp_ns = (at_trip - at_cross) * 1e9
+let t_shift_ns = (at_gate - at_trip) * 1e9
+let t_rch_ns = (at_back - at_gate) * 1e9
+let t_arm_ns = (at_armed - at_onset) * 1e9
+let dead_minus_arm_ns = (at_back - at_onset) * 1e9 - t_arm_ns
+let ir_ramp_ua = ir_ramp * 1e6
+print t_det_ns t_logic_ns t_h_ns t_cmp_ns t_shift_ns t_rch_ns t_arm_ns dead_minus_arm_ns ir_ramp_ua
+
+* Report every event
+let dead_time_ns = (at_back - at_onset) * 1e9
+print dead_time_ns
+let dead_time_ns = (at_back2 - at_onset2) * 1e9
+print dead_time_ns
+let dead_time_ns = (at_back3 - at_onset3) * 1e9
+print dead_time_ns
+.endc
+.end
