@@ -84,13 +84,13 @@ let back = (v(cathode)[0] - 15) * 0.1
 let armed = (v(cathode)[0] - 15) * 0.5
 
 * Time every step of the first event
-* The comparator may trip a little before the ramp reaches VTH, so the crossing is extrapolated from
-* the ramp 40 mV and 20 mV below VTH, where the ramp is still straight.
+* The comparator can trip before the ramp reaches VTH under mismatch, so the crossing is extrapolated
+* from the ramp 60 mV and 30 mV below VTH, where the ramp is still straight.
 let ramp = v(ir) - v(ith)
 meas tran at_onset when v(fire)=0.5 rise=1 td=35n
 meas tran at_det when v(xcore.detb)=$&half fall=1 td=35n
-meas tran at_low when ramp=-0.04 rise=1 td=45n
-meas tran at_near when ramp=-0.02 rise=1 td=45n
+meas tran at_low when ramp=-0.06 rise=1 td=45n
+meas tran at_near when ramp=-0.03 rise=1 td=45n
 meas tran at_trip when v(xcore.rch)=$&half rise=1 td=45n
 meas tran at_gate when v(xcore.xfront.rg)=$&halfh rise=1 td=45n
 meas tran at_back when v(anode)=$&back fall=1 td=45n
