@@ -96,5 +96,5 @@ To work on one bench at one corner, run `signoff sim signoff/channel.toml BENCH 
 | rtl/, synth/, tb/ | the sequencer, its Yosys script and its Icarus bench |
 | tools/ | stimulus generator, count judge and netlist converter, all Tcl |
 | tests/ | tool tests, and in tests/cases/ the generated records and hand-written judge cases |
-| signoff/ | channel.toml, the locked channel.limits.toml and the pending list |
+| signoff/ | channel.toml and core.toml, their locked limits files, and the pending list |
 | doc/ | design review, design notes and failure notes |

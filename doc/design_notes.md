@@ -50,6 +50,91 @@ NMOS is strong enough that the anode reaches its 90% point just before the junct
 excess bias. t_det is longest at vex 2.0 V and VDDH 3.6 V (1.0 to 1.2 ns), where the anode rises least
 above the Schmitt trigger's rising threshold.
 
+## The core after the first cut
+
+The core now keeps logic out of both timing paths. DET is active low at the discriminator output
+(detb), and it drives the ramp's smallest reset switch directly, so the ramp starts as soon as DET
+rises. The ramp also stays reset while the recharge request is high or the channel is disarmed, so
+Hold is no longer a latch: it is DET high, armed and no recharge pending, and PULSE is that state.
+The comparator is a PMOS pair with PMOS cascodes into a cross-coupled NMOS load. The threshold device
+is 2.75 times the ramp device, which puts the fold of the load at the crossing, and the output stage
+sets the recharge latch whose strong output drives the RCH shifter. The latch is reset a fixed delay
+after DET falls (or after the 8 ns cap) once the comparator is idle again, and the opening request
+sets it while the channel is enabled and not yet armed, so the control sequence of the plan is kept.
+The recharge gate is driven by a single NAND in the 3.3 V domain. The Schmitt trigger's feedback now
+lifts its source node from VDDS, so its rising threshold stays near 1.1 V at every VDDH.
+
+VTH is ITH across eighteen 48 um rppd strips, about 0.45 V at tt, because the comparator's cascodes
+ran out of headroom at ss_cold with 0.3 V. CH is six cap_cmim units of 2.84 um by 2.84 um. The ramp
+net carries a 4 fF wiring estimate in the schematic (comparator gate, CH array and three reset
+drains), and the dead time moves by about 0.23 ns per fF of it, so CH has to be centred again on the
+extracted netlist.
+
+## Core dead-time bench
+
+The core_deadtime bench simulates spad_core alone, starting from its operating point with the gate
+closed. The gate opens at 5 ns and three arrivals come at 40, 140 and 240 ns. IR, ITH and ICMP come
+from copies of the channel's PMOS mirrors, and VQ and VCASC from diode-connected copies, all fed from a
+unit current that goes as absolute temperature over rppd with a process factor of 0.85 (slow) and
+1.15 (fast). That law matches the channel's IR within about 3 % at tt, ss_cold, ff_hot, ss at 70 C and
+ff at 0 C (bias-only runs of the reference and bias blocks). VDDS comes through 100 ohm with the
+channel's 2 pF. t_logic is zero by construction, and t_cmp runs from the crossing to the latched
+recharge request, so it includes the latch. The crossing is extrapolated from the ramp 60 mV and
+30 mV below VTH, because under mismatch the comparator can trip before the ramp reaches VTH.
+
+The table comes from `signoff sim signoff/core.toml core_deadtime --corner C` on the schematic, with
+`--at temp=70` on ss_cold and `--at temp=0` on ff_hot for the crossed points, run on the design of
+this section. Times are in ns, and the dead time is the first of the three events, which agree within
+0.03 ns.
+
+| Corner and point | t_det | t_h | t_cmp | t_shift | t_rch | g | t_dead | t_dead - t_arm |
+|---|---|---|---|---|---|---|---|---|
+| tt, VDDH 3.0, vex 2.0 | 0.37 | 23.72 | 0.29 | 0.31 | 0.12 | 1.09 | 24.79 | -0.10 |
+| tt, VDDH 3.0, vex 2.5 | 0.29 | 23.72 | 0.29 | 0.31 | 0.13 | 1.02 | 24.72 | -0.10 |
+| tt, VDDH 3.6, vex 2.0 | 0.38 | 23.72 | 0.29 | 0.34 | 0.09 | 1.10 | 24.80 | -0.10 |
+| tt, VDDH 3.6, vex 2.5 | 0.29 | 23.72 | 0.29 | 0.34 | 0.10 | 1.02 | 24.72 | -0.11 |
+| ss_cold, VDDH 3.0, vex 2.0 | operating point failed, no value | | | | | | | |
+| ss_cold, VDDH 3.0, vex 2.5 | operating point failed, no value | | | | | | | |
+| ss_cold, VDDH 3.6, vex 2.0 | 0.40 | 28.03 | 0.77 | 0.38 | 0.09 | 1.64 | 29.66 | -0.11 |
+| ss_cold, VDDH 3.6, vex 2.5 | 0.30 | 28.03 | 0.76 | 0.38 | 0.10 | 1.55 | 29.57 | -0.11 |
+| ff_hot, VDDH 3.0, vex 2.0 | 0.37 | 19.70 | 0.00 | 0.31 | 0.13 | 0.81 | 20.49 | -0.09 |
+| ff_hot, VDDH 3.0, vex 2.5 | 0.30 | 19.70 | 0.00 | 0.31 | 0.14 | 0.74 | 20.42 | -0.09 |
+| ff_hot, VDDH 3.6, vex 2.0 | 0.39 | 19.70 | 0.00 | 0.34 | 0.10 | 0.83 | 20.51 | -0.09 |
+| ff_hot, VDDH 3.6, vex 2.5 | 0.30 | 19.70 | 0.00 | 0.34 | 0.11 | 0.74 | 20.42 | -0.09 |
+| ss, 70 C, VDDH 3.0, vex 2.0 | 0.44 | 27.93 | 0.40 | 0.40 | 0.18 | 1.42 | 29.32 | -0.06 |
+| ss, 70 C, VDDH 3.0, vex 2.5 | 0.34 | 27.93 | 0.40 | 0.40 | 0.19 | 1.33 | 29.24 | -0.06 |
+| ss, 70 C, VDDH 3.6, vex 2.0 | 0.46 | 27.93 | 0.40 | 0.44 | 0.14 | 1.43 | 29.33 | -0.07 |
+| ss, 70 C, VDDH 3.6, vex 2.5 | 0.34 | 27.93 | 0.40 | 0.44 | 0.14 | 1.32 | 29.23 | -0.08 |
+| ff, 0 C, VDDH 3.0, vex 2.0 | 0.32 | 19.88 | 0.26 | 0.26 | 0.09 | 0.93 | 20.79 | -0.12 |
+| ff, 0 C, VDDH 3.0, vex 2.5 | 0.26 | 19.88 | 0.26 | 0.26 | 0.10 | 0.87 | 20.74 | -0.12 |
+| ff, 0 C, VDDH 3.6, vex 2.0 | 0.33 | 19.88 | 0.26 | 0.29 | 0.06 | 0.95 | 20.81 | -0.12 |
+| ff, 0 C, VDDH 3.6, vex 2.5 | 0.26 | 19.88 | 0.26 | 0.29 | 0.07 | 0.88 | 20.74 | -0.12 |
+
+Over the eighteen points with a value, r_lo is 0.8305 (ff_hot) and r_hi 1.1819 (ss_cold), and g runs
+from 0.74 ns (ff_hot) to 1.64 ns (ss_cold), so r_lo (29.7 - g_slow) is 23.31 ns against
+r_hi (20.3 - g_fast) 23.12 ns, and the rule holds with 0.19 ns to spare. In an earlier run of the
+same circuit, before one unused gate was removed, the two missing points gave 29.65 and 29.58 ns with
+g of 1.63 and 1.56 ns, so they do not change these figures. Note that the crossed temperatures are not
+the extremes of t_h here: ss at 70 C gives 0.4 % less t_h than ss_cold. The 0.3 ns margins hold for
+t_h at tt between 23.55 and 23.74 ns, and the present CH gives 23.72 ns.
+
+Under mismatch (30 samples at tt, VDDH 3.3 V, vex 2.25 V) the dead time runs from 23.15 to 28.07 ns,
+wider than the first cut's 23.6 to 25.7 ns. The comparator's load devices are small, and their
+mismatch moves the fold by several millivolts, so t_cmp ranges from 1.0 ns before to 3.4 ns after the
+crossing. This is the open item of the core (see the failure notes).
+
+The anode undershoots by 23 mV at tt at the end of each recharge (53 mV in the first cut), because the
+recharge gate now falls through a narrow NMOS stack and most of the channel charge drains to vss. It
+is still 11 mV some 95 ns later, and the later events' dead times differ from the first by less than
+0.03 ns.
+
+## Bias for the core
+
+The core needs from the bias block the same IR and ITH as before (1.99 uA at tt, equal cascoded copies
+of one line), and a comparator tail on ICMP of 7.7 uA at tt, 5.3 uA at ss_cold and 11.0 uA at ff_hot, from the
+bias's PMOS of 12 um by 3 um on the shared line (bias-only runs with the tail node held at 0.85 V). The tail is never switched, so it needs no line of its own. The comparator draws about
+1 uA more in its output stage, so it stays near 8.7 uA at tt against its 10 uA budget.
+
 ## Run times
 
 The CI run of the first cut (`bash .ci/run` on a clean clone, 8 cores) took 71 minutes of wall

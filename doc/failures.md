@@ -23,6 +23,33 @@ well capacitance, and recovered with a time constant of 8.6 ns on 160 kohm and 5
 after a dead time would have seen a lower threshold. Fix: 1 pF of cap_cmim on VTH, which holds the
 dip to about 4 mV.
 
+**Comparator that never regenerated.** A comparator-only scratch bench (ramp of 12.8 mV/ns, 4 uA
+tail, tt) gave 3.5 to 3.7 ns from the crossing to the output with a cross-coupled load and an equal
+input pair, about as slow as the first cut. The idle side of the load sat near 0 V and had to charge by
+about 0.25 V on some 10 fF of pair drain before the cross-coupled device conducted, so the fold came
+some 30 mV above the crossing. Fix: PMOS cascodes with their gates at vss hide the pair drains from the
+load, and a threshold device 2.75 times the ramp device moves the fold to the crossing.
+
+**Cascodes in triode at ss_cold.** With VTH at 0.3 V the tail node sat near 0.8 V at ss_cold, the
+load diodes near 0.6 V, and the cascodes had 50 to 70 mV across them, so t_cmp was 1.2 ns there
+against 0.3 ns at tt (core bench, scratch runs). Fix: RTH grew from 12 to 18 strips, which lifts VTH to
+about 0.45 V and the whole comparator with it, and halves the share of the comparator delay in the
+dead time because the ramp is 1.5 times steeper.
+
+**Operating point lost to NaN.** The core bench's operating point failed at one or two of the twenty
+corner points, each time at a different point when an unrelated element changed (a 1 % change of the
+switch resistance, a removed load inverter, KLU on or off). Every node was NaN after the first Newton
+iterations, so the kit's PSP devices had been handed an iterate far outside their range. Twenty-point
+op-only sweeps gave: KLU with 1 Tohm shunts, 1 to 2 failures; no KLU, 1 to 5; shunts of 1 Gohm, 0 to
+2. Fix in use: no KLU, 1 Tohm shunts, gmin stepping first (noopiter) and the SPAD model's three state
+nodes set idle with .nodeset. This passed all twenty points and thirty mismatch samples, but the
+cause was not found, so it is a workaround and a new circuit change can bring the failure back.
+
+**Steps across the latch edges.** With a 0.5 ns step limit the first event of a core run differed by
+0.18 ns from the two later ones, because the step covered c1, cmp and the latch in one 0.36 ns
+interval. Fix: a 50 ps limit, which agrees with a 20 ps limit within 7 ps and keeps a run near 26 s
+of CPU.
+
 ## Simulation of the whole channel
 
 **SPAD model stalled the operating point.** The first SPAD bench model used a chain of smooth
@@ -61,3 +88,22 @@ over the specification's 30 ns, and ff_hot gives 20.1 to 20.7 ns. Cause: the com
 (2.7, 3.7 and 5.0 ns at ff_hot, tt and ss_cold) follows the tail current rather than R times C, which
 widens the spread to 1.53 against the 1.5 that a 20 to 30 ns window allows. The row stays pending;
 the next attempt raises the comparator tail current.
+
+**Attempt 2: regenerative comparator on a 6 uA tail.** DET released the ramp directly, the comparator
+set the recharge latch with no gate in between, and the Schmitt feedback came from VDDS (core bench,
+all twenty points, scratch runs). r_lo was 0.8293 (ff_hot), r_hi 1.1848 (ss_cold), g_fast 1.06 ns and
+g_slow 2.24 ns, so the rule gave 22.774 ns against 22.797 ns and missed by 0.02 ns. Cause: t_cmp was
+1.18 ns at ss_cold against 0.24 ns at ff_hot, because the tail follows the reference current, which
+is 0.70 and 1.43 of typical there. Fix: the tail was raised to about 8 uA at tt (attempt 3).
+
+**Attempt 3: 8 uA tail.** The rule holds with 0.19 ns to spare, and the dead time is 20.42 to 29.67 ns
+over the twenty points (core bench, see the design notes). Under mismatch the spread grew to 23.15 to
+28.07 ns over 30 samples at tt, against 23.6 to 25.7 ns for the first cut. Cause: the load diodes and
+cross-coupled devices are 0.3 and 0.45 um wide at 0.13 um, so their threshold mismatch moves the fold
+by several millivolts, and the comparator tripped from 1.0 ns before to 3.4 ns after the crossing.
+
+**Attempt 4: load devices at four times the area.** Doubling W and L of every load and mirror device of
+the comparator should halve that spread, but t_cmp became 0.80, 1.54 and 0.32 ns at tt, ss_cold and
+ff_hot (core bench, one VDDH point each, scratch runs), which puts the rule at about 22.67 ns against
+22.72 ns. It was not kept. The comparator has to become faster and better matched at once, for example
+with a larger tail only during Hold on its own bias line, or with an offset-cancelled stage.
