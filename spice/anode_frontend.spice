@@ -19,8 +19,8 @@ xnd3 d3 d2 vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xpd3 d3 d2 vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xnd4 gdly d3 vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xpd4 gdly d3 vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-cd1 d1 vss 4f
-cd2 d3 vss 4f
+xcd1 d1 vss cap_cmim w=1.58u l=1.58u   $ about 4 fF
+xcd2 d3 vss cap_cmim w=1.58u l=1.58u
 
 * Pulse, active low: gon high and the delayed gateb still high
 xnp1 pulseb gon np vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -43,11 +43,4 @@ xpb2 rg onb vddh vddh sg13_hv_pmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.68u pd=
 * Active recharge
 * Wide enough to stay below 190 ohm at ss_cold and 3.0 V, so a held avalanche keeps the anode under the Schmitt's falling threshold.
 xnr anode rg vss vss sg13_hv_nmos w=24u l=0.45u ng=4 as=4.08p ad=4.08p ps=16.68u pd=16.68u
-
-* Wire loads
-cwa anode vss 80f
-cw1 gon vss 3f
-cw2 rg vss 5f
-cw3 on vss 2f
-cw4 pulseb vss 2f
 .ends anode_frontend

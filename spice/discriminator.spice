@@ -21,10 +21,4 @@ xp5 ndet sdet vdds vdds sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 * Output inverter
 xn6 det ndet vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp6 det ndet vdds vdds sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* Wire loads
-cw1 sout vss 1f
-cw2 sdet vss 1f
-cw3 ndet vss 1f
-cw4 det vss 2f
 .ends discriminator

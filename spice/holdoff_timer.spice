@@ -79,18 +79,4 @@ xcn2 o2 o1 vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcn3 c1 o2 vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ same as the load, carries 4 uA at balance
 xcp3 c1 vss vdds vdds sg13_lv_pmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u         $ about 2.7 uA, only while o2 is high
 xcmp cmp c1 vdds vss sg13g2_inv_1
-
-* Wire loads
-cw1 ir vss 3f
-cw2 ith vss 3f
-cw3 o2 vss 1f
-cw4 hold vss 3f
-cw5 rec vss 3f
-cw6 arm vss 3f
-cw7 cmp vss 2f
-cw8 pulse vss 5f
-cw9 rch vss 5f
-cw10 en vss 5f
-cw11 recend vss 2f
-cw12 enopen vss 2f
 .ends holdoff_timer

@@ -19,10 +19,4 @@ xp2 out outb vddh vddh sg13_hv_pmos w=0.5u l=0.6u as=0.17p ad=0.17p ps=1.68u pd=
 * Power-down force
 * Thick-oxide gate at vddh, four times the load PMOS, so it wins against a set input at 1.32 V.
 xf1 out pdh vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* Wire loads
-cw1 out vss 2f
-cw2 outb vss 2f
-cw3 a1 vss 0.5f
-cw4 a2 vss 0.5f
 .ends level_shifter
