@@ -1,0 +1,896 @@
+# SPAD core layout
+
+import os
+import pya
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+STDCELL_GDS = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+DEVICES = "SG13_dev"
+GRID = 0.005
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "tgo": (44, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
+    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "mim": (36, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+}
+
+# Channel tracks on Metal3, stubs on Metal2, jumpers on Metal4
+PITCH = 0.5
+MARGIN = 0.45
+WIRE = 0.2
+HALF = 0.1
+CAP = 0.145
+SPACE = 0.21
+GAP = 0.6
+
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+OUTPUTS = ("X", "Y")
+
+
+def grid(value):
+    return int(round(value / GRID)) * 5
+
+
+def snap(value):
+    return grid(value) / 1000.0
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6}
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
+
+
+# Netlist
+
+def read_netlist(path, subckts=None):
+    subckts = {} if subckts is None else subckts
+    current = None
+    for line in open(path):
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include":
+            read_netlist(os.path.join(os.path.dirname(path), words[1]), subckts)
+        elif keyword == ".subckt":
+            current = {"ports": words[2:], "devices": {}, "order": []}
+            subckts[words[1]] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            if keyword.startswith("x"):
+                current["devices"][words[0]] = (plain[-1], plain[:-1], params)
+            else:
+                current["devices"][words[0]] = (keyword[0], plain[:2], params)
+            current["order"].append(words[0])
+    return subckts
+
+
+class Core:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.layer = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.stubs = []
+        self.jumpers = []
+        self.channels = []
+        self.library = None
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = pya.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+        self.top.shapes(self.layer[layer]).insert(box)
+
+    def cut(self, level, x, y):
+        x, y = snap(x), snap(y)
+        self.rect("via%d" % level, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    def pcell(self, name, params, x, y, mirror=False):
+        cell = self.layout.create_cell(name, DEVICES, params)
+        if cell is None:
+            raise RuntimeError("no PCell %s in %s" % (name, DEVICES))
+        trans = pya.Trans(pya.Trans.M0 if mirror else pya.Trans.R0, grid(x), grid(y))
+        self.top.insert(pya.CellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def shapes(self, cell, layer):
+        found = set()
+        for shape in cell.each_shape(self.layer[layer]):
+            if not shape.is_text():
+                box = shape.dbbox()
+                found.add((box.left, box.bottom, box.right, box.top))
+        return sorted(found)
+
+    def stdcell(self, name, x, y):
+        if self.library is None:
+            self.library = pya.Layout()
+            self.library.read(STDCELL_GDS)
+        source = self.library.cell(name)
+        cell = self.layout.cell(name)
+        if cell is None:
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(source)
+        self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(grid(x), grid(y))))
+        pins = {}
+        pin_layer = self.library.layer(8, 2)
+        for text in source.each_shape(self.library.layer(8, 25)):
+            if text.is_text():
+                point = text.dtext.trans.disp
+                for shape in source.each_shape(pin_layer):
+                    if shape.dbbox().contains(pya.DPoint(point.x, point.y)):
+                        pins[text.text_string] = shape.dbbox().moved(x, y)
+        boundary = source.dbbox_per_layer(self.library.layer(189, 4))
+        return boundary.width(), pins
+
+    def stub(self, net, x, y1, y2):
+        x, y1, y2 = snap(x), snap(y1), snap(y2)
+        low, high = min(y1, y2) - CAP, max(y1, y2) + CAP
+        self.rect("metal2", x - HALF, low, x + HALF, high)
+        self.stubs.append((net, x, low, high))
+
+    def riser(self, net, x, y1, y2):
+        x, y1, y2 = snap(x), snap(y1), snap(y2)
+        low, high = min(y1, y2) - CAP, max(y1, y2) + CAP
+        if high - low < 0.75:
+            low, high = snap((low + high) / 2 - 0.375), snap((low + high) / 2 + 0.375)
+        self.rect("metal4", x - HALF, low, x + HALF, high)
+        self.jumpers.append((net, x, low, high))
+
+    def free(self, x, y1, y2):
+        low, high = min(y1, y2) - CAP - SPACE, max(y1, y2) + CAP + SPACE
+        return all(abs(other - x) > WIRE + SPACE - 0.001 or top < low or bottom > high
+                   for _, other, bottom, top in self.jumpers)
+
+    def check(self):
+        for wires, layer in ((self.stubs, "Metal2"), (self.jumpers, "Metal4")):
+            ordered = sorted(wires, key=lambda wire: wire[1])
+            for index, (net, x, low, high) in enumerate(ordered):
+                for other, x2, low2, high2 in ordered[index + 1:]:
+                    if x2 - x > WIRE + SPACE - 0.001:
+                        break
+                    if other != net and low2 < high + SPACE - 0.001 and high2 > low - SPACE + 0.001:
+                        raise RuntimeError("%s of %s and %s meet at x %.3f and %.3f, y %.3f to %.3f and %.3f to %.3f" % (layer, net, other, x, x2, low, high, low2, high2))
+
+    def label(self, net, layer, x, y):
+        number = LAYERS[layer][0]
+        self.top.shapes(self.layout.layer(number, 2)).insert(
+            pya.Box(grid(x - HALF), grid(y - HALF), grid(x + HALF), grid(y + HALF)))
+        self.top.shapes(self.layout.layer(number, 25)).insert(pya.Text(net, pya.Trans(grid(x), grid(y))))
+
+
+class Channel:
+    """Horizontal Metal3 tracks, one a net, fed by Metal2 stubs from the rows beside it."""
+
+    def __init__(self, core, y, nets):
+        self.core = core
+        self.y = y
+        self.nets = list(nets)
+        self.height = 2 * MARGIN + (len(self.nets) - 1) * PITCH
+        self.spans = {}
+        core.channels.append(self)
+
+    def track(self, net):
+        if net not in self.nets:
+            raise RuntimeError("net %s has no track in the channel at y %.2f" % (net, self.y))
+        return self.y + MARGIN + self.nets.index(net) * PITCH
+
+    def reach(self, net, x):
+        x = snap(x)
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def attach(self, net, x, y):
+        track = self.track(net)
+        self.core.stub(net, x, y, track)
+        self.core.cut(2, x, track)
+        self.reach(net, x)
+
+    def drop(self, net, x, y):
+        """Join a Metal4 point above or below to this net's track."""
+        track = self.track(net)
+        self.core.riser(net, x, y, track)
+        self.core.cut(3, x, track)
+        self.reach(net, x)
+
+    def draw(self):
+        for net, (low, high) in self.spans.items():
+            track = self.track(net)
+            middle = (low + high) / 2
+            low, high = min(low - CAP, middle - 0.4), max(high + CAP, middle + 0.4)
+            self.core.rect("metal3", low, track - HALF, high, track + HALF)
+
+
+def rise(core, x, y, level):
+    """Vias from a metal level up to Metal4 at one point, with landing pads between."""
+    x, y = snap(x), snap(y)
+    for number in range(level, 4):
+        core.cut(number, x, y)
+        if number > level:
+            core.rect("metal%d" % number, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+
+def join_tracks(core):
+    """Chain every net's tracks from channel to channel with Metal4 jumpers."""
+    nets = []
+    for channel in core.channels:
+        nets += [net for net in channel.spans if net not in nets]
+    for net in nets:
+        holding = sorted((channel for channel in core.channels if net in channel.spans), key=lambda c: c.y)
+        for first, second in zip(holding, holding[1:]):
+            y1, y2 = first.track(net), second.track(net)
+            low = max(first.spans[net][0], second.spans[net][0])
+            high = min(first.spans[net][1], second.spans[net][1])
+            near = (low + high) / 2 if low <= high else (first.spans[net][0] + second.spans[net][1]) / 2
+            for step in range(2000):
+                x = near + (step + 1) // 2 * PITCH * (1 if step % 2 else -1)
+                if core.free(x, y1, y2):
+                    break
+            else:
+                raise RuntimeError("no column for %s" % net)
+            core.riser(net, x, y1, y2)
+            core.cut(3, x, y1)
+            core.cut(3, x, y2)
+            first.reach(net, x)
+            second.reach(net, x)
+
+
+# Devices
+
+class Mos:
+    """One PCell transistor, with its gate contact and via pads for the channel stubs."""
+
+    def __init__(self, name, model, drain, gate, source, w, l, ng=1):
+        self.name, self.model = name, model
+        self.drain, self.gate, self.source = drain, gate, source
+        self.w, self.l, self.ng = w, l, ng
+        self.finger = round(w / ng, 3)
+        self.hv = model.endswith("HV")
+
+    def width(self):
+        return self.ng * (self.l + 0.38) + 0.3
+
+    def place(self, core, x, y, facing):
+        params = {"w": "%gu" % self.w, "l": "%gu" % self.l, "ng": "%d" % self.ng}
+        cell = core.pcell(self.model, params, x, y, facing < 0)
+        self.x = x
+        strips = [x + (left + right) / 2 for left, _, right, _ in core.shapes(cell, "metal1")]
+        fingers = [(x + left, x + right) for left, _, right, _ in core.shapes(cell, "gatpoly")]
+        if len(strips) != self.ng + 1 or len(fingers) != self.ng:
+            raise RuntimeError("%s: PCell drew %d strips and %d gates" % (self.name, len(strips), len(fingers)))
+
+        def at(offset):
+            return y + facing * offset
+
+        # Gate bar and contact beyond the active area
+        centre = (fingers[0][0] + fingers[0][1]) / 2
+        core.rect("gatpoly", min(fingers[0][0], centre - 0.15), at(-0.49), max(fingers[-1][1], centre + 0.15), at(-0.16))
+        core.rect("cont", centre - 0.08, at(-0.42), centre + 0.08, at(-0.26))
+        core.rect("metal1", centre - 0.155, at(-0.495), centre + 0.155, at(-0.185))
+        core.cut(1, centre, at(-0.34))
+        self.gate_pin = (centre, at(-0.34))
+
+        # Via pads at the far end of each diffusion strip
+        self.strip_pins = []
+        for index, strip in enumerate(strips):
+            extra = 0.14 if self.finger < 1.0 else 0.0
+            core.rect("metal1", strip - 0.105, at(self.finger - 0.29), strip + 0.105, at(self.finger + extra))
+            core.cut(1, strip, at(self.finger - 0.145))
+            net = self.source if index % 2 == 0 else self.drain
+            self.strip_pins.append((net, strip, at(self.finger - 0.145)))
+
+
+class Ring:
+    """A guard ring of tap PCells with a Metal1 loop over it."""
+
+    def __init__(self, ntap):
+        self.ntap = ntap
+        self.width = 1.0 if ntap else 0.78
+
+    def draw(self, core, x1, y1, x2, y2):
+        t = self.width
+        name = "ntap1" if self.ntap else "ptap1"
+        across = {"w": "%gu" % round(x2 - x1, 3), "l": "%gu" % t}
+        along = {"w": "%gu" % t, "l": "%gu" % round(y2 - y1 - 2 * t, 3)}
+        core.pcell(name, across, x1, y1)
+        core.pcell(name, across, x1, y2 - t)
+        core.pcell(name, along, x1, y1 + t)
+        core.pcell(name, along, x2 - t, y1 + t)
+        edge = 0.03 if self.ntap else 0.09
+        for box in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)):
+            core.rect("metal1", box[0] + edge, box[1] + edge, box[2] - edge, box[3] - edge)
+        self.box = (x1, y1, x2, y2)
+
+    def tie(self, core, channel, net, below):
+        """Stub from the ring's lower or upper left corner to the net's track."""
+        x1, y1, x2, y2 = self.box
+        x = x1 + self.width / 2
+        y = y1 + self.width / 2 if below else y2 - self.width / 2
+        core.cut(1, x, y)
+        channel.attach(net, x, y)
+
+
+class Group:
+    """Transistors of one well or substrate region inside their own guard ring."""
+
+    def __init__(self, devices, tie, well=False):
+        self.devices = devices
+        self.tie = tie
+        self.well = well
+        self.hv = any(device.hv for device in devices)
+        self.ring = Ring(well)
+        self.clear = 1.0 if well else 0.6
+
+    def width(self):
+        inner = sum(device.width() for device in self.devices) + GAP * (len(self.devices) - 1)
+        return inner + 2 * (self.clear + self.ring.width)
+
+    def depth(self):
+        tallest = max(device.finger for device in self.devices)
+        return tallest + 0.18 + 0.495 + 2 * (self.clear + self.ring.width)
+
+    def place(self, core, x, y, facing):
+        """Place at x with the ring's outer edge on the gate side at y."""
+        base = y + facing * (self.ring.width + self.clear + 0.495)
+        cursor = x + self.ring.width + self.clear
+        for device in self.devices:
+            device.place(core, cursor, base, facing)
+            cursor += device.width() + GAP
+        x1, x2 = x, x + self.width()
+        y1, y2 = sorted((y, y + facing * self.depth()))
+        self.ring.draw(core, x1, y1, x2, y2)
+
+        tallest = max(device.finger for device in self.devices)
+        if self.well:
+            margin = 0.62 if self.hv else 0.24
+            core.rect("nwell", x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+            reach = 0.4 if self.hv else 0.3
+            low, high = sorted((base - facing * reach, base + facing * (tallest + reach)))
+            core.rect("psd", self.devices[0].x - 0.3, low, cursor - GAP + 0.3, high)
+        if self.hv:
+            core.rect("tgo", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+
+
+class Row:
+    """Groups side by side; gates face one channel and diffusions the other."""
+
+    def __init__(self, groups, spacing=1.0):
+        self.groups = groups
+        self.spacing = spacing
+
+    def depth(self):
+        return max(group.depth() for group in self.groups)
+
+    def width(self):
+        return sum(group.width() for group in self.groups) + self.spacing * (len(self.groups) - 1)
+
+    def channel_nets(self, facing):
+        devices = [device for group in self.groups for device in group.devices]
+        gates = ordered(device.gate for device in devices)
+        diffusions = ordered([net for device in devices for net in (device.source, device.drain)] +
+                             [group.tie for group in self.groups])
+        return (gates, diffusions) if facing > 0 else (diffusions, gates)
+
+    def place(self, core, x, y, facing, gates, diffusions):
+        """y is the row's edge on the gate side; facing +1 puts the diffusions above."""
+        cursor = x
+        for group in self.groups:
+            group.place(core, cursor, y, facing)
+            cursor += group.width() + self.spacing
+            for device in group.devices:
+                gates.attach(device.gate, *device.gate_pin)
+                for net, sx, sy in device.strip_pins:
+                    diffusions.attach(net, sx, sy)
+            group.ring.tie(core, diffusions, group.tie, facing < 0)
+        self.right = cursor - self.spacing
+
+
+class CellRow:
+    """Kit gates in a row inside a substrate ring; inputs face the channel below, outputs the one above."""
+
+    CLEAR = 0.8
+    FILL = "sg13g2_fill_2"
+
+    def __init__(self, cells, power, ground):
+        self.cells = cells
+        self.power, self.ground = power, ground
+        self.ring = Ring(False)
+
+    def depth(self):
+        return 3.78 + 2 * (self.CLEAR + self.ring.width)
+
+    def channel_nets(self, facing):
+        inputs = [net for _, nets in self.cells for pin, net in nets.items() if pin not in OUTPUTS]
+        outputs = [net for _, nets in self.cells for pin, net in nets.items() if pin in OUTPUTS]
+        return ordered(inputs + [self.ground]), ordered(outputs + [self.power])
+
+    def place(self, core, x, y, facing, below, above):
+        if facing < 0:
+            raise RuntimeError("kit gates are placed unflipped")
+        base = y + self.ring.width + self.CLEAR
+        cursor = x + self.ring.width + self.CLEAR
+        fill, _ = core.stdcell(self.FILL, cursor, base)
+        rails = cursor + fill / 2
+        cursor += fill
+        for name, nets in self.cells:
+            width, pins = core.stdcell(name, cursor, base)
+            for pin, net in nets.items():
+                if pin in ("VDD", "VSS"):
+                    continue
+                box = pins[pin]
+                centre = box.center()
+                if pin in OUTPUTS:
+                    point = (centre.x, box.top - 0.2)
+                    if box.width() > box.height():
+                        point = (box.right - 0.2, centre.y)
+                    core.cut(1, *point)
+                    above.attach(net, *point)
+                else:
+                    core.cut(1, centre.x, centre.y)
+                    below.attach(net, centre.x, centre.y)
+            cursor += width
+        fill, _ = core.stdcell(self.FILL, cursor, base)
+        cursor += fill
+        x2 = cursor + self.CLEAR + self.ring.width
+        self.ring.draw(core, x, y, x2, y + self.depth())
+        core.cut(1, rails, base)
+        below.attach(self.ground, rails, base)
+        core.cut(1, rails, base + 3.78)
+        above.attach(self.power, rails, base + 3.78)
+        self.ring.tie(core, below, self.ground, True)
+        self.right = x2
+
+
+class Mim:
+    """A cap_cmim PCell with a TopMetal1 lead to a Metal5 island and Metal4 points for both plates."""
+
+    LEAD = 1.64
+
+    def __init__(self, name, top, bottom, w, l):
+        self.name, self.top_net, self.bottom_net = name, top, bottom
+        self.w, self.l = w, l
+
+    def place(self, core, x, y, side):
+        """side is the direction of the top-plate lead: 1 right, -1 left."""
+        core.pcell("cmim", {"w": "%gu" % self.w, "l": "%gu" % self.l}, x, y)
+        centre_y = y + self.l / 2
+        edge = x + self.w if side > 0 else x
+        island = edge + side * 1.2
+        inner = x + 0.15 if side > 0 else x + self.w - 0.15
+        core.rect("topmetal1", inner, centre_y - self.LEAD / 2, island + side * 0.63, centre_y + self.LEAD / 2)
+        core.rect("topvia1", island - 0.21, centre_y - 0.21, island + 0.21, centre_y + 0.21)
+        core.rect("metal5", island - 0.31, centre_y - 0.31, island + 0.31, centre_y + 0.31)
+        core.rect("via4", island - 0.095, centre_y - 0.095, island + 0.095, centre_y + 0.095)
+        self.top_pin = (island, centre_y)
+
+        # Bottom plate: a via in the Metal5 margin on the far side
+        far = (x - 0.3) if side > 0 else (x + self.w + 0.3)
+        core.rect("via4", far - 0.095, centre_y - 0.095, far + 0.095, centre_y + 0.095)
+        self.bottom_pin = (far, centre_y)
+        self.box = (x - 0.6, y - 0.6, x + self.w + 0.6, y + self.l + 0.6)
+
+    def connect(self, core, top_channel, bottom_channel):
+        x, y = self.top_pin
+        core.rect("metal4", x - HALF, y - CAP, x + HALF, y + CAP)
+        top_channel.drop(self.top_net, x, y)
+        x, y = self.bottom_pin
+        bottom_channel.drop(self.bottom_net, x, y)
+
+
+class MimRing:
+    """Unit capacitors in a row, ringed by shorted dummies of the same size on one Metal5 sheet.
+
+    The units' top plates are joined on TopMetal1 and leave through the gap beside the last unit.
+    """
+
+    GAP = 4.2
+    BORDER = 2.0
+    LEAD = 1.64
+
+    def __init__(self, units, ground):
+        self.units = units
+        self.ground = ground
+        self.w, self.l = units[0].w, units[0].l
+        if any((unit.w, unit.l) != (self.w, self.l) for unit in units):
+            raise RuntimeError("unit capacitors differ in size")
+
+    def size(self):
+        columns = len(self.units) + 2
+        return (2 * self.BORDER + columns * self.w + (columns - 1) * self.GAP,
+                2 * self.BORDER + 3 * self.l + 2 * self.GAP)
+
+    def place(self, core, x, y, down):
+        width, height = self.size()
+
+        def at(value):
+            return y + (height - value if down else value)
+
+        def box(layer, x1, y1, x2, y2):
+            core.rect(layer, x1, at(y1), x2, at(y2))
+
+        pitch_x, pitch_y = self.w + self.GAP, self.l + self.GAP
+        count = len(self.units)
+        for column in range(count + 2):
+            for row in range(3):
+                left = x + self.BORDER + column * pitch_x
+                bottom = self.BORDER + row * pitch_y
+                lower = min(at(bottom), at(bottom + self.l))
+                core.pcell("cmim", {"w": "%gu" % self.w, "l": "%gu" % self.l}, left, lower)
+                if row == 1 and 1 <= column <= count:
+                    continue
+                # Short each dummy: a TopMetal1 tab out to a TopVia1 on the sheet
+                centre_x, centre_y = left + self.w / 2, bottom + self.l / 2
+                if row == 1:
+                    side = -1 if column == 0 else 1
+                    edge = left if side < 0 else left + self.w
+                    box("topmetal1", centre_x, centre_y - self.LEAD / 2, edge + side * 1.85, centre_y + self.LEAD / 2)
+                    box("topvia1", edge + side * 1.2 - 0.21, centre_y - 0.21, edge + side * 1.2 + 0.21, centre_y + 0.21)
+                else:
+                    side = -1 if row == 0 else 1
+                    edge = bottom if side < 0 else bottom + self.l
+                    box("topmetal1", centre_x - self.LEAD / 2, centre_y, centre_x + self.LEAD / 2, edge + side * 1.85)
+                    box("topvia1", centre_x - 0.21, edge + side * 1.2 - 0.21, centre_x + 0.21, edge + side * 1.2 + 0.21)
+
+        # Sheet of Metal5 under everything but the lead's slot
+        middle = self.BORDER + pitch_y + self.l / 2
+        slot_left = x + self.BORDER + count * pitch_x + self.w + 0.6
+        slot_right = slot_left + self.GAP - 1.2
+        lane = (slot_left + slot_right) / 2
+        box("metal5", x, 0, slot_left, height)
+        box("metal5", slot_right, 0, x + width, height)
+        box("metal5", slot_left, 0, slot_right, middle - self.LEAD / 2 - 0.6)
+
+        # Lead from the units to an island beyond the sheet
+        first = x + self.BORDER + pitch_x + self.w / 2
+        box("topmetal1", first, middle - self.LEAD / 2, lane + self.LEAD / 2, middle + self.LEAD / 2)
+        island = height + 0.8
+        box("topmetal1", lane - self.LEAD / 2, middle - self.LEAD / 2, lane + self.LEAD / 2, island + 0.63)
+        box("topvia1", lane - 0.21, island - 0.21, lane + 0.21, island + 0.21)
+        box("metal5", lane - 0.31, island - 0.31, lane + 0.31, island + 0.31)
+        core.cut(4, lane, at(island))
+        self.top_pin = (lane, at(island))
+        core.cut(4, x + 1.0, at(1.0))
+        self.bottom_pin = (x + 1.0, at(1.0))
+
+    def connect(self, core, top_channel, bottom_channel):
+        x, y = self.top_pin
+        core.rect("metal4", x - HALF, y - CAP, x + HALF, y + CAP)
+        top_channel.drop(self.units[0].top_net, x, y)
+        x, y = self.bottom_pin
+        core.rect("metal4", x - HALF, y - CAP, x + HALF, y + CAP)
+        bottom_channel.drop(self.ground, x, y)
+
+
+class Serpentine:
+    """Equal rppd strips joined head to head in netlist order, with a shorted dummy strip at each end."""
+
+    PITCH = 2.0
+    CLEAR = 0.8
+
+    def __init__(self, strips, ground):
+        self.strips = strips
+        self.ground = ground
+        self.w, self.l = strips[0][1], strips[0][2]
+        if any((w, l) != (self.w, self.l) for _, w, l, _ in strips):
+            raise RuntimeError("resistor strips differ in size")
+        self.ring = Ring(False)
+
+    def size(self):
+        count = len(self.strips) + 2
+        inner = (count - 1) * self.PITCH + self.w
+        return inner + 2 * (self.CLEAR + 0.2 + self.ring.width), self.l + 2 * (0.61 + 0.6 + self.ring.width)
+
+    def place(self, core, x, y):
+        width, height = self.size()
+        self.ring.draw(core, x, y, x + width, y + height)
+        left = x + self.ring.width + self.CLEAR + 0.2
+        bottom = y + self.ring.width + 0.6 + 0.61
+        heads = {}
+        count = len(self.strips) + 2
+        for index in range(count):
+            core.pcell("rppd", {"w": "%gu" % self.w, "l": "%gu" % self.l, "b": "0"}, left + index * self.PITCH, bottom)
+            for side, level in ((0, bottom - 0.28), (1, bottom + self.l + 0.28)):
+                heads[(index, side)] = (left + index * self.PITCH, level)
+
+        # Give each head its net so that consecutive strips share a side
+        nets = {}
+        for number, (_, _, _, (a, b)) in enumerate(self.strips):
+            index = number + 1
+            if number == 0:
+                following = self.strips[1][3] if len(self.strips) > 1 else ()
+                shared, free = (a, b) if a in following else (b, a)
+                nets[(index, 1)], nets[(index, 0)] = shared, free
+            else:
+                previous = nets[(index - 1, 0)] if nets[(index - 1, 0)] in (a, b) else nets[(index - 1, 1)]
+                side = 0 if nets[(index - 1, 0)] == previous else 1
+                nets[(index, side)] = previous
+                nets[(index, 1 - side)] = b if previous == a else a
+        for side in (0, 1):
+            nets[(0, side)] = nets[(count - 1, side)] = self.ground
+
+        # Join heads of the same net side by side, and the dummies to the ring
+        for index in range(count - 1):
+            for side in (0, 1):
+                if nets[(index, side)] == nets[(index + 1, side)]:
+                    hx, hy = heads[(index, side)]
+                    core.rect("metal1", hx + 0.02, hy - 0.15, hx + self.PITCH + self.w - 0.02, hy + 0.15)
+        for index in (0, count - 1):
+            for side in (0, 1):
+                hx, hy = heads[(index, side)]
+                outer = x + self.ring.width / 2 if index == 0 else x + width - self.ring.width / 2
+                core.rect("metal1", min(outer, hx + 0.02), hy - 0.15, max(outer, hx + self.w - 0.02), hy + 0.15)
+        self.free = [(nets[key], heads[key][0] + self.w / 2, heads[key][1]) for key in heads
+                     if nets[key] != self.ground and sum(1 for other in heads if nets[other] == nets[key]) == 1]
+        self.corner = (x + self.ring.width / 2, y + self.ring.width / 2)
+
+
+class Block:
+    """One instance of a subcircuit: its devices from the netlist, with nets named through its ports."""
+
+    def __init__(self, core, netlist, subckt, name, nets):
+        self.core = core
+        self.name = name
+        definition = netlist[subckt]
+        self.ports = dict(zip(definition["ports"], nets))
+        self.definition = definition
+        self.placed = set()
+
+    def net(self, local):
+        return self.ports.get(local, "%s_%s" % (self.name, local))
+
+    def nets(self, *locals):
+        return [self.net(local) for local in locals]
+
+    def entry(self, name):
+        if name in self.placed:
+            raise RuntimeError("%s.%s is placed twice" % (self.name, name))
+        self.placed.add(name)
+        return self.definition["devices"][name]
+
+    def mos(self, name, ng=1, split=1):
+        model, (drain, gate, source, _), params = self.entry(name)
+        w, l = microns(params["w"]), microns(params["l"])
+        if "m" in params:
+            raise RuntimeError("%s.%s: m is not drawn" % (self.name, name))
+        return [Mos("%s.%s" % (self.name, name), MODELS[model], self.net(drain), self.net(gate), self.net(source),
+                    round(w / split, 3), l, ng) for _ in range(split)]
+
+    def row(self, names, fingers=None):
+        fingers = fingers or {}
+        devices = []
+        for name in names.split():
+            devices += self.mos(name, fingers.get(name, 1))
+        return devices
+
+    def cap(self, name):
+        model, (top, bottom), params = self.entry(name)
+        if model != "cap_cmim":
+            raise RuntimeError("%s.%s is not a cap_cmim" % (self.name, name))
+        return Mim("%s.%s" % (self.name, name), self.net(top), self.net(bottom), microns(params["w"]), microns(params["l"]))
+
+    def resistors(self, names):
+        strips = []
+        for name in names.split():
+            model, nets, params = self.entry(name)
+            if model != "rppd" or params.get("b", "0") != "0":
+                raise RuntimeError("%s.%s is not a straight rppd" % (self.name, name))
+            strips.append((name, microns(params["w"]), microns(params["l"]), tuple(self.nets(*nets[:2]))))
+        return strips
+
+    def gates(self, names):
+        cells = []
+        for name in names.split():
+            model, nets, _ = self.entry(name)
+            pins = STDCELL_PINS[model]
+            cells.append((model, dict(zip(pins, self.nets(*nets)))))
+        return cells
+
+    def finish(self):
+        drawn = {name for name, (model, _, _) in self.definition["devices"].items() if model not in "cr"}
+        missing = drawn - self.placed
+        if missing:
+            raise RuntimeError("%s: not drawn: %s" % (self.name, " ".join(sorted(missing))))
+
+
+STDCELL_PINS = {
+    "sg13g2_and2_1": "X A B", "sg13g2_inv_1": "Y A", "sg13g2_a21oi_1": "Y A1 A2 B1",
+    "sg13g2_nor2_1": "Y A B", "sg13g2_nor3_1": "Y A B C", "sg13g2_nand2_1": "Y A B", "sg13g2_buf_4": "X A",
+}
+STDCELL_PINS = {name: pins.split() + ["VDD", "VSS"] for name, pins in STDCELL_PINS.items()}
+
+
+def ordered(nets):
+    seen = []
+    for net in nets:
+        if net not in seen:
+            seen.append(net)
+    return seen
+
+
+def stack(core, x, y, rows, extra=None):
+    """Rows bottom to top, each between its own channels, so that every channel is fed from one side.
+
+    A transistor row facing up has its gate channel below and its diffusion channel above; one facing
+    down the reverse. A row of kit gates has its inputs below and its outputs above.
+    """
+    cursor = y
+    plan = []
+    channels = []
+    extra = extra or {}
+    for index, (row, facing) in enumerate(rows):
+        first, second = row.channel_nets(facing)
+        below = Channel(core, cursor, ordered(first + extra.get(2 * index, [])))
+        above = Channel(core, cursor + below.height + row.depth(), ordered(second + extra.get(2 * index + 1, [])))
+        plan.append((row, below.y + below.height, facing, below, above))
+        channels += [below, above]
+        cursor = above.y + above.height
+    for row, row_y, facing, below, above in plan:
+        if facing > 0:
+            row.place(core, x, row_y, 1, below, above)
+        else:
+            row.place(core, x, row_y + row.depth(), -1, above, below)
+    return cursor, channels
+
+
+def beside(core, caps, x, y, channel):
+    """Capacitors left to right from x, both plates dropped to a channel below them."""
+    for cap in caps:
+        cap.place(core, x + 0.6, y + 0.6, 1)
+        cap.connect(core, channel, channel)
+        x = cap.box[2] + 2.5
+    return x
+
+
+# Blocks
+
+def level_shifter(core, netlist, name, nets, x, y):
+    block = Block(core, netlist, "level_shifter", name, nets)
+    lower = Row([Group(block.row("xni xn1 xn2"), block.net("vss")),
+                 Group(block.row("xc1 xc2 xf1"), block.net("vss"))])
+    upper = Row([Group(block.row("xpi"), block.net("vdds"), well=True),
+                 Group(block.row("xp1 xp2"), block.net("vddh"), well=True)], spacing=4.0)
+    top, _ = stack(core, x, y, [(lower, 1), (upper, -1)])
+    block.finish()
+    return top, x + max(lower.width(), upper.width())
+
+
+def anode_frontend(core, netlist, name, nets, x, y):
+    block = Block(core, netlist, "anode_frontend", name, nets)
+    fingers = {"xnr": 8, "xnb2": 2, "xpb2": 4}
+    lower = Row([Group(block.row("xnq xng1 xnd1 xnd2 xnd3 xnd4 xnp1 xnp2 xno1 xno2 xnb1 xnb2 xnr", fingers),
+                       block.net("vss"))])
+    upper = Row([Group(block.row("xpg1 xpg xpd1 xpd2 xpd3 xpd4 xpp1 xpp2 xpo1 xpo2 xpb1 xpb2", fingers),
+                       block.net("vddh"), well=True)])
+    top, channels = stack(core, x, y, [(lower, 1), (upper, -1)])
+    right = x + max(lower.width(), upper.width())
+    right = beside(core, [block.cap("xcd1"), block.cap("xcd2")], right + 1.0, channels[1].y + channels[1].height, channels[1])
+    block.finish()
+    return top, right
+
+
+def discriminator(core, netlist, name, nets, x, y):
+    block = Block(core, netlist, "discriminator", name, nets)
+    lower = Row([Group(block.row("xn6"), block.net("vss")),
+                 Group(block.row("xn1 xn2 xn3 xn4 xn5"), block.net("vss"))])
+    upper = Row([Group(block.row("xp6"), block.net("vdds"), well=True),
+                 Group(block.row("xp5"), block.net("vdds"), well=True),
+                 Group(block.row("xp1 xp2 xp4"), block.net("vddh"), well=True)], spacing=4.0)
+    top, _ = stack(core, x, y, [(lower, 1), (upper, -1)])
+    block.finish()
+    return top, x + max(lower.width(), upper.width())
+
+
+def holdoff_timer(core, netlist, name, nets, x, y):
+    block = Block(core, netlist, "holdoff_timer", name, nets)
+    net = block.net
+
+    # Comparator pair in common centroid, with shorted dummies at both ends
+    first_a, first_b = block.mos("xcp1", split=2)
+    second_a, second_b = block.mos("xcp2", split=2)
+    dummies = [Mos("%s.dummy%d" % (name, index), first_a.model, net("icmp"), net("icmp"), net("icmp"), first_a.w, first_a.l)
+               for index in range(2)]
+    pair = [dummies[0], first_a, second_a, second_b, first_b, dummies[1]]
+
+    nmos = Row([Group(block.row("xnoa xnob xnda xnra xcn1 xcn2 xcn3 xnrs"), net("vss"))])
+    pmos = Row([Group(block.row("xpoa xpob xpda xpra xcp3"), net("vdds"), well=True),
+                Group(pair, net("icmp"), well=True)], spacing=4.0)
+    cells = CellRow(block.gates("xen xenb xdb xa1 xa2 xab xq1 xq2 xqb xr1 xr2 xrb xre xo1 xo2 xpb xcmp"),
+                    net("vdds"), net("vss"))
+    top, channels = stack(core, x, y, [(nmos, 1), (pmos, -1), (cells, 1)], extra={3: [net("ith")]})
+    gate_channel = channels[3]
+    right = x + max(nmos.width(), pmos.width(), cells.right - x)
+
+    # Threshold resistor beside the rows
+    serpentine = Serpentine(block.resistors(" ".join("xth%d" % index for index in range(1, 13))), net("vss"))
+    serpentine.place(core, right + 3.0, y)
+    for head_net, hx, hy in serpentine.free:
+        rise(core, hx, hy, 1)
+        gate_channel.drop(head_net, hx, hy)
+    rise(core, *serpentine.corner, 1)
+    gate_channel.drop(net("vss"), *serpentine.corner)
+    width, height = serpentine.size()
+    outer = right + 3.0 + width
+
+    # Delay capacitors
+    outer = beside(core, [block.cap("xcoa"), block.cap("xcda"), block.cap("xcra")], outer + 3.0,
+                   channels[1].y + channels[1].height, channels[1])
+
+    # Ramp capacitor in its dummy ring, and the threshold capacitor, above the rows
+    ramp = MimRing([block.cap("xch")], net("vss"))
+    ring_width, ring_height = ramp.size()
+    ramp.place(core, x, top + 3.0, True)
+    ramp.connect(core, gate_channel, gate_channel)
+    threshold = block.cap("xcth")
+    threshold.place(core, x + ring_width + 3.0, top + 3.6, 1)
+    threshold.connect(core, gate_channel, gate_channel)
+
+    block.finish()
+    return top + 3.0 + ring_height, max(outer, threshold.box[2])
+
+
+BUILDERS = {"level_shifter": level_shifter, "anode_frontend": anode_frontend, "discriminator": discriminator,
+            "holdoff_timer": holdoff_timer}
+
+
+def spad_core(core, netlist):
+    instances = netlist["spad_core"]["devices"]
+    placed = set()
+
+    def build(name, x, y):
+        subckt, nets, _ = instances[name]
+        print("placing %s (%s)" % (name, subckt))
+        placed.add(name)
+        return BUILDERS[subckt](core, netlist, name, nets, x, y)
+
+    # Blocks bottom to top: hv front end, discriminator, shifters, timer
+    top, _ = build("xfront", 0, 0)
+    top, _ = build("xdisc", 0, top + 2.0)
+    shifter_top, right = build("xshift_gate", 0, top + 2.0)
+    other_top, _ = build("xshift_rch", right + 4.0, top + 2.0)
+    build("xtimer", 0, max(shifter_top, other_top) + 2.0)
+
+    missing = set(instances) - placed
+    if missing:
+        raise RuntimeError("spad_core: not drawn: %s" % " ".join(sorted(missing)))
+
+
+def main():
+    netlist_path = globals().get("netlist", os.path.join("spice", "spad_core.spice"))
+    target = globals().get("block", "spad_core")
+    output = globals().get("out", os.path.join("build", "gds", target + ".gds"))
+    netlist = read_netlist(netlist_path)
+    core = Core(target)
+    ports = netlist[target]["ports"]
+    if target == "spad_core":
+        spad_core(core, netlist)
+    else:
+        print("placing %s alone" % target)
+        BUILDERS[target](core, netlist, "x", ports, 0, 0)
+
+    print("joining tracks")
+    join_tracks(core)
+    for channel in core.channels:
+        channel.draw()
+    core.check()
+
+    # Pins on the lowest track of each port
+    for net in ports:
+        holding = [channel for channel in core.channels if net in channel.spans]
+        if not holding:
+            raise RuntimeError("port %s is not drawn" % net)
+        channel = min(holding, key=lambda c: c.y)
+        core.label(net, "metal3", channel.spans[net][0], channel.track(net))
+
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    core.layout.write(output)
+    box = core.top.dbbox()
+    print("wrote %s, %.1f x %.1f um" % (output, box.width(), box.height()))
+
+
+main()
