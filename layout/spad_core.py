@@ -82,6 +82,7 @@ class Core:
         self.stubs = []
         self.jumpers = []
         self.channels = []
+        self.quiet = set()
         self.library = None
 
     def rect(self, layer, x1, y1, x2, y2):
@@ -143,10 +144,15 @@ class Core:
         self.rect("metal4", x - HALF, low, x + HALF, high)
         self.jumpers.append((net, x, low, high))
 
-    def free(self, x, y1, y2):
+    def free(self, net, x, y1, y2):
         low, high = min(y1, y2) - CAP - SPACE, max(y1, y2) + CAP + SPACE
-        return all(abs(other - x) > WIRE + SPACE - 0.001 or top < low or bottom > high
-                   for _, other, bottom, top in self.jumpers)
+        for other_net, other, bottom, top in self.jumpers:
+            clearance = WIRE + SPACE
+            if other_net != net and (net in self.quiet or other_net in self.quiet):
+                clearance = WIRE + 1.0
+            if abs(other - x) < clearance - 0.001 and top >= low and bottom <= high:
+                return False
+        return True
 
     def check(self):
         for wires, layer in ((self.stubs, "Metal2"), (self.jumpers, "Metal4")):
@@ -171,7 +177,15 @@ class Channel:
     def __init__(self, core, y, nets):
         self.core = core
         self.y = y
-        self.nets = list(nets)
+        self.nets = []
+        for net in nets:
+            # Keep an empty track on each side of a quiet net
+            if net in core.quiet:
+                if self.nets and self.nets[-1] is not None:
+                    self.nets.append(None)
+                self.nets += [net, None]
+            else:
+                self.nets.append(net)
         self.height = 2 * MARGIN + (len(self.nets) - 1) * PITCH
         self.spans = {}
         core.channels.append(self)
@@ -230,7 +244,7 @@ def join_tracks(core):
             near = (low + high) / 2 if low <= high else (first.spans[net][0] + second.spans[net][1]) / 2
             for step in range(2000):
                 x = near + (step + 1) // 2 * PITCH * (1 if step % 2 else -1)
-                if core.free(x, y1, y2):
+                if core.free(net, x, y1, y2):
                     break
             else:
                 raise RuntimeError("no column for %s" % net)
@@ -500,6 +514,10 @@ class MimRing:
         if any((unit.w, unit.l) != (self.w, self.l) for unit in units):
             raise RuntimeError("unit capacitors differ in size")
 
+    def lane(self):
+        """Offset of the lead's lane from the sheet's left edge."""
+        return self.BORDER + self.w + self.GAP / 2
+
     def size(self):
         columns = len(self.units) + 2
         return (2 * self.BORDER + columns * self.w + (columns - 1) * self.GAP,
@@ -539,7 +557,7 @@ class MimRing:
 
         # Sheet of Metal5 under everything but the lead's slot
         middle = self.BORDER + pitch_y + self.l / 2
-        slot_left = x + self.BORDER + count * pitch_x + self.w + 0.6
+        slot_left = x + self.BORDER + self.w + 0.6
         slot_right = slot_left + self.GAP - 1.2
         lane = (slot_left + slot_right) / 2
         box("metal5", x, 0, slot_left, height)
@@ -547,8 +565,8 @@ class MimRing:
         box("metal5", slot_left, 0, slot_right, middle - self.LEAD / 2 - 0.6)
 
         # Lead from the units to an island beyond the sheet
-        first = x + self.BORDER + pitch_x + self.w / 2
-        box("topmetal1", first, middle - self.LEAD / 2, lane + self.LEAD / 2, middle + self.LEAD / 2)
+        last = x + self.BORDER + count * pitch_x + self.w / 2
+        box("topmetal1", lane - self.LEAD / 2, middle - self.LEAD / 2, last, middle + self.LEAD / 2)
         island = height + 0.8
         box("topmetal1", lane - self.LEAD / 2, middle - self.LEAD / 2, lane + self.LEAD / 2, island + 0.63)
         box("topvia1", lane - 0.21, island - 0.21, lane + 0.21, island + 0.21)
@@ -723,10 +741,17 @@ def stack(core, x, y, rows, extra=None):
     plan = []
     channels = []
     extra = extra or {}
+
+    def near_row(nets, last):
+        # Quiet nets take the track next to the row, for the shortest stubs
+        quiet = [net for net in nets if net in core.quiet]
+        others = [net for net in nets if net not in core.quiet]
+        return others + quiet if last else quiet + others
+
     for index, (row, facing) in enumerate(rows):
         first, second = row.channel_nets(facing)
-        below = Channel(core, cursor, ordered(first + extra.get(2 * index, [])))
-        above = Channel(core, cursor + below.height + row.depth(), ordered(second + extra.get(2 * index + 1, [])))
+        below = Channel(core, cursor, near_row(ordered(first + extra.get(2 * index, [])), True))
+        above = Channel(core, cursor + below.height + row.depth(), near_row(ordered(second + extra.get(2 * index + 1, [])), False))
         plan.append((row, below.y + below.height, facing, below, above))
         channels += [below, above]
         cursor = above.y + above.height
@@ -789,6 +814,7 @@ def discriminator(core, netlist, name, nets, x, y):
 def holdoff_timer(core, netlist, name, nets, x, y):
     block = Block(core, netlist, "holdoff_timer", name, nets)
     net = block.net
+    core.quiet.update([net("ir"), net("ith")])
 
     # Comparator pair in common centroid, with shorted dummies at both ends
     first_a, first_b = block.mos("xcp1", split=2)
@@ -797,41 +823,47 @@ def holdoff_timer(core, netlist, name, nets, x, y):
                for index in range(2)]
     pair = [dummies[0], first_a, second_a, second_b, first_b, dummies[1]]
 
-    nmos = Row([Group(block.row("xnoa xnob xnda xnra xcn1 xcn2 xcn3 xnrs"), net("vss"))])
-    pmos = Row([Group(block.row("xpoa xpob xpda xpra xcp3"), net("vdds"), well=True),
-                Group(pair, net("icmp"), well=True)], spacing=4.0)
+    # Kit gates, then the analog rows with the comparator's gates in the top channel
     cells = CellRow(block.gates("xen xenb xdb xa1 xa2 xab xq1 xq2 xqb xr1 xr2 xrb xre xo1 xo2 xpb xcmp"),
                     net("vdds"), net("vss"))
-    top, channels = stack(core, x, y, [(nmos, 1), (pmos, -1), (cells, 1)], extra={3: [net("ith")]})
-    gate_channel = channels[3]
+    nmos = Row([Group(block.row("xnoa xnob xnda xnra xcn3 xcn1 xcn2"), net("vss"))])
+    pmos = Row([Group(block.row("xpoa xpob xpda xpra xcp3"), net("vdds"), well=True),
+                Group(pair, net("icmp"), well=True),
+                Group(block.row("xnrs"), net("vss"))], spacing=4.0)
+    top, channels = stack(core, x, y, [(cells, 1), (nmos, 1), (pmos, -1)], extra={5: [net("ith")]})
+    gates, delays = channels[5], channels[3]
     right = x + max(nmos.width(), pmos.width(), cells.right - x)
+
+    # Ramp capacitor in its dummy ring right above the pair, its lead straight down to the gates
+    ramp = MimRing([block.cap("xch")], net("vss"))
+    centre = (first_a.x + first_b.x + first_b.width()) / 2
+    ramp_x = snap(centre - ramp.lane())
+    ramp.place(core, ramp_x, top + 1.0, True)
+    ramp.connect(core, gates, gates)
+    ring_width, ring_height = ramp.size()
+
+    # Threshold capacitor beside the ring
+    threshold = block.cap("xcth")
+    threshold.place(core, ramp_x + ring_width + 3.0, top + 3.6, 1)
+    threshold.connect(core, gates, gates)
 
     # Threshold resistor beside the rows
     serpentine = Serpentine(block.resistors(" ".join("xth%d" % index for index in range(1, 13))), net("vss"))
-    serpentine.place(core, right + 3.0, y)
+    left = max(right, threshold.box[2] - serpentine.size()[0]) + 3.0
+    serpentine.place(core, left, y)
     for head_net, hx, hy in serpentine.free:
         rise(core, hx, hy, 1)
-        gate_channel.drop(head_net, hx, hy)
+        gates.drop(head_net, hx, hy)
     rise(core, *serpentine.corner, 1)
-    gate_channel.drop(net("vss"), *serpentine.corner)
-    width, height = serpentine.size()
-    outer = right + 3.0 + width
+    delays.drop(net("vss"), *serpentine.corner)
+    outer = left + serpentine.size()[0]
 
     # Delay capacitors
     outer = beside(core, [block.cap("xcoa"), block.cap("xcda"), block.cap("xcra")], outer + 3.0,
-                   channels[1].y + channels[1].height, channels[1])
-
-    # Ramp capacitor in its dummy ring, and the threshold capacitor, above the rows
-    ramp = MimRing([block.cap("xch")], net("vss"))
-    ring_width, ring_height = ramp.size()
-    ramp.place(core, x, top + 3.0, True)
-    ramp.connect(core, gate_channel, gate_channel)
-    threshold = block.cap("xcth")
-    threshold.place(core, x + ring_width + 3.0, top + 3.6, 1)
-    threshold.connect(core, gate_channel, gate_channel)
+                   delays.y + delays.height, delays)
 
     block.finish()
-    return top + 3.0 + ring_height, max(outer, threshold.box[2])
+    return max(top + 1.0 + ring_height, threshold.box[3]), max(outer, threshold.box[2])
 
 
 BUILDERS = {"level_shifter": level_shifter, "anode_frontend": anode_frontend, "discriminator": discriminator,
