@@ -6,9 +6,11 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 .PHONY: all records test tool-tests sequencer-bench signoff clean
 
-all: build/wake_sequencer.spice records
+all: build/wake_sequencer.spice build/gds/spad_core.gds records
 
 # Sequencer netlist
 build/wake_sequencer.v: rtl/wake_sequencer.sv synth/wake_sequencer.tcl
@@ -17,6 +19,13 @@ build/wake_sequencer.v: rtl/wake_sequencer.sv synth/wake_sequencer.tcl
 
 build/wake_sequencer.spice: build/wake_sequencer.v tools/verilog_to_spice.tcl
 	tclsh tools/verilog_to_spice.tcl $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# Core layout and its snapshot
+build/gds/spad_core.gds: layout/spad_core.py $(wildcard spice/*.spice)
+	$(KLAYOUT) -r layout/spad_core.py
+
+doc/spad_core_layout.png: build/gds/spad_core.gds layout/snapshot.py
+	$(KLAYOUT) -r layout/snapshot.py
 
 # Stimulus records, checked against a fresh run of their generator
 records:
