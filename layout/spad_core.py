@@ -907,17 +907,23 @@ def main():
 
     print("joining tracks")
     join_tracks(core)
-    for channel in core.channels:
-        channel.draw()
-    core.check()
 
-    # Pins on the lowest track of each port
+    # Pins at the left edge on each port's lowest track; quiet nets are labelled where they lie
+    edge = core.top.dbbox().left - 1.0
+    pins = []
     for net in ports:
         holding = [channel for channel in core.channels if net in channel.spans]
         if not holding:
             raise RuntimeError("port %s is not drawn" % net)
         channel = min(holding, key=lambda c: c.y)
-        core.label(net, "metal3", channel.spans[net][0], channel.track(net))
+        if net not in core.quiet:
+            channel.reach(net, edge + CAP)
+        pins.append((net, channel.spans[net][0], channel.track(net)))
+    for channel in core.channels:
+        channel.draw()
+    core.check()
+    for net, x, y in pins:
+        core.label(net, "metal3", x, y)
 
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     core.layout.write(output)
