@@ -47,28 +47,31 @@ def microns(text):
 
 def read_netlist(path, subckts=None):
     subckts = {} if subckts is None else subckts
-    current = None
+    lines = []
     for line in open(path):
         line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    current = None
+    for line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".include":
-            read_netlist(os.path.join(os.path.dirname(path), words[1]), subckts)
+            read_netlist(os.path.join(os.path.dirname(path), words[1].strip("'\"")), subckts)
         elif keyword == ".subckt":
-            current = {"ports": words[2:], "devices": {}, "order": []}
+            current = {"ports": words[2:], "devices": {}}
             subckts[words[1]] = current
         elif keyword == ".ends":
             current = None
-        elif current is not None:
+        elif current is not None and not keyword.startswith("."):
             params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             plain = [word for word in words[1:] if "=" not in word]
             if keyword.startswith("x"):
                 current["devices"][words[0]] = (plain[-1], plain[:-1], params)
             else:
                 current["devices"][words[0]] = (keyword[0], plain[:2], params)
-            current["order"].append(words[0])
     return subckts
 
 
@@ -266,6 +269,9 @@ class Mos:
         self.w, self.l, self.ng = w, l, ng
         self.finger = round(w / ng, 3)
         self.hv = model.endswith("HV")
+        # The PCells draw no contacts on a narrow finger off the 10 nm grid
+        if self.finger < 0.3 and abs(self.finger * 100 - round(self.finger * 100)) > 1e-6:
+            raise RuntimeError("%s: finger width %g um is off the 10 nm grid" % (name, self.finger))
 
     def width(self):
         return self.ng * (self.l + 0.38) + 0.3
@@ -420,8 +426,12 @@ class CellRow:
         return 3.78 + 2 * (self.CLEAR + self.ring.width)
 
     def channel_nets(self, facing):
-        inputs = [net for _, nets in self.cells for pin, net in nets.items() if pin not in OUTPUTS]
-        outputs = [net for _, nets in self.cells for pin, net in nets.items() if pin in OUTPUTS]
+        for name, nets in self.cells:
+            if (nets["VDD"], nets["VSS"]) != (self.power, self.ground):
+                raise RuntimeError("%s is not on the row's rails" % name)
+        signals = [(pin, net) for _, nets in self.cells for pin, net in nets.items() if pin not in ("VDD", "VSS")]
+        inputs = [net for pin, net in signals if pin not in OUTPUTS]
+        outputs = [net for pin, net in signals if pin in OUTPUTS]
         return ordered(inputs + [self.ground]), ordered(outputs + [self.power])
 
     def place(self, core, x, y, facing, below, above):
@@ -480,12 +490,12 @@ class Mim:
         core.rect("topmetal1", inner, centre_y - self.LEAD / 2, island + side * 0.63, centre_y + self.LEAD / 2)
         core.rect("topvia1", island - 0.21, centre_y - 0.21, island + 0.21, centre_y + 0.21)
         core.rect("metal5", island - 0.31, centre_y - 0.31, island + 0.31, centre_y + 0.31)
-        core.rect("via4", island - 0.095, centre_y - 0.095, island + 0.095, centre_y + 0.095)
+        core.cut(4, island, centre_y)
         self.top_pin = (island, centre_y)
 
         # Bottom plate: a via in the Metal5 margin on the far side
         far = (x - 0.3) if side > 0 else (x + self.w + 0.3)
-        core.rect("via4", far - 0.095, centre_y - 0.095, far + 0.095, centre_y + 0.095)
+        core.cut(4, far, centre_y)
         self.bottom_pin = (far, centre_y)
         self.box = (x - 0.6, y - 0.6, x + self.w + 0.6, y + self.l + 0.6)
 
@@ -500,7 +510,7 @@ class Mim:
 class MimRing:
     """Unit capacitors in a row, ringed by shorted dummies of the same size on one Metal5 sheet.
 
-    The units' top plates are joined on TopMetal1 and leave through the gap beside the last unit.
+    The units' top plates are joined on TopMetal1 and leave through the gap left of the first unit.
     """
 
     GAP = 4.2

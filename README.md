@@ -81,7 +81,7 @@ specification from fresh simulations, and its last line decides: only `SIGNOFF P
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ```
-make          # synthesise the sequencer to kit cells, write its SPICE netlist, check the records
+make          # synthesise the sequencer, write its SPICE netlist, draw the core layout, check the records
 make test     # run the tool tests, then `signoff run` on every configuration in signoff/
 ```
 
@@ -94,7 +94,8 @@ To work on one bench at one corner, run `signoff sim signoff/channel.toml BENCH 
 | spice/ | one subcircuit a file, with the reason for each size beside the device |
 | benches/ | ngspice decks, the shared rig, the wake-up start and the SPAD bench model |
 | rtl/, synth/, tb/ | the sequencer, its Yosys script and its Icarus bench |
+| layout/ | the KLayout script that draws spad_core into build/gds, and its snapshot script |
 | tools/ | stimulus generator, count judge and netlist converter, all Tcl |
-| tests/ | tool tests, and in tests/cases/ the generated records and hand-written judge cases |
-| signoff/ | channel.toml, the locked channel.limits.toml and the pending list |
+| tests/ | tool tests, in tests/cases/ the generated records and hand-written judge cases, and in tests/faults/ the planted faults |
+| signoff/ | channel.toml and core.toml, their locked limits and the pending list |
 | doc/ | design review, design notes and failure notes |
