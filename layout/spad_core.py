@@ -263,9 +263,10 @@ def join_tracks(core):
 class Mos:
     """One PCell transistor, with its gate contact and via pads for the channel stubs."""
 
-    def __init__(self, name, model, drain, gate, source, w, l, ng=1):
+    def __init__(self, name, model, drain, gate, source, w, l, ng=1, bulk=None):
         self.name, self.model = name, model
         self.drain, self.gate, self.source = drain, gate, source
+        self.bulk = bulk
         self.w, self.l, self.ng = w, l, ng
         self.finger = round(w / ng, 3)
         self.hv = model.endswith("HV")
@@ -340,6 +341,9 @@ class Group:
     """Transistors of one well or substrate region inside their own guard ring."""
 
     def __init__(self, devices, tie, well=False):
+        for device in devices:
+            if device.bulk not in (None, tie):
+                raise RuntimeError("%s has its body on %s, not on the ring's %s" % (device.name, device.bulk, tie))
         self.devices = devices
         self.tie = tie
         self.well = well
@@ -682,12 +686,12 @@ class Block:
         return self.definition["devices"][name]
 
     def mos(self, name, ng=1, split=1):
-        model, (drain, gate, source, _), params = self.entry(name)
+        model, (drain, gate, source, bulk), params = self.entry(name)
         w, l = microns(params["w"]), microns(params["l"])
         if "m" in params:
             raise RuntimeError("%s.%s: m is not drawn" % (self.name, name))
         return [Mos("%s.%s" % (self.name, name), MODELS[model], self.net(drain), self.net(gate), self.net(source),
-                    round(w / split, 3), l, ng) for _ in range(split)]
+                    round(w / split, 3), l, ng, self.net(bulk)) for _ in range(split)]
 
     def row(self, names, fingers=None):
         fingers = fingers or {}
@@ -706,8 +710,8 @@ class Block:
         strips = []
         for name in names.split():
             model, nets, params = self.entry(name)
-            if model != "rppd" or params.get("b", "0") != "0":
-                raise RuntimeError("%s.%s is not a straight rppd" % (self.name, name))
+            if model != "rppd" or params.get("b", "0") != "0" or self.net(nets[2]) != self.net("vss"):
+                raise RuntimeError("%s.%s is not a straight rppd on the substrate" % (self.name, name))
             strips.append((name, microns(params["w"]), microns(params["l"]), tuple(self.nets(*nets[:2]))))
         return strips
 
@@ -824,7 +828,7 @@ def discriminator(core, netlist, name, nets, x, y):
 def holdoff_timer(core, netlist, name, nets, x, y):
     block = Block(core, netlist, "holdoff_timer", name, nets)
     net = block.net
-    core.quiet.update([net("ir"), net("ith")])
+    core.quiet.update(block.nets("ir", "ith", "o1", "o2", "c1"))
 
     # Comparator pair in common centroid, with shorted dummies at both ends
     first_a, first_b = block.mos("xcp1", split=2)
@@ -834,9 +838,9 @@ def holdoff_timer(core, netlist, name, nets, x, y):
     pair = [dummies[0], first_a, second_a, second_b, first_b, dummies[1]]
 
     # Kit gates, then the analog rows with the comparator's gates in the top channel
-    cells = CellRow(block.gates("xen xenb xdb xa1 xa2 xab xq1 xq2 xqb xr1 xr2 xrb xre xo1 xo2 xpb xcmp"),
+    cells = CellRow(block.gates("xen xenb xdb xa1 xa2 xab xq1 xq2 xcmp xr1 xr2 xrb xre xo1 xo2 xqb xpb"),
                     net("vdds"), net("vss"))
-    nmos = Row([Group(block.row("xnoa xnob xnda xnra xcn3 xcn1 xcn2"), net("vss"))])
+    nmos = Row([Group(block.row("xnoa xnob xnda xnra xcn1 xcn2 xcn3"), net("vss"))])
     pmos = Row([Group(block.row("xpoa xpob xpda xpra xcp3"), net("vdds"), well=True),
                 Group(pair, net("icmp"), well=True),
                 Group(block.row("xnrs"), net("vss"))], spacing=4.0)
