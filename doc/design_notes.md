@@ -81,3 +81,43 @@ The ramp, threshold and comparator mirrors hang on their own PMOS line (vbm) ins
 reference's vbp, because their 1 pF of gate on vbp slowed the reference's start-up and let the unit
 current overshoot by 30% after REFOK. IR settles to 99% 0.9 to 1.4 us after PD release, which is why
 the short decks start their events at 2 us.
+
+## Core layout
+
+layout/spad_core.py draws spad_core from the kit's PCells and places the kit gates of the hold-off
+timer from the kit's GDS. It takes every device, size and net from the SPICE, so a change of size
+needs no edit of the script, while a new device must be named in its block's row. Each block keeps
+its transistors in groups with a guard ring each: a p+ ring on VSS around NMOS, and an n-well with
+its own n+ ring around PMOS, tied to VDDH, VDDS or, for the comparator's input pair, ICMP. The hv
+groups sit under their own thick-oxide region. Rows lie between channels of Metal3 tracks, Metal2
+stubs join the devices to the tracks, and Metal4 jumpers join the tracks of a net.
+
+The comparator's input pair is common-centroid (ABBA) with a shorted dummy at each end. CH sits in
+a ring of eight shorted dummy units of its own size, right above the pair, and its top plate leaves
+the ring on TopMetal1. RTH is a serpentine of its twelve strips with a shorted dummy strip at each
+end. The ramp, threshold and comparator nodes (ir, ith, o1, o2, c1) get an empty track on each side.
+Port pins are on Metal3 at the left edge, except ir and ith, which are labelled where they lie to
+keep the ramp node short.
+
+`make` writes build/gds/spad_core.gds in about 5 s. `signoff run signoff/core.toml` takes about
+30 s on an idle machine: DRC 16 s, LVS 3 s, extraction 3 s and the planted fault 9 s.
+
+| Figure | Drawn core | Schematic estimate |
+|---|---|---|
+| Size | 107.7 x 196.2 um (21,130 um2) | |
+| Wiring capacitance, whole core | 598 fF | |
+| ir, the ramp node | 11.2 fF | 3 fF |
+| ith | 16.6 fF | 3 fF |
+| anode | 26.1 fF | 80 fF |
+| o1, o2, c1 | 6.4, 5.7, 6.5 fF | 0, 1, 0 fF |
+
+At 0.15 ns per fF the extra 8 fF on the ramp adds about 1.2 ns to t_h. About 2 fF of the 11.2 fF is
+the fringe of CH's own top plate, and about 4 fF is the TopMetal1 lead that leaves the dummy ring.
+
+The drawn blocks lost their wire-load capacitors, because LVS refuses ideal elements, and the
+one-shot's two 4 fF capacitors became cap_cmim of 1.58 um (4.0 fF). channel.toml still simulates the
+block schematics, which now carry no wire load. A run of the deadtime deck at tt (VDDH 3.3 V, vex
+2.25 V) with the extracted core in place of the schematics gave a dead time of 27.5 ns, against 24.5
+to 25.2 ns for the first-cut schematic at tt. Its term measures found no node, because the deck
+probes xcore.xtimer.hold while the extracted netlist names that node xtimer_hold, so signoff voided
+the run. The channel therefore keeps the schematics until the benches probe the extracted names.
