@@ -111,8 +111,10 @@ keep the ramp node short.
 | anode | 26.1 fF | 80 fF |
 | o1, o2, c1 | 6.4, 5.7, 6.5 fF | 0, 1, 0 fF |
 
-At 0.15 ns per fF the extra 8 fF on the ramp adds about 1.2 ns to t_h. About 2 fF of the 11.2 fF is
-the fringe of CH's own top plate, and about 4 fF is the TopMetal1 lead that leaves the dummy ring.
+At 0.15 ns per fF the extra 8 fF on the ramp adds about 1.2 ns to t_h. By the kit's extraction
+coefficients, about 2 fF of the 11.2 fF is the fringe of CH's own top plate, about 3 fF the Metal2 to
+Metal4 wiring to the pair and the reset switch, and most of the rest the TopMetal1 lead that leaves
+the dummy ring.
 
 The drawn blocks lost their wire-load capacitors, because LVS refuses ideal elements, and the
 one-shot's two 4 fF capacitors became cap_cmim of 1.58 um (4.0 fF). channel.toml still simulates the
