@@ -706,6 +706,11 @@ class Block:
             raise RuntimeError("%s.%s is not a cap_cmim" % (self.name, name))
         return Mim("%s.%s" % (self.name, name), self.net(top), self.net(bottom), microns(params["w"]), microns(params["l"]))
 
+    def named(self, model, first=None):
+        """Names, in netlist order, of the unplaced devices of a model, optionally with a given first net."""
+        return " ".join(name for name, (kind, nets, _) in self.definition["devices"].items()
+                        if kind == model and name not in self.placed and (first is None or nets[0] == first))
+
     def resistors(self, names):
         strips = []
         for name in names.split():
@@ -713,7 +718,17 @@ class Block:
             if model != "rppd" or params.get("b", "0") != "0" or self.net(nets[2]) != self.net("vss"):
                 raise RuntimeError("%s.%s is not a straight rppd on the substrate" % (self.name, name))
             strips.append((name, microns(params["w"]), microns(params["l"]), tuple(self.nets(*nets[:2]))))
-        return strips
+
+        # Order the strips along the chain, from an end
+        ends = [strip for strip in strips
+                if any(sum(net in other[3] for other in strips) == 1 for net in strip[3])]
+        chain = [ends[0]] if ends else strips[:1]
+        while len(chain) < len(strips):
+            following = [strip for strip in strips if strip not in chain and set(strip[3]) & set(chain[-1][3])]
+            if not following:
+                raise RuntimeError("%s: resistors %s are not one chain" % (self.name, names))
+            chain.append(following[0])
+        return chain
 
     def gates(self, names):
         cells = []
@@ -724,17 +739,16 @@ class Block:
         return cells
 
     def finish(self):
-        drawn = {name for name, (model, _, _) in self.definition["devices"].items() if model not in "cr"}
+        drawn = {name for name, (model, _, _) in self.definition["devices"].items() if model not in ("c", "r")}
         missing = drawn - self.placed
         if missing:
             raise RuntimeError("%s: not drawn: %s" % (self.name, " ".join(sorted(missing))))
 
 
-STDCELL_PINS = {
-    "sg13g2_and2_1": "X A B", "sg13g2_inv_1": "Y A", "sg13g2_a21oi_1": "Y A1 A2 B1",
-    "sg13g2_nor2_1": "Y A B", "sg13g2_nor3_1": "Y A B C", "sg13g2_nand2_1": "Y A B", "sg13g2_buf_4": "X A",
-}
-STDCELL_PINS = {name: pins.split() + ["VDD", "VSS"] for name, pins in STDCELL_PINS.items()}
+# Pin order of the kit gates' subcircuits
+STDCELL_PINS = {name: pins.split() + ["VDD", "VSS"] for name, pins in (
+    ("sg13g2_and2_1", "X A B"), ("sg13g2_inv_1", "Y A"), ("sg13g2_a21oi_1", "Y A1 A2 B1"),
+    ("sg13g2_nor2_1", "Y A B"), ("sg13g2_nor3_1", "Y A B C"), ("sg13g2_nand2_1", "Y A B"), ("sg13g2_buf_4", "X A"))}
 
 
 def ordered(nets):
@@ -748,8 +762,8 @@ def ordered(nets):
 def stack(core, x, y, rows, extra=None):
     """Rows bottom to top, each between its own channels, so that every channel is fed from one side.
 
-    A transistor row facing up has its gate channel below and its diffusion channel above; one facing
-    down the reverse. A row of kit gates has its inputs below and its outputs above.
+    A transistor row facing up has its gate channel below and its diffusion channel above, and one
+    facing down the reverse. A row of kit gates has its inputs below and its outputs above.
     """
     cursor = y
     plan = []
@@ -808,7 +822,8 @@ def anode_frontend(core, netlist, name, nets, x, y):
                        block.net("vddh"), well=True)])
     top, channels = stack(core, x, y, [(lower, 1), (upper, -1)])
     right = x + max(lower.width(), upper.width())
-    right = beside(core, [block.cap("xcd1"), block.cap("xcd2")], right + 1.0, channels[1].y + channels[1].height, channels[1])
+    caps = [block.cap(name) for name in block.named("cap_cmim").split()]
+    right = beside(core, caps, right + 1.0, channels[1].y + channels[1].height, channels[1])
     block.finish()
     return top, right
 
@@ -849,7 +864,7 @@ def holdoff_timer(core, netlist, name, nets, x, y):
     right = x + max(nmos.width(), pmos.width(), cells.right - x)
 
     # Ramp capacitor in its dummy ring right above the pair, its lead straight down to the gates
-    ramp = MimRing([block.cap("xch")], net("vss"))
+    ramp = MimRing([block.cap(name) for name in block.named("cap_cmim", "ir").split()], net("vss"))
     centre = (first_a.x + first_b.x + first_b.width()) / 2
     ramp_x = snap(centre - ramp.lane())
     ramp.place(core, ramp_x, top + 1.0, True)
@@ -857,12 +872,12 @@ def holdoff_timer(core, netlist, name, nets, x, y):
     ring_width, ring_height = ramp.size()
 
     # Threshold capacitor beside the ring
-    threshold = block.cap("xcth")
+    threshold = block.cap(block.named("cap_cmim", "ith"))
     threshold.place(core, ramp_x + ring_width + 3.0, top + 3.6, 1)
     threshold.connect(core, gates, gates)
 
     # Threshold resistor beside the rows
-    serpentine = Serpentine(block.resistors(" ".join("xth%d" % index for index in range(1, 13))), net("vss"))
+    serpentine = Serpentine(block.resistors(block.named("rppd")), net("vss"))
     left = max(right, threshold.box[2] - serpentine.size()[0]) + 3.0
     serpentine.place(core, left, y)
     for head_net, hx, hy in serpentine.free:
@@ -873,7 +888,7 @@ def holdoff_timer(core, netlist, name, nets, x, y):
     outer = left + serpentine.size()[0]
 
     # Delay capacitors
-    outer = beside(core, [block.cap("xcoa"), block.cap("xcda"), block.cap("xcra")], outer + 3.0,
+    outer = beside(core, [block.cap(name) for name in block.named("cap_cmim").split()], outer + 3.0,
                    delays.y + delays.height, delays)
 
     block.finish()
