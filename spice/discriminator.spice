@@ -23,8 +23,4 @@ xn4 sdet sout vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=
 xn5 detb sdet vss vss sg13_hv_nmos w=1.5u l=0.45u as=0.51p ad=0.51p ps=3.68u pd=3.68u    $ pull-down with 3.3 V gate drive
 xp5 detb sdet vdds vdds sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ release only, 1.2 V gate drive
 
-* Wire loads
-cw1 sout vss 1f
-cw2 sdet vss 1f
-cw3 detb vss 1f
 .ends discriminator

@@ -115,20 +115,4 @@ xreb recendb dla rlb vdds vss sg13g2_and2_1
 xpn hold detb armb rch vdds vss sg13g2_nor3_1
 xpb pulse hold vdds vss sg13g2_buf_2                                                $ drives the pin and its load
 
-* Wire loads
-* The ramp net joins the comparator gate, the CH array and three reset drains.
-cw1 ir vss 4f
-cw2 ith vss 3f
-cw3 o1 vss 0.5f
-cw4 o2 vss 0.5f
-cw5 c1 vss 1f
-cw6 cmp vss 1f
-cw7 rchb vss 1f
-cw8 rch vss 3f
-cw9 arm vss 3f
-cw10 pulse vss 5f
-cw11 en vss 5f
-cw12 recendb vss 2f
-cw13 enopen vss 2f
-cw14 detb vss 3f
 .ends holdoff_timer
