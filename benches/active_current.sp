@@ -10,7 +10,7 @@ vrelease release 0 0
 .save v(vdd) v(pulse) i(vdd) i(vddh)
 
 .control
-tran 0.1n 4.05u 0 1n
+tran 0.1n 4.05u 0 0.5n
 let half = v(vdd)[0] / 2
 
 * Prove that it counted

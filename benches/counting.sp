@@ -14,7 +14,7 @@ vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n 75)
 .meas tran ready_at when v(ready)={vdd/2} rise=1
 
 .control
-tran 0.1n 14u 0 1n
+tran 0.1n 14u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 

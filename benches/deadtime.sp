@@ -10,12 +10,12 @@ varrival arrival 0 pwl(0 0 1.89995u 0 1.9u 1 1.9001u 1 1.90015u 0 1.99995u 0 2u 
 + 2.09995u 0 2.1u 1 2.1001u 1 2.10015u 0)
 vrelease release 0 0
 
-.save v(vdd) v(vddh) v(xchan.vdds) v(cathode) v(anode) v(pulse) v(fire) v(xspad.excess) v(xchan.xcore.det)
-+ v(xchan.xcore.xtimer.hold) v(xchan.ir) v(xchan.ith) v(xchan.xcore.xtimer.cmp) v(xchan.xcore.rch)
+.save v(vdd) v(vddh) v(xchan.vdds) v(cathode) v(anode) v(pulse) v(fire) v(xspad.excess) v(xchan.xcore.detb)
++ v(xchan.ir) v(xchan.ith) v(xchan.xcore.xtimer.cmp) v(xchan.xcore.rch)
 + v(xchan.xcore.xfront.rg)
 
 .control
-tran 0.1n 2.16u 0 1n
+tran 0.1n 2.16u 0 0.5n
 let half = v(vdd)[0] / 2
 let halfh = v(vddh)[0] / 2
 let back = (v(cathode)[0] - 15) * 0.1
@@ -23,9 +23,13 @@ let armed = (v(cathode)[0] - 15) * 0.5
 
 * Time every step of the first event
 meas tran at_onset when v(fire)=0.5 rise=1 td=1.895u
-meas tran at_det when v(xchan.xcore.det)=$&half rise=1 td=1.895u
-meas tran at_hold when v(xchan.xcore.xtimer.hold)=$&half rise=1 td=1.895u
-meas tran at_cross when v(xchan.ir)=v(xchan.ith) rise=1 td=1.905u
+meas tran at_det when v(xchan.xcore.detb)=$&half fall=1 td=1.895u
+* The comparator can trip before the ramp reaches VTH under mismatch, so the crossing is extrapolated
+* from the ramp 60 mV and 30 mV below VTH, where it is still straight.
+let ramp = v(xchan.ir) - v(xchan.ith)
+meas tran at_low when ramp=-0.06 rise=1 td=1.905u
+meas tran at_near when ramp=-0.03 rise=1 td=1.905u
+let at_cross = 2 * at_near - at_low
 meas tran at_trip when v(xchan.xcore.xtimer.cmp)=$&half rise=1 td=1.905u
 meas tran at_rchon when v(xchan.xcore.rch)=$&half rise=1 td=1.905u
 meas tran at_gate when v(xchan.xcore.xfront.rg)=$&halfh rise=1 td=1.905u
@@ -40,8 +44,8 @@ meas tran at_back3 when v(anode)=$&back fall=1 td=2.105u
 
 * Split the first event into its terms
 let t_det_ns = (at_det - at_onset) * 1e9
-let t_logic_ns = (at_hold - at_det + at_rchon - at_trip) * 1e9
-let t_h_ns = (at_cross - at_hold) * 1e9
+let t_logic_ns = (at_rchon - at_trip) * 1e9
+let t_h_ns = (at_cross - at_det) * 1e9
 let t_cmp_ns = (at_trip - at_cross) * 1e9
 let t_shift_ns = (at_gate - at_rchon) * 1e9
 let t_rch_ns = (at_back - at_gate) * 1e9
@@ -51,10 +55,10 @@ let dead_minus_arm_ns = (at_back - at_onset) * 1e9 - t_arm_ns
 print t_det_ns t_logic_ns t_h_ns t_cmp_ns t_shift_ns t_rch_ns fixed_ns t_arm_ns dead_minus_arm_ns
 
 * Ramp slope at its start against mid-ramp, where a kick on IR would show
-let t_start1 = at_hold + 1n
-let t_start2 = at_hold + 3n
-let t_mid1 = at_hold + 8n
-let t_mid2 = at_hold + 10n
+let t_start1 = at_det + 1n
+let t_start2 = at_det + 3n
+let t_mid1 = at_det + 8n
+let t_mid2 = at_det + 10n
 meas tran ramp_start1 find v(xchan.ir) at=$&t_start1
 meas tran ramp_start2 find v(xchan.ir) at=$&t_start2
 meas tran ramp_mid1 find v(xchan.ir) at=$&t_mid1

@@ -6,7 +6,7 @@ Arrivals from 1 to 4 ns after gate opening, started awake
 .save v(pulse) v(anode) v(fire) v(afterpulse) v(ready)
 
 .control
-tran 0.1n 3.05u 0 1n
+tran 0.1n 3.05u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata gate_arrival.dat v(pulse) v(anode) v(fire) v(afterpulse) v(ready)

@@ -6,7 +6,7 @@ Short gate closings from 0.5 to 4 ns with no arrival, started awake
 .save v(pulse) v(anode) v(fire) v(afterpulse) v(ready)
 
 .control
-tran 0.1n 2.85u 0 1n
+tran 0.1n 2.85u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata gate_glitch.dat v(pulse) v(anode) v(fire) v(afterpulse) v(ready)

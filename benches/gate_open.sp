@@ -10,7 +10,7 @@ vrelease release 0 0
 .save v(vdd) v(vddh) v(cathode) v(gate) v(anode) v(xchan.xcore.gonb) v(xchan.xcore.xfront.rg)
 
 .control
-tran 0.1n 2.04u 0 1n
+tran 0.1n 2.04u 0 0.5n
 let half = v(vdd)[0] / 2
 let halfh = v(vddh)[0] / 2
 let vex = v(cathode)[0] - 15

@@ -14,7 +14,7 @@ vrelease release 0 0
 .save v(vdd) v(pd) v(ready) v(pulse) v(xchan.vdds) i(vdd) i(vddh)
 
 .control
-tran 0.1n 5.6u 0 1n
+tran 0.1n 5.6u 0 0.5n
 let half = v(vdd)[0] / 2
 
 * Prove the hold-off was running

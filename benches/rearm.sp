@@ -48,7 +48,7 @@ barrival arrival 0 v = v(first) + v(second) + v(third)
 .save v(vdd) v(pulse) v(anode) v(fire) v(afterpulse) v(ready) v(second) v(third)
 
 .control
-tran 0.1n 2.52u 0 1n
+tran 0.1n 2.52u 0 0.5n
 
 * Find the arrivals that were made
 meas tran at_second1 when v(second)=0.5 rise=1 td=2.01u

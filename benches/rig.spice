@@ -27,6 +27,7 @@ xchan vdd vddh 0 anode pd gate clk ready pulse spad_channel
 xload_pulse pulse_load pulse vdd 0 sg13g2_inv_1
 xload_ready ready_load ready vdd 0 sg13g2_inv_1
 
-* SPAD on the bench cathode
+* SPAD on the bench cathode, with its bond pad and lead on the anode
 vcathode cathode 0 {15 + vex}
 xspad cathode anode arrival tag release fire afterpulse spad_model vbd=15 vex={vex}
+cpad anode 0 80f

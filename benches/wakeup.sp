@@ -11,7 +11,7 @@ vrelease release 0 0
 .save v(vdd) v(xchan.vdds) v(pd) v(ready) v(pulse) v(anode) v(fire) v(afterpulse) i(vdd)
 
 .control
-tran 0.1n 2.5u 0 1n
+tran 0.1n 2.5u 0 0.5n
 let half = v(vdd)[0] / 2
 
 * Time the wake-up

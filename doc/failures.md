@@ -80,6 +80,53 @@ time the junction passed the set share of excess bias, and the junction passes i
 firing, so window one made three arrivals and the record named the wrong ones. Fix: each window keeps
 a mark of its first arrival, and each arrival time is measured inside its own window.
 
+## The rig: stops and run time
+
+Every figure below comes from scratch runs of the deadtime deck at tt, VDDH 3.0 V and vex 2.0 V, unless
+another point is named, with the number of accepted time points and Newton iterations from `rusage`.
+A tight reference run (Gear, reltol 1e-4, 10 ps step limit) of the first-cut channel gave 24.661,
+24.647 and 24.643 ns for the three events in 227,295 points and 3,611 s.
+
+**Why a NaN ends the run.** The kit's PSP devices have no Newton limiting, and ngspice starts a
+rejected step again from its last iterate, because the OSDI devices do not take the predicted start
+that the built-in devices use. One Newton sequence that flies off therefore leaves every node NaN, and
+each retry at an eighth of the step fails the same way until 'timestep too small'. The stops came
+from four kinds of event:
+- A clock edge with no breakpoint: a smooth clock made by a behavioural source stopped at its second
+  edge (40 ns) and at REFOK, because the step covered a whole edge.
+- REFOK releasing the flops' asynchronous reset: with a 1 ns step limit, every run stopped at REFOK
+  (0.498 us), with the old sequencer and with only the two synchroniser flops released, while a run
+  with PD as the only reset passed.
+- The comparator trip: with the truncation tolerance at its default, the step stayed at the 0.5 or
+  1 ns limit while the comparator's output node fell 0.23 V a step, and the next step took the trip,
+  the recharge latch, the shifter and the recharge at once (2.123 us).
+- The power-up at PD release, when no clock edge was near to cut the step (default chgtol).
+
+**Attempt 1: looser step control, larger step limit.** Gear with the default tolerances and a 2 ns
+limit took 4,852 points but stopped at the second trip; a 1 ns limit with chgtol 1e-16 stopped at
+REFOK. Trapezoidal integration with trtol 30 and a 0.1 ns limit, the first cut's rig, finished in
+23,775 points but was 0.072 ns long against the reference.
+
+**Attempt 2: step control that follows the switching.** chgtol 1e-16, below the charge of a 1 fF
+node, makes the truncation error control see the logic nodes, and trtol 3 makes it shorten the step
+before a trip. Gear, chgtol 1e-16, trtol 3 and a 1 ns limit finished every event of the twelve tt
+points and ss_cold, VDDH 3.0 V, with the first event within 0.004 ns of the reference (12,589 points,
+52,682 iterations). It still stopped once, at ss_cold, VDDH 3.6 V, vex 2.5 V, at the clock edge of
+1.040 us, where even the first 10 ps step after the breakpoint went NaN.
+
+**Attempt 3: trapezoidal rule with damping.** Trapezoidal integration with xmu 0.45, chgtol 1e-16 and
+the default trtol passed that point with a 0.5 ns limit (9,014 points, 34,137 iterations) and with a
+0.2 ns limit (15,127 points, 46,506 iterations).
+
+**Run time.** None of these reaches 60 s for a deadtime run. A Newton iteration costs 4 to 7 ms,
+almost all of it in evaluating 562 PSP devices, 366 of them in the sequencer, so a run needs under
+about 10,000 iterations. The clock edges take most of them: with chgtol 1e-16 one counting cycle of
+the sequencer costs 190 to 235 points, because the step follows every flop node through the edge (one
+kit flop alone takes 110 to 144 points a cycle, against 50 at the default chgtol). Shorter decks help
+in proportion: the short decks now clock only the 45 cycles that the wake-up needs, from 0.6 us, and
+their events start at 1.9 us. A larger switched-rail decoupling did not change the point count, nor
+did gating the sequencer's clock during reset.
+
 ## Dead time over the corners
 
 **Attempt 1: CH centred at tt.** CH was cut from 120 fF to 108 fF so that the dead time is 24.5 to
