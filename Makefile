@@ -8,7 +8,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all records test tool-tests sequencer-bench signoff clean
+.PHONY: all records test tool-tests sequencer-bench signoff crossed clean
 
 all: build/wake_sequencer.spice build/gds/spad_core.gds records
 
@@ -52,6 +52,13 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Crossed corners, outside CI
+# Each block's shortest bench at the crossings of the specification's ranges; the results go in the
+# design notes, misses too.
+crossed: all
+	-signoff run signoff/crossed/crossed_channel.toml
+	-signoff run signoff/crossed/crossed_core.toml
 
 clean:
 	rm -rf build
