@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit work, by readers who had no part in writing it and who were
 given only the requirements and the plan. They worked concrete cases through it by calculation and
-reported only faults they could show. A second reading of the plan added the last two rows. The table
+reported only faults they could show. A second reading of the plan added the two rows on the gate,
+and readings of the plan after the first cut and of the first cut itself added the rows after them. The table
 keeps each failing case, its severity, the fix built into the first-cut schematic, and the run that
 covers it. Rows marked *later* are covered by work that is not built yet.
 
@@ -84,3 +85,61 @@ covers it. Rows marked *later* are covered by work that is not built yet.
        holds the anode low.
      - gate_glitch: closings of 0.5 to 4 ns with no arrival, each followed by an arrival that must
        count.
+   * - The plan's centring figure allowed a 2 ns spread of the fixed terms, yet a faster comparator
+       raises CH and with it the spread of t_h, so both ends of 20 to 30 ns can miss by 0.25 ns.
+     - Blocking
+     - A design is centred by r_lo (29.7 - g_slow) >= r_hi (20.3 - g_fast), over the measured ratio
+       of t_h and the sum outside it at every point.
+     - The design notes keep every term at every point, locked and crossed, and the rule's two sides.
+   * - rppd's +170 ppm/K puts R times C at 1.2188 of typical for ss at 70 C and 0.8063 for ff at 0 C,
+       beyond the locked corners.
+     - Failure in use
+     - The rule runs over the crossed temperatures too, and they are own dead-time rows.
+     - dead_time_ss_hot and dead_time_ff_cold at ss_cold with 70 C and ff_hot with 0 C.
+   * - 90 s a dead-time run and 10 minutes a counting run do not fit 150 CPU-minutes.
+     - Blocking for a 2-core machine
+     - A bias that settles with the reference, short decks that clock only the wake-up, and faults
+       aimed at the core's short bench.
+     - The run time of each bench and the CPU-minutes of CI, in the design notes.
+   * - Stray capacitance on the ramp node moves the dead time by 0.15 to 0.23 ns per fF, and the
+       drawn net joins the comparator gate, the CH array and the reset drains.
+     - Risk
+     - CH is centred again on the extracted core at every point.
+     - dead_time and core_dead_time on the extracted core; the ramp's extracted capacitance in the
+       design notes.
+   * - A comparator tail switched on at Hold on the line shared with IR and ITH kicks IR by about 7%
+       for about 17 ns.
+     - Risk
+     - The tail is never switched.
+     - deadtime prints ir_start_ratio, the ramp's slope over its first nanoseconds against mid-ramp.
+   * - ngspice stopped with 'timestep too small' at logic switching, because the step doubled through
+       the switching of femtofarad nodes that the charge tolerance did not see.
+     - Blocking
+     - The rig's charge tolerance sits below a femtofarad node's charge, and REFOK releases only the
+       sequencer's synchroniser, which releases the counter on a clock edge.
+     - Every run of every bench at every corner and point gives its figure in CI.
+   * - Trapezoidal integration rang from step to step by 13 to 18 uA in the switched-rail decoupling
+       current.
+     - Risk
+     - Supply currents are averaged over whole microseconds and compared with a Gear reference run.
+     - active_current and powerdown against the reference runs in the design notes.
+   * - The comparator needed about 50 mV of overdrive on a 0.3 V threshold, so t_cmp followed its
+       tail current (2.7 to 5.0 ns) and the dead time reached 30.8 ns at ss_cold.
+     - Blocking
+     - A faster, regenerative comparator on a larger tail and a 0.45 V threshold, and no gate
+       between DET and the ramp or between the trip and the recharge latch.
+     - deadtime prints t_cmp at every point.
+   * - The low end had under 0.1 ns of margin at ff (20.03 ns at 0 C).
+     - Risk
+     - CH centred by the rule with 0.3 ns at both ends.
+     - dead_time at every point and the crossed-temperature rows.
+   * - VDDS drooped by 94 mV when the counter rolled over as READY rose (ff, 70 C, VDDH 3.0 V).
+     - Risk
+     - A thin-oxide MOS capacitor of about 16 pF on the switched rail, which draws nothing in
+       power-down.
+     - vdds_droop (deadtime, every corner and point) and vdds_droop_counting, at most 30 mV.
+   * - The anode ended each recharge 53 mV below ground at tt and crept back over about 100 ns, so
+       the SPAD started its next window 2% over its set excess bias.
+     - Minor
+     - The recharge gate falls through a narrow NMOS stack, which leaves 23 mV.
+     - The later events of each deadtime run agree with the first within 0.03 ns.

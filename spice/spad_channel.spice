@@ -15,7 +15,7 @@ xcore anode gate ready pulse vdds vddh vss pdh vq vcasc ir ith icmp spad_core
 * The MOS capacitor holds the counter's roll-over to under 30 mV of droop. It sits on the switched
 * rail, so it draws nothing in power-down.
 xcdec vdds vss cap_cmim w=36u l=36u    $ about 2 pF
-xmdec vss vdds vss vss sg13_lv_nmos w=40u l=16u ng=4 as=13.6p ad=13.6p ps=80.68u pd=80.68u    $ about 8 pF of thin-oxide gate
+xmdec vss vdds vss vss sg13_lv_nmos w=80u l=16u ng=8 as=27.2p ad=27.2p ps=160.68u pd=160.68u    $ about 16 pF of thin-oxide gate, 1280 um2
 
 * Wire loads
 cw1 refok vss 5f
