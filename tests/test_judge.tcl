@@ -184,6 +184,9 @@ set backward_time [broken_wave backward_time {
     lset lines 9 $row
     return $lines
 }]
+set repeated_row [broken_wave repeated_row {
+    return [linsert $lines 9 [lindex $lines 9] [lindex $lines 9]]
+}]
 set no_header [broken_wave no_header {
     return [lrange $lines 1 end]
 }]
@@ -219,6 +222,7 @@ expect_refusal "two columns for one signal" [list {*}$good --wave $doubled_colum
 expect_refusal "garbled number" [list {*}$good --wave $garbled_number]
 expect_refusal "row with a field missing" [list {*}$good --wave $short_row]
 expect_refusal "time going backward" [list {*}$good --wave $backward_time]
+expect_figures "a repeated time point is read once" $clean_record $repeated_row {0 5 6 1 1 0}
 expect_refusal "wave without header" [list {*}$good --wave $no_header]
 expect_refusal "empty wave" [list {*}$good --wave $empty_wave]
 foreach {name line} $broken_records {

@@ -200,8 +200,14 @@ proc read_wave {path} {
             fail "wave line $number has a field that is not a number: $text"
         }
         set t [lindex $text $time_column]
-        if {$t <= $previous} {
-            fail "wave time does not increase at line $number"
+        if {$t < $previous} {
+            fail "wave time goes backward at line $number"
+        }
+
+        # Skip a repeated time point
+        # ngspice can write one time point several times over, with the same values.
+        if {$t == $previous} {
+            continue
         }
         set previous $t
         foreach key $keys index $indices {
