@@ -12,7 +12,7 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "tgo": (44, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-    "mim": (36, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "mim": (36, 0), "salblock": (28, 0), "extblock": (111, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
 }
 
 # Channel tracks on Metal3, stubs on Metal2, jumpers on Metal4
@@ -269,6 +269,7 @@ class Mos:
         self.bulk = bulk
         self.w, self.l, self.ng = w, l, ng
         self.finger = round(w / ng, 3)
+        self.height = max(self.finger, 0.3)
         self.hv = model.endswith("HV")
         # The PCells draw no contacts on a narrow finger off the 10 nm grid
         if self.finger < 0.3 and abs(self.finger * 100 - round(self.finger * 100)) > 1e-6:
@@ -291,7 +292,9 @@ class Mos:
 
         # Gate bar and contact beyond the active area
         centre = (fingers[0][0] + fingers[0][1]) / 2
-        core.rect("gatpoly", min(fingers[0][0], centre - 0.15), at(-0.49), max(fingers[-1][1], centre + 0.15), at(-0.16))
+        # A finger under 0.3 um is drawn as a dogbone whose poly ends 0.105 um below the active area
+        reach = -0.105 if self.finger < 0.3 else -0.16
+        core.rect("gatpoly", min(fingers[0][0], centre - 0.15), at(-0.49), max(fingers[-1][1], centre + 0.15), at(reach))
         core.rect("cont", centre - 0.08, at(-0.42), centre + 0.08, at(-0.26))
         core.rect("metal1", centre - 0.155, at(-0.495), centre + 0.155, at(-0.185))
         core.cut(1, centre, at(-0.34))
@@ -300,11 +303,11 @@ class Mos:
         # Via pads at the far end of each diffusion strip
         self.strip_pins = []
         for index, strip in enumerate(strips):
-            extra = 0.14 if self.finger < 1.0 else 0.0
-            core.rect("metal1", strip - 0.105, at(self.finger - 0.29), strip + 0.105, at(self.finger + extra))
-            core.cut(1, strip, at(self.finger - 0.145))
+            end = self.height if self.height >= 1.0 else max(self.height + 0.14, 0.445)
+            core.rect("metal1", strip - 0.105, at(self.height - 0.29), strip + 0.105, at(end))
+            core.cut(1, strip, at(end - 0.145))
             net = self.source if index % 2 == 0 else self.drain
-            self.strip_pins.append((net, strip, at(self.finger - 0.145)))
+            self.strip_pins.append((net, strip, at(end - 0.145)))
 
 
 class Ring:
@@ -340,7 +343,7 @@ class Ring:
 class Group:
     """Transistors of one well or substrate region inside their own guard ring."""
 
-    def __init__(self, devices, tie, well=False):
+    def __init__(self, devices, tie, well=False, turned=False):
         for device in devices:
             if device.bulk not in (None, tie):
                 raise RuntimeError("%s has its body on %s, not on the ring's %s" % (device.name, device.bulk, tie))
@@ -350,27 +353,31 @@ class Group:
         self.hv = any(device.hv for device in devices)
         self.ring = Ring(well)
         self.clear = 1.0 if well else 0.6
+        self.turned = turned
 
     def width(self):
         inner = sum(device.width() for device in self.devices) + GAP * (len(self.devices) - 1)
         return inner + 2 * (self.clear + self.ring.width)
 
     def depth(self):
-        tallest = max(device.finger for device in self.devices)
+        tallest = max(device.height for device in self.devices)
         return tallest + 0.18 + 0.495 + 2 * (self.clear + self.ring.width)
 
     def place(self, core, x, y, facing):
-        """Place at x with the ring's outer edge on the gate side at y."""
-        base = y + facing * (self.ring.width + self.clear + 0.495)
+        """Place at x with the ring's outer edge on the row's gate side at y; a turned group faces the other way."""
+        inset = self.ring.width + self.clear + 0.495
+        base = y + facing * (self.depth() - inset if self.turned else inset)
+        if self.turned:
+            facing = -facing
         cursor = x + self.ring.width + self.clear
         for device in self.devices:
             device.place(core, cursor, base, facing)
             cursor += device.width() + GAP
         x1, x2 = x, x + self.width()
-        y1, y2 = sorted((y, y + facing * self.depth()))
+        y1, y2 = sorted((base - facing * inset, base - facing * inset + facing * self.depth()))
         self.ring.draw(core, x1, y1, x2, y2)
 
-        tallest = max(device.finger for device in self.devices)
+        tallest = max(device.height for device in self.devices)
         if self.well:
             margin = 0.62 if self.hv else 0.24
             core.rect("nwell", x1 - margin, y1 - margin, x2 + margin, y2 + margin)
@@ -395,10 +402,12 @@ class Row:
         return sum(group.width() for group in self.groups) + self.spacing * (len(self.groups) - 1)
 
     def channel_nets(self, facing):
-        devices = [device for group in self.groups for device in group.devices]
-        gates = ordered(device.gate for device in devices)
-        diffusions = ordered([net for device in devices for net in (device.source, device.drain)] +
-                             [group.tie for group in self.groups])
+        gates, diffusions = [], []
+        for group in self.groups:
+            near, far = (diffusions, gates) if group.turned else (gates, diffusions)
+            near += [device.gate for device in group.devices]
+            far += [net for device in group.devices for net in (device.source, device.drain)] + [group.tie]
+        gates, diffusions = ordered(gates), ordered(diffusions)
         return (gates, diffusions) if facing > 0 else (diffusions, gates)
 
     def place(self, core, x, y, facing, gates, diffusions):
@@ -407,11 +416,12 @@ class Row:
         for group in self.groups:
             group.place(core, cursor, y, facing)
             cursor += group.width() + self.spacing
+            near, far = (diffusions, gates) if group.turned else (gates, diffusions)
             for device in group.devices:
-                gates.attach(device.gate, *device.gate_pin)
+                near.attach(device.gate, *device.gate_pin)
                 for net, sx, sy in device.strip_pins:
-                    diffusions.attach(net, sx, sy)
-            group.ring.tie(core, diffusions, group.tie, facing < 0)
+                    far.attach(net, sx, sy)
+            group.ring.tie(core, far, group.tie, (facing < 0) != group.turned)
         self.right = cursor - self.spacing
 
 
@@ -511,98 +521,96 @@ class Mim:
         bottom_channel.drop(self.bottom_net, x, y)
 
 
-class MimRing:
-    """Unit capacitors in a row, ringed by shorted dummies of the same size on one Metal5 sheet.
+class MimArray:
+    """Unit capacitors in a block under one TopMetal1 plate, ringed by shorted dummies of the same size.
 
-    The units' top plates are joined on TopMetal1 and leave through the gap left of the first unit.
+    The plate leaves through the ring's lower row, where the middle dummy is left out, to a Metal5
+    island in a slot of the bottom-plate sheet.
     """
 
-    GAP = 4.2
+    SPACE = 1.4
     BORDER = 2.0
     LEAD = 1.64
 
-    def __init__(self, units, ground):
+    def __init__(self, units, ground, columns):
         self.units = units
         self.ground = ground
+        self.columns = columns
+        self.rows = -(-len(units) // columns)
         self.w, self.l = units[0].w, units[0].l
         if any((unit.w, unit.l) != (self.w, self.l) for unit in units):
             raise RuntimeError("unit capacitors differ in size")
-
-    def lane(self):
-        """Offset of the lead's lane from the sheet's left edge."""
-        return self.BORDER + self.w + self.GAP / 2
+        if self.rows * columns != len(units):
+            raise RuntimeError("%d unit capacitors do not fill %d columns" % (len(units), columns))
 
     def size(self):
-        columns = len(self.units) + 2
-        return (2 * self.BORDER + columns * self.w + (columns - 1) * self.GAP,
-                2 * self.BORDER + 3 * self.l + 2 * self.GAP)
+        pitch_x, pitch_y = self.w + self.SPACE, self.l + self.SPACE
+        return (2 * self.BORDER + (self.columns + 1) * pitch_x + self.w,
+                2 * self.BORDER + (self.rows + 1) * pitch_y + self.l)
 
-    def place(self, core, x, y, down):
+    def exit(self):
+        """Offset of the plate's exit from the array's left edge."""
+        return self.BORDER + (self.columns + 2) // 2 * (self.w + self.SPACE) + self.w / 2
+
+    def place(self, core, x, y):
         width, height = self.size()
-
-        def at(value):
-            return y + (height - value if down else value)
-
-        def box(layer, x1, y1, x2, y2):
-            core.rect(layer, x1, at(y1), x2, at(y2))
-
-        pitch_x, pitch_y = self.w + self.GAP, self.l + self.GAP
-        count = len(self.units)
-        for column in range(count + 2):
-            for row in range(3):
-                left = x + self.BORDER + column * pitch_x
-                bottom = self.BORDER + row * pitch_y
-                lower = min(at(bottom), at(bottom + self.l))
-                core.pcell("cmim", {"w": "%gu" % self.w, "l": "%gu" % self.l}, left, lower)
-                if row == 1 and 1 <= column <= count:
+        pitch_x, pitch_y = self.w + self.SPACE, self.l + self.SPACE
+        gap = (self.columns + 2) // 2
+        for column in range(self.columns + 2):
+            for row in range(self.rows + 2):
+                if (column, row) == (gap, 0):
                     continue
-                # Short each dummy: a TopMetal1 tab out to a TopVia1 on the sheet
+                left, bottom = x + self.BORDER + column * pitch_x, y + self.BORDER + row * pitch_y
+                core.pcell("cmim", {"w": "%gu" % self.w, "l": "%gu" % self.l}, left, bottom)
+                if 1 <= column <= self.columns and 1 <= row <= self.rows:
+                    continue
+
+                # Short each dummy with a TopMetal1 tab out to a TopVia1 on the sheet
                 centre_x, centre_y = left + self.w / 2, bottom + self.l / 2
-                if row == 1:
+                if column in (0, self.columns + 1):
                     side = -1 if column == 0 else 1
                     edge = left if side < 0 else left + self.w
-                    box("topmetal1", centre_x, centre_y - self.LEAD / 2, edge + side * 1.85, centre_y + self.LEAD / 2)
-                    box("topvia1", edge + side * 1.2 - 0.21, centre_y - 0.21, edge + side * 1.2 + 0.21, centre_y + 0.21)
+                    core.rect("topmetal1", centre_x, centre_y - self.LEAD / 2, edge + side * 1.85, centre_y + self.LEAD / 2)
+                    core.rect("topvia1", edge + side * 1.2 - 0.21, centre_y - 0.21, edge + side * 1.2 + 0.21, centre_y + 0.21)
                 else:
                     side = -1 if row == 0 else 1
                     edge = bottom if side < 0 else bottom + self.l
-                    box("topmetal1", centre_x - self.LEAD / 2, centre_y, centre_x + self.LEAD / 2, edge + side * 1.85)
-                    box("topvia1", centre_x - 0.21, edge + side * 1.2 - 0.21, centre_x + 0.21, edge + side * 1.2 + 0.21)
+                    core.rect("topmetal1", centre_x - self.LEAD / 2, centre_y, centre_x + self.LEAD / 2, edge + side * 1.85)
+                    core.rect("topvia1", centre_x - 0.21, edge + side * 1.2 - 0.21, centre_x + 0.21, edge + side * 1.2 + 0.21)
 
-        # Sheet of Metal5 under everything but the lead's slot
-        middle = self.BORDER + pitch_y + self.l / 2
-        slot_left = x + self.BORDER + self.w + 0.6
-        slot_right = slot_left + self.GAP - 1.2
-        lane = (slot_left + slot_right) / 2
-        box("metal5", x, 0, slot_left, height)
-        box("metal5", slot_right, 0, x + width, height)
-        box("metal5", slot_left, 0, slot_right, middle - self.LEAD / 2 - 0.6)
+        # One plate over the units, with its lead down into the gap
+        first_x, first_y = x + self.BORDER + pitch_x, y + self.BORDER + pitch_y
+        core.rect("topmetal1", first_x + 0.16, first_y + 0.16,
+                  first_x + (self.columns - 1) * pitch_x + self.w - 0.16, first_y + (self.rows - 1) * pitch_y + self.l - 0.16)
+        lane = x + self.exit()
+        island = y + self.BORDER + self.l / 2
+        core.rect("topmetal1", lane - self.LEAD / 2, island - 0.82, lane + self.LEAD / 2, first_y + 0.5)
+        core.rect("topvia1", lane - 0.21, island - 0.21, lane + 0.21, island + 0.21)
+        core.rect("metal5", lane - 0.31, island - 0.31, lane + 0.31, island + 0.31)
+        core.cut(4, lane, island)
+        self.top_pin = (lane, island)
 
-        # Lead from the units to an island beyond the sheet
-        last = x + self.BORDER + count * pitch_x + self.w / 2
-        box("topmetal1", lane - self.LEAD / 2, middle - self.LEAD / 2, last, middle + self.LEAD / 2)
-        island = height + 0.8
-        box("topmetal1", lane - self.LEAD / 2, middle - self.LEAD / 2, lane + self.LEAD / 2, island + 0.63)
-        box("topvia1", lane - 0.21, island - 0.21, lane + 0.21, island + 0.21)
-        box("metal5", lane - 0.31, island - 0.31, lane + 0.31, island + 0.31)
-        core.cut(4, lane, at(island))
-        self.top_pin = (lane, at(island))
-        core.cut(4, x + 1.0, at(1.0))
-        self.bottom_pin = (x + 1.0, at(1.0))
+        # Bottom-plate sheet, open from the island down to the array's edge
+        slot = 0.9
+        core.rect("metal5", x, y, lane - slot, y + height)
+        core.rect("metal5", lane + slot, y, x + width, y + height)
+        core.rect("metal5", lane - slot, island + slot, lane + slot, y + height)
+        core.cut(4, x + 1.0, y + 1.0)
+        self.bottom_pin = (x + 1.0, y + 1.0)
+        self.box = (x, y, x + width, y + height)
 
-    def connect(self, core, top_channel, bottom_channel):
+    def connect(self, core, channel):
         x, y = self.top_pin
-        core.rect("metal4", x - HALF, y - CAP, x + HALF, y + CAP)
-        top_channel.drop(self.units[0].top_net, x, y)
+        channel.drop(self.units[0].top_net, x, y)
         x, y = self.bottom_pin
         core.rect("metal4", x - HALF, y - CAP, x + HALF, y + CAP)
-        bottom_channel.drop(self.ground, x, y)
+        channel.drop(self.ground, x, y)
 
 
 class Serpentine:
-    """Equal rppd strips joined head to head in netlist order, with a shorted dummy strip at each end."""
+    """Equal rppd strips in chain order, each between two shorted dummy strips, joined head to head on Metal2."""
 
-    PITCH = 2.0
+    PITCH = 1.6
     CLEAR = 0.8
 
     def __init__(self, strips, ground):
@@ -614,7 +622,7 @@ class Serpentine:
         self.ring = Ring(False)
 
     def size(self):
-        count = len(self.strips) + 2
+        count = 2 * len(self.strips) + 1
         inner = (count - 1) * self.PITCH + self.w
         return inner + 2 * (self.CLEAR + 0.2 + self.ring.width), self.l + 2 * (0.61 + 0.6 + self.ring.width)
 
@@ -623,42 +631,59 @@ class Serpentine:
         self.ring.draw(core, x, y, x + width, y + height)
         left = x + self.ring.width + self.CLEAR + 0.2
         bottom = y + self.ring.width + 0.6 + 0.61
-        heads = {}
-        count = len(self.strips) + 2
+        count = 2 * len(self.strips) + 1
         for index in range(count):
             core.pcell("rppd", {"w": "%gu" % self.w, "l": "%gu" % self.l, "b": "0"}, left + index * self.PITCH, bottom)
-            for side, level in ((0, bottom - 0.28), (1, bottom + self.l + 0.28)):
-                heads[(index, side)] = (left + index * self.PITCH, level)
+        levels = (bottom - 0.28, bottom + self.l + 0.28)
+
+        # Fill the implant and blocking layers between strips, which are too close for their own spacing rules
+        right = left + (count - 1) * self.PITCH + self.w
+        for layer in ("psd", "extblock"):
+            core.rect(layer, left - 0.2, bottom - 0.61, right + 0.2, bottom + self.l + 0.61)
+        core.rect("salblock", left - 0.2, bottom, right + 0.2, bottom + self.l)
+
+        def head(number, side):
+            return left + (2 * number + 1) * self.PITCH + self.w / 2, levels[side]
 
         # Give each head its net so that consecutive strips share a side
         nets = {}
         for number, (_, _, _, (a, b)) in enumerate(self.strips):
-            index = number + 1
             if number == 0:
                 following = self.strips[1][3] if len(self.strips) > 1 else ()
                 shared, free = (a, b) if a in following else (b, a)
-                nets[(index, 1)], nets[(index, 0)] = shared, free
+                nets[(number, 1)], nets[(number, 0)] = shared, free
             else:
-                previous = nets[(index - 1, 0)] if nets[(index - 1, 0)] in (a, b) else nets[(index - 1, 1)]
-                side = 0 if nets[(index - 1, 0)] == previous else 1
-                nets[(index, side)] = previous
-                nets[(index, 1 - side)] = b if previous == a else a
-        for side in (0, 1):
-            nets[(0, side)] = nets[(count - 1, side)] = self.ground
+                previous = nets[(number - 1, 0)] if nets[(number - 1, 0)] in (a, b) else nets[(number - 1, 1)]
+                side = 0 if nets[(number - 1, 0)] == previous else 1
+                nets[(number, side)] = previous
+                nets[(number, 1 - side)] = b if previous == a else a
 
-        # Join heads of the same net side by side, and the dummies to the ring
-        for index in range(count - 1):
+        # Join heads of the same net over the dummy between them
+        for number in range(len(self.strips) - 1):
             for side in (0, 1):
-                if nets[(index, side)] == nets[(index + 1, side)]:
-                    hx, hy = heads[(index, side)]
-                    core.rect("metal1", hx + 0.02, hy - 0.15, hx + self.PITCH + self.w - 0.02, hy + 0.15)
-        for index in (0, count - 1):
-            for side in (0, 1):
-                hx, hy = heads[(index, side)]
-                outer = x + self.ring.width / 2 if index == 0 else x + width - self.ring.width / 2
-                core.rect("metal1", min(outer, hx + 0.02), hy - 0.15, max(outer, hx + self.w - 0.02), hy + 0.15)
-        self.free = [(nets[key], heads[key][0] + self.w / 2, heads[key][1]) for key in heads
-                     if nets[key] != self.ground and sum(1 for other in heads if nets[other] == nets[key]) == 1]
+                if nets[(number, side)] == nets[(number + 1, side)]:
+                    (x1, level), (x2, _) = head(number, side), head(number + 1, side)
+                    core.cut(1, x1, level)
+                    core.cut(1, x2, level)
+                    core.rect("metal2", x1 - 0.15, level - 0.15, x2 + 0.15, level + 0.15)
+
+        # Short every dummy along its body to Metal1 bars that join the ring
+        bars = (bottom - 1.0, bottom - 0.7), (bottom + self.l + 0.7, bottom + self.l + 1.0)
+        for low, high in bars:
+            core.rect("metal1", x + 0.09, low, x + width - 0.09, high)
+        for index in range(0, count, 2):
+            strip = left + index * self.PITCH
+            core.rect("metal1", strip + 0.02, bars[0][0], strip + self.w - 0.02, bars[1][1])
+
+        # Ground ends go to their bar, the others are left for the wiring
+        self.free = []
+        for key, net in nets.items():
+            hx, hy = head(*key)
+            if net == self.ground:
+                low, high = (bars[0][0], hy) if key[1] == 0 else (hy, bars[1][1])
+                core.rect("metal1", hx - self.w / 2 + 0.02, low, hx + self.w / 2 - 0.02, high)
+            elif sum(1 for other in nets.values() if other == net) == 1:
+                self.free.append((net, hx, hy))
         self.corner = (x + self.ring.width / 2, y + self.ring.width / 2)
 
 
@@ -748,7 +773,8 @@ class Block:
 # Pin order of the kit gates' subcircuits
 STDCELL_PINS = {name: pins.split() + ["VDD", "VSS"] for name, pins in (
     ("sg13g2_and2_1", "X A B"), ("sg13g2_inv_1", "Y A"), ("sg13g2_a21oi_1", "Y A1 A2 B1"),
-    ("sg13g2_nor2_1", "Y A B"), ("sg13g2_nor3_1", "Y A B C"), ("sg13g2_nand2_1", "Y A B"), ("sg13g2_buf_4", "X A"))}
+    ("sg13g2_nor2_1", "Y A B"), ("sg13g2_nor3_1", "Y A B C"), ("sg13g2_nand2_1", "Y A B"), ("sg13g2_buf_2", "X A"),
+    ("sg13g2_buf_4", "X A"))}
 
 
 def ordered(nets):
@@ -815,10 +841,10 @@ def level_shifter(core, netlist, name, nets, x, y):
 
 def anode_frontend(core, netlist, name, nets, x, y):
     block = Block(core, netlist, "anode_frontend", name, nets)
-    fingers = {"xnr": 8, "xnb2": 2, "xpb2": 4}
-    lower = Row([Group(block.row("xnq xng1 xnd1 xnd2 xnd3 xnd4 xnp1 xnp2 xno1 xno2 xnb1 xnb2 xnr", fingers),
+    fingers = {"xnr": 8, "xpr1": 4, "xpr2": 4, "xpg1": 2}
+    lower = Row([Group(block.row("xnq xng1 xnd1 xnd2 xnd3 xnd4 xnp1 xnp2 xnr1 xnr2 xnr", fingers),
                        block.net("vss"))])
-    upper = Row([Group(block.row("xpg1 xpg xpd1 xpd2 xpd3 xpd4 xpp1 xpp2 xpo1 xpo2 xpb1 xpb2", fingers),
+    upper = Row([Group(block.row("xpg1 xpg xpd1 xpd2 xpd3 xpd4 xpp1 xpp2 xpr1 xpr2", fingers),
                        block.net("vddh"), well=True)])
     top, channels = stack(core, x, y, [(lower, 1), (upper, -1)])
     right = x + max(lower.width(), upper.width())
@@ -830,10 +856,8 @@ def anode_frontend(core, netlist, name, nets, x, y):
 
 def discriminator(core, netlist, name, nets, x, y):
     block = Block(core, netlist, "discriminator", name, nets)
-    lower = Row([Group(block.row("xn6"), block.net("vss")),
-                 Group(block.row("xn1 xn2 xn3 xn4 xn5"), block.net("vss"))])
-    upper = Row([Group(block.row("xp6"), block.net("vdds"), well=True),
-                 Group(block.row("xp5"), block.net("vdds"), well=True),
+    lower = Row([Group(block.row("xn1 xn2 xn3 xn4 xn5"), block.net("vss"))])
+    upper = Row([Group(block.row("xp5"), block.net("vdds"), well=True),
                  Group(block.row("xp1 xp2 xp4"), block.net("vddh"), well=True)], spacing=4.0)
     top, _ = stack(core, x, y, [(lower, 1), (upper, -1)])
     block.finish()
@@ -845,33 +869,33 @@ def holdoff_timer(core, netlist, name, nets, x, y):
     net = block.net
     core.quiet.update(block.nets("ir", "ith", "o1", "o2", "c1"))
 
-    # Comparator pair in common centroid, with shorted dummies at both ends
-    first_a, first_b = block.mos("xcp1", split=2)
-    second_a, second_b = block.mos("xcp2", split=2)
-    dummies = [Mos("%s.dummy%d" % (name, index), first_a.model, net("icmp"), net("icmp"), net("icmp"), first_a.w, first_a.l)
+    # Input pair as BAB, the ramp side whole in the middle, with shorted dummies at both ends
+    first, = block.mos("xcp1", ng=4)
+    second_a, second_b = block.mos("xcp2", ng=5, split=2)
+    dummies = [Mos("%s.dummy%d" % (name, index), first.model, net("icmp"), net("icmp"), net("icmp"), 1.0, first.l)
                for index in range(2)]
-    pair = [dummies[0], first_a, second_a, second_b, first_b, dummies[1]]
+    pair = [dummies[0], second_a, first, second_b, dummies[1]]
 
     # Kit gates, then the analog rows with the comparator's gates in the top channel
-    cells = CellRow(block.gates("xen xenb xdb xa1 xa2 xab xq1 xq2 xcmp xr1 xr2 xrb xre xo1 xo2 xqb xpb"),
-                    net("vdds"), net("vss"))
-    nmos = Row([Group(block.row("xnoa xnob xnda xnra xcn1 xcn2 xcn3"), net("vss"))])
-    pmos = Row([Group(block.row("xpoa xpob xpda xpra xcp3"), net("vdds"), well=True),
+    cells = CellRow(block.gates("xen xenb xa1 xa2 xab xrt xri xreb xpn xpb"), net("vdds"), net("vss"))
+    nmos = Row([Group(block.row("xnoa xnob xnda xnra xcn5 xcn6 xcn7 xsn xon1 xon2 xkn xdn"), net("vss")),
+                Group(block.row("xcn3 xcn1 xcn2 xcn4"), net("vss"))], spacing=4.0)
+    pmos = Row([Group(block.row("xpoa xpob xpda xpra xcp4 xcp5 xcp6 xrp1 xrp2 xrp3 xrp4 xkp xdp"), net("vdds"), well=True),
+                Group(block.row("xcc1 xcc2"), net("vdds"), well=True),
                 Group(pair, net("icmp"), well=True),
-                Group(block.row("xnrs"), net("vss"))], spacing=4.0)
+                Group(block.row("xzd xzr xza"), net("vss"), turned=True)], spacing=4.0)
     top, channels = stack(core, x, y, [(cells, 1), (nmos, 1), (pmos, -1)], extra={5: [net("ith")]})
     gates, delays = channels[5], channels[3]
     right = x + max(nmos.width(), pmos.width(), cells.right - x)
 
-    # Ramp capacitor in its dummy ring right above the pair, its lead straight down to the gates
-    ramp = MimRing([block.cap(name) for name in block.named("cap_cmim", "ir").split()], net("vss"))
-    centre = (first_a.x + first_b.x + first_b.width()) / 2
-    ramp_x = snap(centre - ramp.lane())
-    ramp.place(core, ramp_x, top + 1.0, True)
-    ramp.connect(core, gates, gates)
+    # Ramp capacitor right above the pair, its lead straight down to the ramp track
+    ramp = MimArray([block.cap(name) for name in block.named("cap_cmim", "ir").split()], net("vss"), 3)
+    ramp_x = snap(first.gate_pin[0] + 0.5 - ramp.exit())
+    ramp.place(core, ramp_x, top + 1.0)
+    ramp.connect(core, gates)
     ring_width, ring_height = ramp.size()
 
-    # Threshold capacitor beside the ring
+    # Threshold capacitor beside the array
     threshold = block.cap(block.named("cap_cmim", "ith"))
     threshold.place(core, ramp_x + ring_width + 3.0, top + 3.6, 1)
     threshold.connect(core, gates, gates)
