@@ -86,6 +86,7 @@ class Core:
         self.jumpers = []
         self.channels = []
         self.quiet = set()
+        self.wide = set()
         self.library = None
 
     def rect(self, layer, x1, y1, x2, y2):
@@ -182,11 +183,12 @@ class Channel:
         self.y = y
         self.nets = []
         for net in nets:
-            # Keep an empty track on each side of a quiet net
-            if net in core.quiet:
-                if self.nets and self.nets[-1] is not None:
+            # Keep one empty track on each side of a quiet net, two beside a wide one
+            if net in core.quiet or net in core.wide:
+                space = [None] * (2 if net in core.wide else 1)
+                while len(self.nets) and self.nets[-len(space):] != space:
                     self.nets.append(None)
-                self.nets += [net, None]
+                self.nets += [net] + space
             else:
                 self.nets.append(net)
         self.height = 2 * MARGIN + (len(self.nets) - 1) * PITCH
@@ -278,7 +280,8 @@ class Mos:
     def width(self):
         return self.ng * (self.l + 0.38) + 0.3
 
-    def place(self, core, x, y, facing):
+    def place(self, core, x, y, facing, ground=None):
+        """ground, if given, is (net, y) of a ring side that takes the strips of that net in Metal1."""
         params = {"w": "%gu" % self.w, "l": "%gu" % self.l, "ng": "%d" % self.ng}
         cell = core.pcell(self.model, params, x, y, facing < 0)
         self.x = x
@@ -305,8 +308,11 @@ class Mos:
         for index, strip in enumerate(strips):
             end = self.height if self.height >= 1.0 else max(self.height + 0.14, 0.445)
             core.rect("metal1", strip - 0.105, at(self.height - 0.29), strip + 0.105, at(end))
-            core.cut(1, strip, at(end - 0.145))
             net = self.source if index % 2 == 0 else self.drain
+            if ground and net == ground[0]:
+                core.rect("metal1", strip - 0.105, at(end - 0.29), strip + 0.105, ground[1])
+                continue
+            core.cut(1, strip, at(end - 0.145))
             self.strip_pins.append((net, strip, at(end - 0.145)))
 
 
@@ -369,9 +375,11 @@ class Group:
         base = y + facing * (self.depth() - inset if self.turned else inset)
         if self.turned:
             facing = -facing
+        edge = base + facing * (self.depth() - inset - self.ring.width / 2)
+        ground = (self.tie, edge) if self.turned else None
         cursor = x + self.ring.width + self.clear
         for device in self.devices:
-            device.place(core, cursor, base, facing)
+            device.place(core, cursor, base, facing, ground)
             cursor += device.width() + GAP
         x1, x2 = x, x + self.width()
         y1, y2 = sorted((base - facing * inset, base - facing * inset + facing * self.depth()))
@@ -524,13 +532,16 @@ class Mim:
 class MimArray:
     """Unit capacitors in a block under one TopMetal1 plate, ringed by shorted dummies of the same size.
 
-    The plate leaves through the ring's lower row, where the middle dummy is left out, to a Metal5
-    island in a slot of the bottom-plate sheet.
+    The dummies share a TopMetal1 frame tied down to the bottom-plate sheet. The plate leaves through
+    the ring's lower row, where the middle dummy is left out, to a Metal5 island in a slot of the sheet.
     """
 
-    SPACE = 1.4
+    SPACE = 0.6
+    RING = 2.0
     BORDER = 2.0
     LEAD = 1.64
+    CUT = 2.5
+    PUSH = 0.4
 
     def __init__(self, units, ground, columns):
         self.units = units
@@ -542,59 +553,75 @@ class MimArray:
             raise RuntimeError("unit capacitors differ in size")
         if self.rows * columns != len(units):
             raise RuntimeError("%d unit capacitors do not fill %d columns" % (len(units), columns))
+        self.gap = (columns + 1) // 2
+
+    def offsets(self, size, count):
+        inner = [size + self.RING + index * (size + self.SPACE) for index in range(count)]
+        return [0.0] + inner + [inner[-1] + size + self.RING]
 
     def size(self):
-        pitch_x, pitch_y = self.w + self.SPACE, self.l + self.SPACE
-        return (2 * self.BORDER + (self.columns + 1) * pitch_x + self.w,
-                2 * self.BORDER + (self.rows + 1) * pitch_y + self.l)
+        xs, ys = self.offsets(self.w, self.columns), self.offsets(self.l, self.rows)
+        return 2 * (self.BORDER + self.PUSH) + xs[-1] + self.w, 2 * self.BORDER + ys[-1] + self.l
 
     def exit(self):
         """Offset of the plate's exit from the array's left edge."""
-        return self.BORDER + (self.columns + 2) // 2 * (self.w + self.SPACE) + self.w / 2
+        return self.BORDER + self.PUSH + self.offsets(self.w, self.columns)[self.gap] + self.w / 2
 
     def place(self, core, x, y):
         width, height = self.size()
-        pitch_x, pitch_y = self.w + self.SPACE, self.l + self.SPACE
-        gap = (self.columns + 2) // 2
-        for column in range(self.columns + 2):
-            for row in range(self.rows + 2):
-                if (column, row) == (gap, 0):
+        xs, ys = self.offsets(self.w, self.columns), self.offsets(self.l, self.rows)
+        left, bottom = x + self.BORDER + self.PUSH, y + self.BORDER
+        last_x, last_y = len(xs) - 1, len(ys) - 1
+
+        # Units and dummies; the lower row moves aside from the exit to leave room for the lead
+        for column, offset_x in enumerate(xs):
+            for row, offset_y in enumerate(ys):
+                if (column, row) == (self.gap, 0):
                     continue
-                left, bottom = x + self.BORDER + column * pitch_x, y + self.BORDER + row * pitch_y
-                core.pcell("cmim", {"w": "%gu" % self.w, "l": "%gu" % self.l}, left, bottom)
-                if 1 <= column <= self.columns and 1 <= row <= self.rows:
+                unit_x, unit_y = left + offset_x, bottom + offset_y
+                if row == 0:
+                    unit_x += self.PUSH if column > self.gap else -self.PUSH
+                core.pcell("cmim", {"w": "%gu" % self.w, "l": "%gu" % self.l}, unit_x, unit_y)
+                if 0 < column < last_x and 0 < row < last_y:
                     continue
 
-                # Short each dummy with a TopMetal1 tab out to a TopVia1 on the sheet
-                centre_x, centre_y = left + self.w / 2, bottom + self.l / 2
-                if column in (0, self.columns + 1):
-                    side = -1 if column == 0 else 1
-                    edge = left if side < 0 else left + self.w
-                    core.rect("topmetal1", centre_x, centre_y - self.LEAD / 2, edge + side * 1.85, centre_y + self.LEAD / 2)
-                    core.rect("topvia1", edge + side * 1.2 - 0.21, centre_y - 0.21, edge + side * 1.2 + 0.21, centre_y + 0.21)
+                # Tie each dummy's top plate to the sheet beyond its outer edge
+                centre_x, centre_y = unit_x + self.w / 2, unit_y + self.l / 2
+                if row == 0:
+                    via = (centre_x, unit_y - 1.2)
+                elif row == last_y:
+                    via = (centre_x, unit_y + self.l + 1.2)
+                elif column == 0:
+                    via = (unit_x - 1.2, centre_y)
                 else:
-                    side = -1 if row == 0 else 1
-                    edge = bottom if side < 0 else bottom + self.l
-                    core.rect("topmetal1", centre_x - self.LEAD / 2, centre_y, centre_x + self.LEAD / 2, edge + side * 1.85)
-                    core.rect("topvia1", centre_x - 0.21, edge + side * 1.2 - 0.21, centre_x + 0.21, edge + side * 1.2 + 0.21)
+                    via = (unit_x + self.w + 1.2, centre_y)
+                core.rect("topvia1", via[0] - 0.21, via[1] - 0.21, via[0] + 0.21, via[1] + 0.21)
+
+        # Dummy frame, open at the exit
+        outer = (left - self.PUSH - 1.85, bottom - 1.85, left + xs[-1] + self.w + self.PUSH + 1.85, bottom + ys[-1] + self.l + 1.85)
+        inner = (left + self.w - 0.16, bottom + self.l - 0.16, left + xs[-1] + 0.16, bottom + ys[-1] + 0.16)
+        lane = left + xs[self.gap] + self.w / 2
+        core.rect("topmetal1", outer[0], outer[1], lane - self.CUT, inner[1])
+        core.rect("topmetal1", lane + self.CUT, outer[1], outer[2], inner[1])
+        core.rect("topmetal1", outer[0], inner[3], outer[2], outer[3])
+        core.rect("topmetal1", outer[0], outer[1], inner[0], outer[3])
+        core.rect("topmetal1", inner[2], outer[1], outer[2], outer[3])
 
         # One plate over the units, with its lead down into the gap
-        first_x, first_y = x + self.BORDER + pitch_x, y + self.BORDER + pitch_y
-        core.rect("topmetal1", first_x + 0.16, first_y + 0.16,
-                  first_x + (self.columns - 1) * pitch_x + self.w - 0.16, first_y + (self.rows - 1) * pitch_y + self.l - 0.16)
-        lane = x + self.exit()
-        island = y + self.BORDER + self.l / 2
-        core.rect("topmetal1", lane - self.LEAD / 2, island - 0.82, lane + self.LEAD / 2, first_y + 0.5)
+        core.rect("topmetal1", left + xs[1] + 0.16, bottom + ys[1] + 0.16,
+                  left + xs[-2] + self.w - 0.16, bottom + ys[-2] + self.l - 0.16)
+        island = bottom + self.l / 2
+        core.rect("topmetal1", lane - self.LEAD / 2, island - 0.82, lane + self.LEAD / 2, bottom + ys[1] + 0.5)
         core.rect("topvia1", lane - 0.21, island - 0.21, lane + 0.21, island + 0.21)
         core.rect("metal5", lane - 0.31, island - 0.31, lane + 0.31, island + 0.31)
         core.cut(4, lane, island)
         self.top_pin = (lane, island)
 
         # Bottom-plate sheet, open from the island down to the array's edge
-        slot = 0.9
+        slot, top = 0.9, bottom + ys[1] - 0.9
         core.rect("metal5", x, y, lane - slot, y + height)
         core.rect("metal5", lane + slot, y, x + width, y + height)
-        core.rect("metal5", lane - slot, island + slot, lane + slot, y + height)
+        core.rect("metal5", lane - slot, top, lane + slot, y + height)
         core.cut(4, x + 1.0, y + 1.0)
         self.bottom_pin = (x + 1.0, y + 1.0)
         self.box = (x, y, x + width, y + height)
@@ -868,6 +895,7 @@ def holdoff_timer(core, netlist, name, nets, x, y):
     block = Block(core, netlist, "holdoff_timer", name, nets)
     net = block.net
     core.quiet.update(block.nets("ir", "ith", "o1", "o2", "c1"))
+    core.wide.add(net("ir"))
 
     # Input pair as BAB, the ramp side whole in the middle, with shorted dummies at both ends
     first, = block.mos("xcp1", ng=4)
@@ -878,15 +906,17 @@ def holdoff_timer(core, netlist, name, nets, x, y):
 
     # Kit gates, then the analog rows with the comparator's gates in the top channel
     cells = CellRow(block.gates("xen xenb xa1 xa2 xab xrt xri xreb xpn xpb"), net("vdds"), net("vss"))
-    nmos = Row([Group(block.row("xnoa xnob xnda xnra xcn5 xcn6 xcn7 xsn xon1 xon2 xkn xdn"), net("vss")),
-                Group(block.row("xcn3 xcn1 xcn2 xcn4"), net("vss"))], spacing=4.0)
-    pmos = Row([Group(block.row("xpoa xpob xpda xpra xcp4 xcp5 xcp6 xrp1 xrp2 xrp3 xrp4 xkp xdp"), net("vdds"), well=True),
-                Group(block.row("xcc1 xcc2"), net("vdds"), well=True),
-                Group(pair, net("icmp"), well=True),
-                Group(block.row("xzd xzr xza"), net("vss"), turned=True)], spacing=4.0)
-    top, channels = stack(core, x, y, [(cells, 1), (nmos, 1), (pmos, -1)], extra={5: [net("ith")]})
+    # Logic devices of both types share the lower row, so that the top channel holds only the ramp side
+    logic = Row([Group(block.row("xcn3 xcn1 xcn2 xcn4"), net("vss")),
+                 Group(block.row("xcn5 xcn6 xcn7 xsn xon1 xon2 xkn xdn xnoa xnob xnda xnra"), net("vss")),
+                 Group(block.row("xcp4 xcp5 xcp6 xrp1 xrp2 xrp3 xrp4 xkp xdp xpoa xpob xpda xpra"), net("vdds"), well=True)],
+                spacing=4.0)
+    analog = Row([Group(block.row("xcc1 xcc2"), net("vdds"), well=True),
+                  Group(pair, net("icmp"), well=True),
+                  Group(block.row("xzd xzr xza"), net("vss"), turned=True)], spacing=2.0)
+    top, channels = stack(core, x, y, [(cells, 1), (logic, 1), (analog, -1)])
     gates, delays = channels[5], channels[3]
-    right = x + max(nmos.width(), pmos.width(), cells.right - x)
+    right = x + max(logic.width(), analog.width(), cells.right - x)
 
     # Ramp capacitor right above the pair, its lead straight down to the ramp track
     ramp = MimArray([block.cap(name) for name in block.named("cap_cmim", "ir").split()], net("vss"), 3)
