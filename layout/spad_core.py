@@ -533,7 +533,8 @@ class MimArray:
     """Unit capacitors in a block under one TopMetal1 plate, ringed by shorted dummies of the same size.
 
     The dummies share a TopMetal1 frame tied down to the bottom-plate sheet. The plate leaves through
-    the ring's lower row, where the middle dummy is left out, to a Metal5 island in a slot of the sheet.
+    the ring's lower row, where the middle dummy is left out, to a Metal5 island in a slot of the sheet
+    just under the units.
     """
 
     SPACE = 0.6
@@ -573,7 +574,7 @@ class MimArray:
         left, bottom = x + self.BORDER + self.PUSH, y + self.BORDER
         last_x, last_y = len(xs) - 1, len(ys) - 1
 
-        # Units and dummies; the lower row moves aside from the exit to leave room for the lead
+        # Place units and dummies, the lower row moved aside from the exit to make room for the lead
         for column, offset_x in enumerate(xs):
             for row, offset_y in enumerate(ys):
                 if (column, row) == (self.gap, 0):
@@ -597,7 +598,7 @@ class MimArray:
                     via = (unit_x + self.w + 1.2, centre_y)
                 core.rect("topvia1", via[0] - 0.21, via[1] - 0.21, via[0] + 0.21, via[1] + 0.21)
 
-        # Dummy frame, open at the exit
+        # Join the dummies' top plates in a frame, open at the exit
         outer = (left - self.PUSH - 1.85, bottom - 1.85, left + xs[-1] + self.w + self.PUSH + 1.85, bottom + ys[-1] + self.l + 1.85)
         inner = (left + self.w - 0.16, bottom + self.l - 0.16, left + xs[-1] + 0.16, bottom + ys[-1] + 0.16)
         lane = left + xs[self.gap] + self.w / 2
@@ -607,17 +608,17 @@ class MimArray:
         core.rect("topmetal1", outer[0], outer[1], inner[0], outer[3])
         core.rect("topmetal1", inner[2], outer[1], outer[2], outer[3])
 
-        # One plate over the units, with its lead down into the gap
+        # Cover the units with one plate, its lead down into the gap
         core.rect("topmetal1", left + xs[1] + 0.16, bottom + ys[1] + 0.16,
                   left + xs[-2] + self.w - 0.16, bottom + ys[-2] + self.l - 0.16)
-        island = bottom + self.l / 2
+        island = bottom + ys[1] - 1.5
         core.rect("topmetal1", lane - self.LEAD / 2, island - 0.82, lane + self.LEAD / 2, bottom + ys[1] + 0.5)
         core.rect("topvia1", lane - 0.21, island - 0.21, lane + 0.21, island + 0.21)
         core.rect("metal5", lane - 0.31, island - 0.31, lane + 0.31, island + 0.31)
         core.cut(4, lane, island)
         self.top_pin = (lane, island)
 
-        # Bottom-plate sheet, open from the island down to the array's edge
+        # Draw the bottom-plate sheet, open from the island down to the array's edge
         slot, top = 0.9, bottom + ys[1] - 0.9
         core.rect("metal5", x, y, lane - slot, y + height)
         core.rect("metal5", lane + slot, y, x + width, y + height)
@@ -702,7 +703,7 @@ class Serpentine:
             strip = left + index * self.PITCH
             core.rect("metal1", strip + 0.02, bars[0][0], strip + self.w - 0.02, bars[1][1])
 
-        # Ground ends go to their bar, the others are left for the wiring
+        # Take ground ends to their bar and leave the others for the wiring
         self.free = []
         for key, net in nets.items():
             hx, hy = head(*key)
@@ -891,22 +892,23 @@ def discriminator(core, netlist, name, nets, x, y):
     return top, x + max(lower.width(), upper.width())
 
 
-def holdoff_timer(core, netlist, name, nets, x, y):
+def holdoff_timer(core, netlist, name, nets, x, y, spare=None):
+    """spare is a free corner (x, y) of the core for the threshold resistor, else it goes beside the rows."""
     block = Block(core, netlist, "holdoff_timer", name, nets)
     net = block.net
     core.quiet.update(block.nets("ir", "ith", "o1", "o2", "c1"))
     core.wide.add(net("ir"))
 
-    # Input pair as BAB, the ramp side whole in the middle, with shorted dummies at both ends
+    # Split the input pair as BAB, the ramp side whole in the middle, with shorted dummies at both ends
     first, = block.mos("xcp1", ng=4)
     second_a, second_b = block.mos("xcp2", ng=5, split=2)
     dummies = [Mos("%s.dummy%d" % (name, index), first.model, net("icmp"), net("icmp"), net("icmp"), 1.0, first.l)
                for index in range(2)]
     pair = [dummies[0], second_a, first, second_b, dummies[1]]
 
-    # Kit gates, then the analog rows with the comparator's gates in the top channel
+    # Stack the kit gates, the logic row and the comparator row
+    # Logic devices of both types share the lower row to keep the top channel down to ir, ith and vss.
     cells = CellRow(block.gates("xen xenb xa1 xa2 xab xrt xri xreb xpn xpb"), net("vdds"), net("vss"))
-    # Logic devices of both types share the lower row, so that the top channel holds only the ramp side
     logic = Row([Group(block.row("xcn3 xcn1 xcn2 xcn4"), net("vss")),
                  Group(block.row("xcn5 xcn6 xcn7 xsn xon1 xon2 xkn xdn xnoa xnob xnda xnra"), net("vss")),
                  Group(block.row("xcp4 xcp5 xcp6 xrp1 xrp2 xrp3 xrp4 xkp xdp xpoa xpob xpda xpra"), net("vdds"), well=True)],
@@ -918,28 +920,28 @@ def holdoff_timer(core, netlist, name, nets, x, y):
     gates, delays = channels[5], channels[3]
     right = x + max(logic.width(), analog.width(), cells.right - x)
 
-    # Ramp capacitor right above the pair, its lead straight down to the ramp track
+    # Place the ramp capacitor right above the pair, its lead straight down to the ramp track
     ramp = MimArray([block.cap(name) for name in block.named("cap_cmim", "ir").split()], net("vss"), 3)
     ramp_x = snap(first.gate_pin[0] + 0.5 - ramp.exit())
     ramp.place(core, ramp_x, top + 1.0)
     ramp.connect(core, gates)
     ring_width, ring_height = ramp.size()
 
-    # Threshold capacitor beside the array
+    # Place the threshold capacitor beside the array
     threshold = block.cap(block.named("cap_cmim", "ith"))
     threshold.place(core, ramp_x + ring_width + 3.0, top + 3.6, 1)
     threshold.connect(core, gates, gates)
 
-    # Threshold resistor beside the rows
+    # Place the threshold resistor in the spare corner or beside the rows
     serpentine = Serpentine(block.resistors(block.named("rppd")), net("vss"))
-    left = max(right, threshold.box[2] - serpentine.size()[0]) + 3.0
-    serpentine.place(core, left, y)
+    corner = spare or (max(right, threshold.box[2] - serpentine.size()[0]) + 3.0, y)
+    serpentine.place(core, *corner)
     for head_net, hx, hy in serpentine.free:
         rise(core, hx, hy, 1)
         gates.drop(head_net, hx, hy)
     rise(core, *serpentine.corner, 1)
     delays.drop(net("vss"), *serpentine.corner)
-    outer = left + serpentine.size()[0]
+    outer = right if spare else corner[0] + serpentine.size()[0]
 
     # Delay capacitors
     outer = beside(core, [block.cap(name) for name in block.named("cap_cmim").split()], outer + 3.0,
@@ -957,18 +959,19 @@ def spad_core(core, netlist):
     instances = netlist["spad_core"]["devices"]
     placed = set()
 
-    def build(name, x, y):
+    def build(name, x, y, **options):
         subckt, nets, _ = instances[name]
         print("placing %s (%s)" % (name, subckt))
         placed.add(name)
-        return BUILDERS[subckt](core, netlist, name, nets, x, y)
+        return BUILDERS[subckt](core, netlist, name, nets, x, y, **options)
 
-    # Blocks bottom to top: hv front end, discriminator, shifters, timer
-    top, _ = build("xfront", 0, 0)
-    top, _ = build("xdisc", 0, top + 2.0)
+    # Place the blocks bottom to top, with the timer's resistor right of the lower ones
+    top, front_right = build("xfront", 0, 0)
+    top, disc_right = build("xdisc", 0, top + 2.0)
     shifter_top, right = build("xshift_gate", 0, top + 2.0)
-    other_top, _ = build("xshift_rch", right + 4.0, top + 2.0)
-    build("xtimer", 0, max(shifter_top, other_top) + 2.0)
+    other_top, other_right = build("xshift_rch", right + 4.0, top + 2.0)
+    spare = (max(front_right, disc_right, other_right) + 4.0, 0.0)
+    build("xtimer", 0, max(shifter_top, other_top) + 2.0, spare=spare)
 
     missing = set(instances) - placed
     if missing:
