@@ -909,10 +909,11 @@ def holdoff_timer(core, netlist, name, nets, x, y, spare=None):
     # Stack the kit gates, the logic row and the comparator row
     # Logic devices of both types share the lower row to keep the top channel down to ir, ith and vss.
     cells = CellRow(block.gates("xen xenb xa1 xa2 xab xrt xri xreb xpn xpb"), net("vdds"), net("vss"))
-    logic = Row([Group(block.row("xcn3 xcn1 xcn2 xcn4"), net("vss")),
-                 Group(block.row("xcn5 xcn6 xcn7 xsn xon1 xon2 xkn xdn xnoa xnob xnda xnra"), net("vss")),
-                 Group(block.row("xcp4 xcp5 xcp6 xrp1 xrp2 xrp3 xrp4 xkp xdp xpoa xpob xpda xpra"), net("vdds"), well=True)],
-                spacing=4.0)
+    logic = Row([Group(block.row("xcn3 xcn1 xcn2 xcn4 xcn5 xcn6 xcn7"), net("vss")),
+                 Group(block.row("xcp4 xcp5 xcp6"), net("vdds"), well=True),
+                 Group(block.row("xsn xon1 xon2 xkn xdn xnoa xnob xnda xnra"), net("vss")),
+                 Group(block.row("xrp1 xrp2 xrp3 xrp4 xkp xdp xpoa xpob xpda xpra"), net("vdds"), well=True)],
+                spacing=2.0)
     analog = Row([Group(block.row("xcc1 xcc2"), net("vdds"), well=True),
                   Group(pair, net("icmp"), well=True),
                   Group(block.row("xzd xzr xza"), net("vss"), turned=True)], spacing=2.0)
