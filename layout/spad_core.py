@@ -735,6 +735,8 @@ class Block:
     def entry(self, name):
         if name in self.placed:
             raise RuntimeError("%s.%s is placed twice" % (self.name, name))
+        if name not in self.definition["devices"]:
+            raise RuntimeError("%s: the netlist has no device %s, so take it out of the block's rows" % (self.name, name))
         self.placed.add(name)
         return self.definition["devices"][name]
 
