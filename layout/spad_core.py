@@ -909,7 +909,7 @@ def holdoff_timer(core, netlist, name, nets, x, y, spare=None):
     pair = [dummies[0], second_a, first, second_b, dummies[1]]
 
     # Stack the kit gates, the logic row and the comparator row
-    # Logic devices of both types share the lower row to keep the top channel down to ir, ith and vss.
+    # Logic devices of both types share the lower row to keep the top channel down to ir, ith, icmp and vss.
     cells = CellRow(block.gates("xen xenb xa1 xa2 xab xrt xri xreb xpn xpb"), net("vdds"), net("vss"))
     logic = Row([Group(block.row("xcn3 xcn1 xcn2 xcn4 xcn5 xcn6 xcn7"), net("vss")),
                  Group(block.row("xcp4 xcp5 xcp6"), net("vdds"), well=True),

@@ -170,41 +170,82 @@ the short decks start their events at 2 us.
 ## Core layout
 
 layout/spad_core.py draws spad_core from the kit's PCells and places the kit gates of the hold-off
-timer from the kit's GDS. It takes every device, size and net from the SPICE, so a change of size
-needs no edit of the script, while a new device must be named in its block's row. Each block keeps
-its transistors in groups with a guard ring each: a p+ ring on VSS around NMOS, and an n-well with
-its own n+ ring around PMOS, tied to VDDH, VDDS or, for the comparator's input pair, ICMP. The hv
-groups sit under their own thick-oxide region. Rows lie between channels of Metal3 tracks, Metal2
-stubs join the devices to the tracks, and Metal4 jumpers join the tracks of a net.
+timer from the kit's GDS. Every device, size and net comes from the SPICE netlist. Each block has its
+own placement function (level_shifter, anode_frontend, discriminator and holdoff_timer), which names
+the block's devices in guard-ringed groups and stacks the groups in rows. Rows lie between channels of
+Metal3 tracks, Metal2 stubs join the devices to the tracks, and Metal4 jumpers join the tracks of a net.
 
-The comparator's input pair is common-centroid (ABBA) with a shorted dummy at each end. CH sits in
-a ring of eight shorted dummy units of its own size, right above the pair, and its top plate leaves
-the ring on TopMetal1. RTH is a serpentine of its twelve strips with a shorted dummy strip at each
-end. The ramp, threshold and comparator nodes (ir, ith, o1, o2, c1) get an empty track on each side.
-Port pins are on Metal3 at the left edge, except ir and ith, which are labelled where they lie to
-keep the ramp node short.
+Each group has its own ring: a p+ ring on VSS around NMOS, or an n-well with its own n+ ring around
+PMOS, tied to VDDH, VDDS or, for the comparator's input pair, ICMP. The hv groups sit under their own
+thick-oxide region, so hv and lv devices never share a well or a ring. Port pins are on Metal3 at the
+left edge, except ir and ith, which are labelled beside the comparator where they lie.
 
-`make` writes build/gds/spad_core.gds in about 5 s. `signoff run signoff/core.toml` takes about
-30 s on an idle machine: DRC 16 s, LVS 3 s, extraction 3 s and the planted fault 9 s.
+### Matching in the timer
+
+| Part | Drawing |
+|---|---|
+| Input pair | BAB in one n-well on ICMP: xcp1 whole in the middle (four 1 um fingers), xcp2 in two halves of five 1.1 um fingers, a shorted dummy at each end |
+| Cascodes and loads | xcc1 and xcc2 side by side beside the pair, the loads in mirror order (xcn3 xcn1 xcn2 xcn4) below them, followed by the output stage |
+| CH | the six 2.84 um units in a 3 by 2 block under one TopMetal1 plate, ringed by 13 shorted dummies whose plates are joined in a TopMetal1 frame |
+| RTH | the 18 strips in chain order, each between two shorted dummy strips (19 dummies), in the free corner right of the front end |
+| ir and ith | both enter on Metal3 in the comparator's gate channel, ith with one empty track on each side and ir with two |
+
+The units of CH are 0.6 um apart and the dummies 2.0 um from them. The plate leaves through the gap
+of the left-out middle dummy of the lower row, to a Metal5 island just under the units, and a Metal4
+riser drops from there to the ir track right above the pair. The strips of RTH are 1.6 um apart,
+closer than the spacing rules of pSD, EXTBlock and SalBlock allow, so those layers are filled across
+the whole array. The ramp's reset switches (xzd, xzr, xza) are turned so that their drains face the
+ir track, and their sources go to their ring in Metal1. The logic devices of both types share the
+lower row, which keeps the gate channel of the comparator down to ir, ith, ICMP and VSS.
+
+### Extracted figures
 
 | Figure | Drawn core | Schematic estimate |
 |---|---|---|
-| Size | 107.7 x 196.2 um (21,130 um2) | |
-| Wiring capacitance, whole core | 598 fF | |
-| ir, the ramp node | 11.2 fF | 3 fF |
-| ith | 16.6 fF | 3 fF |
-| anode | 26.1 fF | 80 fF |
-| o1, o2, c1 | 6.4, 5.7, 6.5 fF | 0, 1, 0 fF |
+| Size | 112.1 x 178.2 um (19,974 um2) | |
+| Wiring capacitance, whole core | 928 fF | |
+| ir, the ramp node | 9.3 fF | 3 fF |
+| ith | 24.3 fF | 3 fF |
+| o1, o2 | 8.0, 9.0 fF | 0, 1 fF |
+| c1, p1 | 6.6, 8.9 fF | |
+| d1, d2 | 7.5, 13.8 fF | |
+| anode | 24.1 fF | 80 fF |
 
-At 0.15 ns per fF the extra 8 fF on the ramp adds about 1.2 ns to t_h. By the kit's extraction
-coefficients, about 2 fF of the 11.2 fF is the fringe of CH's own top plate, about 3 fF the Metal2 to
-Metal4 wiring to the pair and the reset switch, and most of the rest the TopMetal1 lead that leaves
-the dummy ring.
+Of the 9.3 fF on ir, about 5.2 fF comes from CH itself. The kit's extraction counts the TopMetal1
+plate over the units as TopMetal1 over Metal5, so the plate adds about 2.4 fF of area and 2.0 fF of
+fringe, and the lead, the island and the dummy frame add about 0.8 fF. The wiring to the pair and the
+reset switches adds about 4.1 fF, of which 1.1 fF is to ICMP. The long Metal4 riser from RTH adds most
+of the 24 fF on ith, which is harmless beside its 1 pF.
+
+The deadtime deck of the core configuration at tt, on the extracted core, gives 27.50 to 27.65 ns
+over its four points (t_h 24.3 ns, t_cmp 2.3 ns).
+
+### Making a netlist change
+
+A change of size needs no edit of the script. A device added to a block must be named in one of its
+function's groups, and a removed one taken out. Otherwise the script stops with "not drawn" or "the
+netlist has no device", and names the device. The comparator pair in holdoff_timer is split by hand
+(finger counts and halves), so check those counts when either input device changes width. A group's
+order is its left-to-right order in the row, so a device belongs next to the devices that share its
+nets.
+
+`make` writes build/gds/spad_core.gds in about 4 s. `signoff run signoff/core.toml --only
+drc,lvs,pex` takes about 25 s on an idle machine: DRC 17 s, LVS 4 s and extraction 4 s. The
+planted fault takes 11 s more.
+
+### Probing the drawn core
 
 The drawn blocks lost their wire-load capacitors, because LVS refuses ideal elements, and the
-one-shot's two 4 fF capacitors became cap_cmim of 1.58 um (4.0 fF). channel.toml still simulates the
-block schematics, which now carry no wire load. A run of the deadtime deck at tt (VDDH 3.3 V, vex
-2.25 V) with the extracted core in place of the schematics gave a dead time of 27.5 ns, against 24.5
-to 25.2 ns for the first-cut schematic at tt. Its term measures found no node, because the deck
-probes xcore.xtimer.hold while the extracted netlist names that node xtimer_hold, so signoff voided
-the run. The channel therefore keeps the schematics until the benches probe the extracted names.
+one-shot's two 4 fF capacitors are cap_cmim of 1.58 um (4.0 fF). The extracted netlist is flat, so
+an inner net x1/n of spad_core is named x1_n there. How a deck's probe fares depends on where the
+core sits in the deck:
+
+| Probe in the deck | Schematic | Extracted, core at the deck's top | Extracted, core inside another subcircuit |
+|---|---|---|---|
+| Port net, v(xcore.rch) | works | works | works |
+| Inner net as in the schematic, v(xcore.xtimer.cmp) | works | works, renamed to xcore.xtimer_cmp | no such vector, the run is voided |
+| Inner net by its flat name, v(xcore.xtimer_cmp) | no such vector, the run is voided | works | works |
+
+In the core configuration, write inner nets as in the schematic. The channel's decks probe
+xchan.xcore.xtimer.hold and similar nets, where no single form works on both the schematic and the
+extracted core, so they need one of the two forms chosen for the netlist they run on.
