@@ -154,7 +154,9 @@ class Core:
             clearance = WIRE + SPACE
             if other_net != net and (net in self.quiet or other_net in self.quiet):
                 clearance = WIRE + 1.0
-            if abs(other - x) < clearance - 0.001 and top >= low and bottom <= high:
+            # A jumper of the same net may lie on the same column, never beside it, because their vias would crowd
+            beside = abs(other - x) > 0.001 or other_net != net
+            if beside and abs(other - x) < clearance - 0.001 and top >= low and bottom <= high:
                 return False
         return True
 
@@ -908,20 +910,22 @@ def holdoff_timer(core, netlist, name, nets, x, y, spare=None):
                for index in range(2)]
     pair = [dummies[0], second_a, first, second_b, dummies[1]]
 
-    # Stack the kit gates, the logic row and the comparator row
-    # Logic devices of both types share the lower row to keep the top channel down to ir, ith, icmp and vss.
+    # Stack the kit gates, the logic row, the comparator's lower row and its input row
+    # The comparator's loads and output stage keep a row of their own, so that o1 and o2 cross only
+    # the two short channels between them and the cascodes. Logic devices of both types share a row
+    # to keep the top channel down to ir, ith, icmp and vss.
     cells = CellRow(block.gates("xen xenb xa1 xa2 xab xrt xri xreb xpn xpb"), net("vdds"), net("vss"))
-    logic = Row([Group(block.row("xcn3 xcn1 xcn2 xcn4 xcn5 xcn6 xcn7"), net("vss")),
-                 Group(block.row("xcp4 xcp5 xcp6"), net("vdds"), well=True),
-                 Group(block.row("xsn xon1 xon2 xkn xdn xnoa xnob xnda xnra"), net("vss")),
+    logic = Row([Group(block.row("xsn xon1 xon2 xkn xdn xnoa xnob xnda xnra"), net("vss")),
                  Group(block.row("xrp1 xrp2 xrp3 xrp4 xkp xdp xpoa xpob xpda xpra"), net("vdds"), well=True)],
                 spacing=2.0)
+    loads = Row([Group(block.row("xcn3 xcn1 xcn2 xcn4 xcn5 xcn6 xcn7"), net("vss")),
+                 Group(block.row("xcp4 xcp5 xcp6"), net("vdds"), well=True)], spacing=2.0)
     analog = Row([Group(block.row("xcc1 xcc2"), net("vdds"), well=True),
                   Group(pair, net("icmp"), well=True),
                   Group(block.row("xzd xzr xza"), net("vss"), turned=True)], spacing=2.0)
-    top, channels = stack(core, x, y, [(cells, 1), (logic, 1), (analog, -1)])
-    gates, delays = channels[5], channels[3]
-    right = x + max(logic.width(), analog.width(), cells.right - x)
+    top, channels = stack(core, x, y, [(cells, 1), (logic, 1), (loads, 1), (analog, -1)])
+    gates, delays = channels[7], channels[3]
+    right = x + max(logic.width(), loads.width(), analog.width(), cells.right - x)
 
     # Place the ramp capacitor right above the pair, its lead straight down to the ramp track
     ramp = MimArray([block.cap(name) for name in block.named("cap_cmim", "ir").split()], net("vss"), 3)
@@ -944,7 +948,7 @@ def holdoff_timer(core, netlist, name, nets, x, y, spare=None):
         gates.drop(head_net, hx, hy)
     rise(core, *serpentine.corner, 1)
     delays.drop(net("vss"), *serpentine.corner)
-    outer = right if spare else corner[0] + serpentine.size()[0]
+    outer = max(right, corner[0] + 1.0) if spare else corner[0] + serpentine.size()[0]
 
     # Delay capacitors
     outer = beside(core, [block.cap(name) for name in block.named("cap_cmim").split()], outer + 3.0,
