@@ -185,7 +185,7 @@ left edge, except ir and ith, which are labelled beside the comparator where the
 | Part | Drawing |
 |---|---|
 | Input pair | BAB in one n-well on ICMP: xcp1 whole in the middle (four 1 um fingers), xcp2 in two halves of five 1.1 um fingers, a shorted dummy at each end |
-| Cascodes and loads | xcc1 and xcc2 side by side beside the pair, the loads in mirror order (xcn3 xcn1 xcn2 xcn4) below them, followed by the output stage |
+| Cascodes and loads | xcc1 and xcc2 side by side beside the pair, the loads in mirror order (xcn3 xcn1 xcn2 xcn4) in the row below them, followed by the output stage |
 | CH | the six 2.84 um units in a 3 by 2 block under one TopMetal1 plate, ringed by 13 shorted dummies whose plates are joined in a TopMetal1 frame |
 | RTH | the 18 strips in chain order, each between two shorted dummy strips (19 dummies), in the free corner right of the front end |
 | ir and ith | both enter on Metal3 in the comparator's gate channel, ith with one empty track on each side and ir with two |
@@ -195,20 +195,21 @@ of the left-out middle dummy of the lower row, to a Metal5 island just under the
 riser drops from there to the ir track right above the pair. The strips of RTH are 1.6 um apart,
 closer than the spacing rules of pSD, EXTBlock and SalBlock allow, so those layers are filled across
 the whole array. The ramp's reset switches (xzd, xzr, xza) are turned so that their drains face the
-ir track, and their sources go to their ring in Metal1. The logic devices of both types share the
-lower row, which keeps the gate channel of the comparator down to ir, ith, ICMP and VSS.
+ir track, and their sources go to their ring in Metal1. The comparator's loads and output stage
+have a row of their own between the logic row and the input row, and the logic devices of both types
+share the logic row. That keeps the gate channel of the comparator down to ir, ith, ICMP and VSS.
 
 ### Extracted figures
 
 | Figure | Drawn core | Schematic estimate |
 |---|---|---|
-| Size | 112.1 x 178.2 um (19,974 um2) | |
-| Wiring capacitance, whole core | 928 fF | |
+| Size | 112.1 x 185.6 um (20,812 um2) | |
+| Wiring capacitance, whole core | 869 fF | |
 | ir, the ramp node | 9.3 fF | 3 fF |
-| ith | 24.3 fF | 3 fF |
-| o1, o2 | 8.0, 9.0 fF | 0, 1 fF |
-| c1, p1 | 6.6, 8.9 fF | |
-| d1, d2 | 7.5, 13.8 fF | |
+| ith | 25.2 fF | 3 fF |
+| o1, o2 | 7.1, 8.2 fF | 0, 1 fF |
+| c1, p1 | 6.2, 7.2 fF | |
+| d1, d2 | 8.0, 14.0 fF | |
 | anode | 24.1 fF | 80 fF |
 
 Of the 9.3 fF on ir, about 5.2 fF comes from CH itself. The kit's extraction counts the TopMetal1
@@ -217,8 +218,17 @@ fringe, and the lead, the island and the dummy frame add about 0.8 fF. The wirin
 reset switches adds about 4.1 fF, of which 1.1 fF is to ICMP. The long Metal4 riser from RTH adds most
 of the 24 fF on ith, which is harmless beside its 1 pF.
 
-The deadtime deck of the core configuration at tt, on the extracted core, gives 27.50 to 27.65 ns
-over its four points (t_h 24.3 ns, t_cmp 2.3 ns).
+The deadtime deck of the core configuration at tt gives these terms over its four points:
+
+| Netlist | Dead time | t_h | t_cmp |
+|---|---|---|---|
+| Schematic | 23.61 to 23.69 ns | 22.83 ns | 0.21 ns |
+| Extracted core | 27.34 to 27.50 ns | 24.28 ns | 2.19 ns |
+
+The ramp's 9.3 fF accounts for the longer t_h, at about 0.16 ns per fF. Most of the rest is the
+comparator, whose inner nodes carry 6 to 14 fF each against at most 1 fF in the schematic. Moving o1
+and o2 from 8.0 and 9.0 fF to 7.1 and 8.2 fF cut t_cmp by 0.13 ns, so the comparator needs its own
+wiring, or a design that tolerates these loads, before t_cmp comes back near the schematic's.
 
 ### Making a netlist change
 
