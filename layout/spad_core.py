@@ -372,7 +372,7 @@ class Group:
         return tallest + 0.18 + 0.495 + 2 * (self.clear + self.ring.width)
 
     def place(self, core, x, y, facing):
-        """Place at x with the ring's outer edge on the row's gate side at y; a turned group faces the other way."""
+        """Place at x with the ring's outer edge on the row's gate side at y. A turned group faces the other way."""
         inset = self.ring.width + self.clear + 0.495
         base = y + facing * (self.depth() - inset if self.turned else inset)
         if self.turned:
