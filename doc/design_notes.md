@@ -218,12 +218,16 @@ fringe, and the lead, the island and the dummy frame add about 0.8 fF. The wirin
 reset switches adds about 4.1 fF, of which 1.1 fF is to ICMP. The long Metal4 riser from RTH adds most
 of the 24 fF on ith, which is harmless beside its 1 pF.
 
-The deadtime deck of the core configuration at tt gives these terms over its four points:
+The deadtime deck of the core configuration gives these terms over its four points at each corner:
 
-| Netlist | Dead time | t_h | t_cmp |
-|---|---|---|---|
-| Schematic | 23.61 to 23.69 ns | 22.83 ns | 0.21 ns |
-| Extracted core | 27.34 to 27.50 ns | 24.28 ns | 2.19 ns |
+| Corner | Netlist | Dead time | t_h | t_cmp |
+|---|---|---|---|---|
+| tt | Schematic | 23.61 to 23.69 ns | 22.83 ns | 0.21 ns |
+| tt | Extracted core | 27.34 to 27.50 ns | 24.28 ns | 2.19 ns |
+| ss_cold | Schematic | 28.31 to 28.39 ns | 27.07 ns | 0.62 ns |
+| ss_cold | Extracted core | 33.06 to 33.23 ns | 28.62 ns | 3.45 ns |
+
+The extracted core therefore misses the 30 ns bound at ss_cold.
 
 The ramp's 9.3 fF accounts for the longer t_h, at about 0.16 ns per fF. Most of the rest is the
 comparator, whose inner nodes carry 6 to 14 fF each against at most 1 fF in the schematic. Moving o1
