@@ -2,10 +2,7 @@ Dead time of the core alone
 
 * Solver settings
 * chgtol sits below the charge of a femtofarad logic node, so the step follows every full-swing edge.
-* The operating point starts with gmin stepping, and the SPAD model's state nodes are set to idle,
-* because plain Newton iterations reached NaN at a few corners. KLU is left out because the operating
-* point failed with it at ss_cold. The 1 Tohm shunts give the stacked switch nodes a DC path.
-.option chgtol=1e-16 rshunt=1e12 noopiter
+.option chgtol=1e-16
 
 * Supplies
 * The switched rail comes through the supply switch's on-resistance with the channel's decoupling.
@@ -51,8 +48,19 @@ xnca vcasc vcasc nca 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.
 xncb nca nca 0 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcvcasc vcasc 0 cap_cmim w=7u l=7u
 
+* Wiring of the drawn core
+* Estimates from the first drawing, kept here because the drawn blocks carry no wire loads.
+cwramp ir 0 11f
+cwo1 xcore.xtimer.o1 0 6f
+cwo2 xcore.xtimer.o2 0 6f
+cwc1 xcore.xtimer.c1 0 6f
+
 * Control pins through their source impedance
-rpdh pdh 0 5k
+* The core starts in power-down and leaves it at 1 ns. The level shifters' latches are defined only by
+* their cascoded pull-downs, which stay off until vcasc is up, so without the force the operating point
+* could pick either state of each latch and often failed to converge.
+vpdh pdh_src 0 pwl(0 {vddh} 1n {vddh} 1.1n 0)
+rpdh pdh_src pdh 1k
 vready ready_src 0 {vdd}
 rready ready_src ready 1k
 vgate gate_src 0 pwl(0 0 5n 0 5.1n {vdd})
@@ -69,7 +77,6 @@ xspad cathode anode arrival tag release fire afterpulse spad_model vbd=15 vex={v
 varrival arrival 0 pwl(0 0 39.95n 0 40n 1 40.1n 1 40.15n 0 139.95n 0 140n 1 140.1n 1 140.15n 0
 + 239.95n 0 240n 1 240.1n 1 240.15n 0)
 vrelease release 0 0
-.nodeset v(xspad.state)=0 v(xspad.trap)=0 v(xspad.caused)=0
 
 .save v(vdd) v(vddh) v(cathode) v(anode) v(fire) v(xspad.excess) v(xcore.detb) v(ir) v(ith)
 + v(xcore.rch) v(xcore.xfront.rg) i(vmir)
