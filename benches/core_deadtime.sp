@@ -127,8 +127,11 @@ let ir_ramp_ua = ir_ramp * 1e6
 print t_det_ns t_logic_ns t_h_ns t_cmp_ns t_shift_ns t_rch_ns t_arm_ns dead_minus_arm_ns ir_ramp_ua
 
 * Report every event
+* The first event is printed once more under its own name, for the spread under mismatch.
 let dead_time_ns = (at_back - at_onset) * 1e9
 print dead_time_ns
+let first_dead_time_ns = dead_time_ns
+print first_dead_time_ns
 let dead_time_ns = (at_back2 - at_onset2) * 1e9
 print dead_time_ns
 let dead_time_ns = (at_back3 - at_onset3) * 1e9

@@ -65,68 +65,73 @@ The recharge gate is driven by a single NAND in the 3.3 V domain. The Schmitt tr
 lifts its source node from VDDS, so its rising threshold stays near 1.1 V at every VDDH.
 
 VTH is ITH across eighteen 48 um rppd strips, about 0.45 V at tt, because the comparator's cascodes
-ran out of headroom at ss_cold with 0.3 V. CH is six cap_cmim units of 2.84 um by 2.84 um. The ramp
-net carries a 4 fF wiring estimate in the schematic (comparator gate, CH array and three reset
-drains), and the dead time moves by about 0.23 ns per fF of it, so CH has to be centred again on the
-extracted netlist.
+ran out of headroom at ss_cold with 0.3 V. CH is six cap_cmim units of 2.61 um by 2.61 um, centred
+for the wiring estimates of the core bench (below). The dead time moves by about 0.22 ns per fF on
+the ramp, so CH has to be centred again on the extracted netlist.
 
 ## Core dead-time bench
 
-The core_deadtime bench simulates spad_core alone, starting from its operating point with the gate
-closed. The gate opens at 5 ns and three arrivals come at 40, 140 and 240 ns. IR, ITH and ICMP come
-from copies of the channel's PMOS mirrors, and VQ and VCASC from diode-connected copies, all fed from a
-unit current that goes as absolute temperature over rppd with a process factor of 0.85 (slow) and
-1.15 (fast). That law matches the channel's IR within about 3 % at tt, ss_cold, ff_hot, ss at 70 C and
-ff at 0 C (bias-only runs of the reference and bias blocks). VDDS comes through 100 ohm with the
-channel's 2 pF. t_logic is zero by construction, and t_cmp runs from the crossing to the latched
-recharge request, so it includes the latch. The crossing is extrapolated from the ramp 60 mV and
-30 mV below VTH, because under mismatch the comparator can trip before the ramp reaches VTH.
+The core_deadtime bench simulates spad_core alone. It starts in power-down (pdh high) with the gate
+closed, leaves power-down at 1 ns, opens the gate at 5 ns and sends three arrivals at 40, 140 and
+240 ns. Starting in power-down is what gives the operating point a single solution, because the level
+shifters' latches are otherwise set only through cascodes on vcasc (see the failure notes). The bench
+runs with chgtol=1e-16 and ngspice's default operating-point options, with no shunts, no nodesets and
+no gmin stepping. IR, ITH and ICMP come from copies of the channel's PMOS mirrors, and VQ and VCASC
+from diode-connected copies, all fed from a unit current that goes as absolute temperature over rppd
+with a process factor of 0.85 (slow) and 1.15 (fast). That law matches the channel's IR within about
+3 % at tt, ss_cold, ff_hot, ss at 70 C and ff at 0 C (bias-only runs of the reference and bias
+blocks). VDDS comes through 100 ohm with the channel's 2 pF. t_logic is zero by construction, and
+t_cmp runs from the crossing to the latched recharge request, so it includes the latch. The crossing
+is extrapolated from the ramp 60 mV and 30 mV below VTH, because under mismatch the comparator can
+trip before the ramp reaches VTH.
 
-The table comes from `signoff sim signoff/core.toml core_deadtime --corner C` on the schematic, with
-`--at temp=70` on ss_cold and `--at temp=0` on ff_hot for the crossed points, run on the design of
-this section. Times are in ns, and the dead time is the first of the three events, which agree within
-0.03 ns.
+The drawn blocks carry no wire loads, so the bench adds the wiring of the first drawing: 11 fF on the
+ramp and 6 fF on each of o1, o2 and c1. The centring of CH assumes exactly these, and a redrawn core
+must be checked against them.
+
+| Wiring estimate | Node | Capacitance |
+|---|---|---|
+| ramp | ir | 11 fF |
+| regenerative load | o1, o2 | 6 fF each |
+| output stage | c1 | 6 fF |
+
+The table comes from `signoff sim signoff/core.toml core_deadtime --corner C --schematic` with CH at
+2.62 um, with `--at temp=70` on ss_cold and `--at temp=0` on ff_hot for the crossed points. Times are
+in ns, and the dead time is the first of the three events, which agree within 0.1 ns. The rows of each
+corner differ by VDDH and vex only in t_det, t_shift and t_rch, so each corner shows its extremes.
 
 | Corner and point | t_det | t_h | t_cmp | t_shift | t_rch | g | t_dead | t_dead - t_arm |
 |---|---|---|---|---|---|---|---|---|
-| tt, VDDH 3.0, vex 2.0 | 0.37 | 23.72 | 0.29 | 0.31 | 0.12 | 1.09 | 24.79 | -0.10 |
-| tt, VDDH 3.0, vex 2.5 | 0.29 | 23.72 | 0.29 | 0.31 | 0.13 | 1.02 | 24.72 | -0.10 |
-| tt, VDDH 3.6, vex 2.0 | 0.38 | 23.72 | 0.29 | 0.34 | 0.09 | 1.10 | 24.80 | -0.10 |
-| tt, VDDH 3.6, vex 2.5 | 0.29 | 23.72 | 0.29 | 0.34 | 0.10 | 1.02 | 24.72 | -0.11 |
-| ss_cold, VDDH 3.0, vex 2.0 | operating point failed, no value | | | | | | | |
-| ss_cold, VDDH 3.0, vex 2.5 | operating point failed, no value | | | | | | | |
-| ss_cold, VDDH 3.6, vex 2.0 | 0.40 | 28.03 | 0.77 | 0.38 | 0.09 | 1.64 | 29.66 | -0.11 |
-| ss_cold, VDDH 3.6, vex 2.5 | 0.30 | 28.03 | 0.76 | 0.38 | 0.10 | 1.55 | 29.57 | -0.11 |
-| ff_hot, VDDH 3.0, vex 2.0 | 0.37 | 19.70 | 0.00 | 0.31 | 0.13 | 0.81 | 20.49 | -0.09 |
-| ff_hot, VDDH 3.0, vex 2.5 | 0.30 | 19.70 | 0.00 | 0.31 | 0.14 | 0.74 | 20.42 | -0.09 |
-| ff_hot, VDDH 3.6, vex 2.0 | 0.39 | 19.70 | 0.00 | 0.34 | 0.10 | 0.83 | 20.51 | -0.09 |
-| ff_hot, VDDH 3.6, vex 2.5 | 0.30 | 19.70 | 0.00 | 0.34 | 0.11 | 0.74 | 20.42 | -0.09 |
-| ss, 70 C, VDDH 3.0, vex 2.0 | 0.44 | 27.93 | 0.40 | 0.40 | 0.18 | 1.42 | 29.32 | -0.06 |
-| ss, 70 C, VDDH 3.0, vex 2.5 | 0.34 | 27.93 | 0.40 | 0.40 | 0.19 | 1.33 | 29.24 | -0.06 |
-| ss, 70 C, VDDH 3.6, vex 2.0 | 0.46 | 27.93 | 0.40 | 0.44 | 0.14 | 1.43 | 29.33 | -0.07 |
-| ss, 70 C, VDDH 3.6, vex 2.5 | 0.34 | 27.93 | 0.40 | 0.44 | 0.14 | 1.32 | 29.23 | -0.08 |
-| ff, 0 C, VDDH 3.0, vex 2.0 | 0.32 | 19.88 | 0.26 | 0.26 | 0.09 | 0.93 | 20.79 | -0.12 |
-| ff, 0 C, VDDH 3.0, vex 2.5 | 0.26 | 19.88 | 0.26 | 0.26 | 0.10 | 0.87 | 20.74 | -0.12 |
-| ff, 0 C, VDDH 3.6, vex 2.0 | 0.33 | 19.88 | 0.26 | 0.29 | 0.06 | 0.95 | 20.81 | -0.12 |
-| ff, 0 C, VDDH 3.6, vex 2.5 | 0.26 | 19.88 | 0.26 | 0.29 | 0.07 | 0.88 | 20.74 | -0.12 |
+| tt, VDDH 3.0, vex 2.5 | 0.21 | 22.83 | 1.34 | 0.27 | 0.10 | 1.93 | 24.74 | -0.10 |
+| tt, VDDH 3.6, vex 2.0 | 0.28 | 22.83 | 1.34 | 0.30 | 0.07 | 2.00 | 24.81 | -0.10 |
+| ss_cold, VDDH 3.0, vex 2.5 | 0.21 | 26.80 | 2.24 | 0.31 | 0.11 | 2.87 | 29.66 | -0.10 |
+| ss_cold, VDDH 3.6, vex 2.0 | 0.29 | 26.80 | 2.24 | 0.34 | 0.07 | 2.95 | 29.73 | -0.11 |
+| ff_hot, VDDH 3.0, vex 2.5 | 0.21 | 19.10 | 0.74 | 0.27 | 0.11 | 1.33 | 20.42 | -0.08 |
+| ff_hot, VDDH 3.6, vex 2.0 | 0.29 | 19.10 | 0.74 | 0.30 | 0.08 | 1.41 | 20.49 | -0.09 |
+| ss, 70 C, VDDH 3.0, vex 2.5 | 0.25 | 26.68 | 1.69 | 0.35 | 0.16 | 2.45 | 29.10 | -0.06 |
+| ss, 70 C, VDDH 3.6, vex 2.0 | 0.35 | 26.68 | 1.70 | 0.39 | 0.11 | 2.54 | 29.18 | -0.07 |
+| ff, 0 C, VDDH 3.0, vex 2.5 | 0.18 | 19.29 | 1.13 | 0.23 | 0.07 | 1.61 | 20.89 | -0.12 |
+| ff, 0 C, VDDH 3.6, vex 2.0 | 0.24 | 19.29 | 1.13 | 0.26 | 0.05 | 1.67 | 20.95 | -0.12 |
 
-Over the eighteen points with a value, r_lo is 0.8305 (ff_hot) and r_hi 1.1819 (ss_cold), and g runs
-from 0.74 ns (ff_hot) to 1.64 ns (ss_cold), so r_lo (29.7 - g_slow) is 23.31 ns against
-r_hi (20.3 - g_fast) 23.12 ns, and the rule holds with 0.19 ns to spare. In an earlier run of the
-same circuit, before one unused gate was removed, the two missing points gave 29.65 and 29.58 ns with
-g of 1.63 and 1.56 ns, so they do not change these figures. Note that the crossed temperatures are not
-the extremes of t_h here: ss at 70 C gives 0.4 % less t_h than ss_cold. The 0.3 ns margins hold for
-t_h at tt between 23.55 and 23.74 ns, and the present CH gives 23.72 ns.
+Every one of the twenty points gave its figures. Over them r_lo is 0.8368 (ff_hot) and r_hi 1.1743
+(ss_cold), and g runs from 1.33 ns (ff_hot) to 2.95 ns (ss_cold), so r_lo (29.7 - g_slow) is
+22.39 ns against r_hi (20.3 - g_fast) 22.27 ns, and the rule holds with 0.12 ns to spare. The 0.3 ns
+margins hold for t_h at tt between 22.67 and 22.78 ns. These runs gave 22.83 ns, so ss_cold reached
+29.73 ns, and CH was then trimmed to 2.61 um. With it the same command gave t_h of 22.72 ns at tt and
+dead times of 20.33 to 20.43 ns at ff_hot, 24.63 to 24.72 ns at tt and 29.54 to 29.62 ns at ss_cold
+(the crossed points were not run again). IR at the start of the ramp is 1.91 to 1.93 uA at tt,
+1.36 to 1.37 uA at ss_cold and 2.76 to 2.78 uA at ff_hot.
 
-Under mismatch (30 samples at tt, VDDH 3.3 V, vex 2.25 V) the dead time runs from 23.15 to 28.07 ns,
-wider than the first cut's 23.6 to 25.7 ns. The comparator's load devices are small, and their
-mismatch moves the fold by several millivolts, so t_cmp ranges from 1.0 ns before to 3.4 ns after the
-crossing. This is the open item of the core (see the failure notes).
+Under mismatch (30 samples at tt, VDDH 3.3 V, vex 2.25 V, same runs) the first event's dead time runs
+from 23.21 to 27.95 ns with a sigma of 1.09 ns (row core_dead_time_sigma), against 23.6 to 25.7 ns for the first cut and a
+budget of 0.5 ns for sigma. t_cmp ranges from 0.08 ns before to 4.32 ns after the crossing. The
+comparator's load devices are small, and their threshold mismatch moves the fold by tens of
+millivolts. This is the open item of the core (attempts 5 to 9 in the failure notes).
 
 The anode undershoots by 23 mV at tt at the end of each recharge (53 mV in the first cut), because the
 recharge gate now falls through a narrow NMOS stack and most of the channel charge drains to vss. It
 is still 11 mV some 95 ns later, and the later events' dead times differ from the first by less than
-0.03 ns.
+0.1 ns.
 
 ## Bias for the core
 

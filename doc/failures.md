@@ -38,12 +38,20 @@ dead time because the ramp is 1.5 times steeper.
 
 **Operating point lost to NaN.** The core bench's operating point failed at one or two of the twenty
 corner points, each time at a different point when an unrelated element changed (a 1 % change of the
-switch resistance, a removed load inverter, KLU on or off). Every node was NaN after the first Newton
-iterations, so the kit's PSP devices had been handed an iterate far outside their range. Twenty-point
-op-only sweeps gave: KLU with 1 Tohm shunts, 1 to 2 failures; no KLU, 1 to 5; shunts of 1 Gohm, 0 to
-2. Fix in use: no KLU, 1 Tohm shunts, gmin stepping first (noopiter) and the SPAD model's three state
-nodes set idle with .nodeset. This passed all twenty points and thirty mismatch samples, but the
-cause was not found, so it is a workaround and a new circuit change can bring the failure back.
+switch resistance, a removed load inverter, KLU on or off). A workaround of no KLU, 1 Tohm shunts, gmin
+stepping first and the SPAD model's state nodes set idle passed all twenty points, but failures came
+back whenever the comparator changed. With `set ngdebug` the gmin stepping of a failing case stalled at
+a gmin of 5.1e-8 S, which marks a fold of the solution branch, so a latch was changing state along the
+path. Solutions at 10 Mohm shunts and at the final operating point differed in both level shifters:
+vcasc sat at 0.5 V instead of 1.7 V, the shifters' cascoded pull-downs were off, and their
+cross-coupled PMOS latches held the opposite state, which left the time-gate switch off and the anode
+at 0 V. Cause: the bench held pdh low from the start, so each shifter latch was defined only through
+cascodes whose gate (vcasc, 0.5 uA into two diodes) every continuation method starts near 0 V. Fix:
+the bench starts in power-down as the channel does, with pdh high through 1 kohm until 1 ns, so the
+shifters' power-down devices define both latches at the operating point. The workaround options and
+the nodesets were removed. Operating-point runs at nine switch resistances (97 to 103 ohm) at tt,
+ss_cold, ff_hot, ss at 70 C and ff at 0 C gave 45 of 45 converged, against 4 failures in 27 at tt,
+ss_cold and ff_hot with pdh held low (scratch runs, plain options).
 
 **Steps across the latch edges.** With a 0.5 ns step limit the first event of a core run differed by
 0.18 ns from the two later ones, because the step covered c1, cmp and the latch in one 0.36 ns
@@ -107,3 +115,32 @@ the comparator should halve that spread, but t_cmp became 0.80, 1.54 and 0.32 ns
 ff_hot (core bench, one VDDH point each, scratch runs), which puts the rule at about 22.67 ns against
 22.72 ns. It was not kept. The comparator has to become faster and better matched at once, for example
 with a larger tail only during Hold on its own bias line, or with an offset-cancelled stage.
+
+**Attempt 5: wiring estimates on the attempt-3 comparator.** With the first drawing's wiring in the
+core bench (11 fF on the ramp, 6 fF on each of o1, o2 and c1), t_cmp became 1.22, 2.11 and 0.63 ns at
+tt, ss_cold and ff_hot, and the rule held by 0.013 ns over all twenty points (core bench, every point,
+before CH was centred again). The output stage adds 0.6 to 0.7 ns after the load nodes cross, because
+c1 now carries 6 fF.
+
+**Attempt 6: preamplifier ahead of the regenerative stage.** A PMOS pair (5/0.5 um) on a 4 uA tail
+with triode NMOS loads (0.2/5 um, gates at vdds, about 100 kohm) drove the regenerative stage through
+its own 4 uA tail, and both tails were copies of a PMOS gate line on icmp, with the bias block sinking
+0.5 uA. Each preamplifier output carried 6 fF of estimated wiring. t_cmp was 4.92, 6.53 and 3.89 ns at
+tt, ss_cold and ff_hot (core bench, one point each, scratch runs). The preamplifier outputs sat at 0.1
+to 0.2 V, so the regenerative stage's tail left only 50 to 80 mV across its input pair.
+
+**Attempt 7: the same without cascodes, longer loads.** Removing the preamplifier cascodes and
+lengthening the loads to 6.5 um raised the outputs to about 0.25 V, but the preamplifier's own lag grew
+to 1.5 to 2.7 ns (about 160 kohm on 16 fF), and t_cmp was 5.51, 7.16 and 4.51 ns.
+
+**Attempt 8: wider regenerative load.** Loads of 0.15/3.5 um and regenerative devices twice as wide
+(0.6 and 0.9 um) gave t_cmp of 5.31, 7.43 and 4.03 ns. The regenerative stage's input pair still had
+under 0.1 V.
+
+**Attempt 9: preamplifier outputs lifted to VTH.** A shared NMOS diode under both triode loads lifted
+the outputs to about 0.5 V, so the regenerative stage could be the cascoded stage of attempt 3. t_cmp
+was 5.31 ns at tt and 3.92 ns at ff_hot, and the operating point failed at ss_cold (before the fix
+above). Conclusion of attempts 6 to 9: a gain of 4 to 8 ahead of the regenerative stage divides its
+offset, but with 6 fF on each node and 2 uA a side the preamplifier's time constant is 1 to 2 ns, and
+the stage behind it, on the other half of the 10 uA, regenerates in 1.5 to 2.5 ns. None was kept, and
+the core keeps the comparator of attempt 3.
