@@ -48,13 +48,6 @@ xnca vcasc vcasc nca 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.
 xncb nca nca 0 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcvcasc vcasc 0 cap_cmim w=7u l=7u
 
-* Wiring of the drawn core
-* Estimates from the first drawing, kept here because the drawn blocks carry no wire loads.
-cwramp ir 0 11f
-cwo1 xcore.xtimer.o1 0 6f
-cwo2 xcore.xtimer.o2 0 6f
-cwc1 xcore.xtimer.c1 0 6f
-
 * Control pins through their source impedance
 * The core starts in power-down and leaves it at 1 ns. The level shifters' latches are defined only by
 * their cascoded pull-downs, which stay off until vcasc is up, so without the force the operating point

@@ -11,8 +11,8 @@ varrival arrival 0 pwl(0 0 1.89995u 0 1.9u 1 1.9001u 1 1.90015u 0 1.99995u 0 2u 
 vrelease release 0 0
 
 .save v(vdd) v(vddh) v(xchan.vdds) v(cathode) v(anode) v(pulse) v(fire) v(xspad.excess) v(xchan.xcore.detb)
-+ v(xchan.ir) v(xchan.ith) v(xchan.xcore.xtimer.cmp) v(xchan.xcore.rch)
-+ v(xchan.xcore.xfront.rg)
++ v(xchan.ir) v(xchan.ith) v(xchan.xcore.xtimer_cmp) v(xchan.xcore.rch)
++ v(xchan.xcore.xfront_rg)
 
 .control
 tran 0.1n 2.16u 0 0.5n
@@ -30,9 +30,9 @@ let ramp = v(xchan.ir) - v(xchan.ith)
 meas tran at_low when ramp=-0.06 rise=1 td=1.905u
 meas tran at_near when ramp=-0.03 rise=1 td=1.905u
 let at_cross = 2 * at_near - at_low
-meas tran at_trip when v(xchan.xcore.xtimer.cmp)=$&half rise=1 td=1.905u
+meas tran at_trip when v(xchan.xcore.xtimer_cmp)=$&half rise=1 td=1.905u
 meas tran at_rchon when v(xchan.xcore.rch)=$&half rise=1 td=1.905u
-meas tran at_gate when v(xchan.xcore.xfront.rg)=$&halfh rise=1 td=1.905u
+meas tran at_gate when v(xchan.xcore.xfront_rg)=$&halfh rise=1 td=1.905u
 meas tran at_back when v(anode)=$&back fall=1 td=1.905u
 meas tran at_armed when v(xspad.excess)=$&armed rise=1 td=1.905u
 

@@ -7,7 +7,7 @@ vgate gate_src 0 pwl(0 0 2u 0 2.0001u {vdd})
 varrival arrival 0 0
 vrelease release 0 0
 
-.save v(vdd) v(vddh) v(cathode) v(gate) v(anode) v(xchan.xcore.gonb) v(xchan.xcore.xfront.rg)
+.save v(vdd) v(vddh) v(cathode) v(gate) v(anode) v(xchan.xcore.gonb) v(xchan.xcore.xfront_rg)
 
 .control
 tran 0.1n 2.04u 0 0.5n
@@ -20,7 +20,7 @@ let mid = vex * 0.5
 * Crossing times from the gate edge at its pin
 meas tran at_gate when v(gate)=$&half rise=1 td=1.99u
 meas tran at_shifter when v(xchan.xcore.gonb)=$&halfh fall=1 td=1.99u
-meas tran at_recharge when v(xchan.xcore.xfront.rg)=$&halfh rise=1 td=1.99u
+meas tran at_recharge when v(xchan.xcore.xfront_rg)=$&halfh rise=1 td=1.99u
 meas tran at_half when v(anode)=$&mid fall=1 td=1.99u
 meas tran at_open when v(anode)=$&back fall=1 td=1.99u
 meas tran anode_closed find v(anode) at=1.99u

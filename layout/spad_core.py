@@ -544,7 +544,7 @@ class MimArray:
     BORDER = 2.0
     LEAD = 1.64
     CUT = 2.5
-    PUSH = 0.4
+    PUSH = 0.55
 
     def __init__(self, units, ground, columns):
         self.units = units
@@ -602,7 +602,7 @@ class MimArray:
 
         # Join the dummies' top plates in a frame, open at the exit
         outer = (left - self.PUSH - 1.85, bottom - 1.85, left + xs[-1] + self.w + self.PUSH + 1.85, bottom + ys[-1] + self.l + 1.85)
-        inner = (left + self.w - 0.16, bottom + self.l - 0.16, left + xs[-1] + 0.16, bottom + ys[-1] + 0.16)
+        inner = (left + self.w, bottom + self.l, left + xs[-1], bottom + ys[-1])
         lane = left + xs[self.gap] + self.w / 2
         core.rect("topmetal1", outer[0], outer[1], lane - self.CUT, inner[1])
         core.rect("topmetal1", lane + self.CUT, outer[1], outer[2], inner[1])
@@ -611,8 +611,8 @@ class MimArray:
         core.rect("topmetal1", inner[2], outer[1], outer[2], outer[3])
 
         # Cover the units with one plate, its lead down into the gap
-        core.rect("topmetal1", left + xs[1] + 0.16, bottom + ys[1] + 0.16,
-                  left + xs[-2] + self.w - 0.16, bottom + ys[-2] + self.l - 0.16)
+        core.rect("topmetal1", left + xs[1] - 0.25, bottom + ys[1] - 0.25,
+                  left + xs[-2] + self.w + 0.25, bottom + ys[-2] + self.l + 0.25)
         island = bottom + ys[1] - 1.5
         core.rect("topmetal1", lane - self.LEAD / 2, island - 0.82, lane + self.LEAD / 2, bottom + ys[1] + 0.5)
         core.rect("topvia1", lane - 0.21, island - 0.21, lane + 0.21, island + 0.21)
