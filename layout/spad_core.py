@@ -544,7 +544,7 @@ class MimArray:
     BORDER = 2.0
     LEAD = 1.64
     CUT = 2.5
-    PUSH = 0.55
+    PUSH = 0.75
 
     def __init__(self, units, ground, columns):
         self.units = units
