@@ -18,12 +18,12 @@ xab armb arm vdds vss sg13g2_inv_1
 
 * Ramp capacitor, six equal units
 * The layout draws them as an array with a dummy ring, so they stay separate instances.
-xch1 ir vss cap_cmim w=2.54u l=2.54u
-xch2 ir vss cap_cmim w=2.54u l=2.54u
-xch3 ir vss cap_cmim w=2.54u l=2.54u
-xch4 ir vss cap_cmim w=2.54u l=2.54u
-xch5 ir vss cap_cmim w=2.54u l=2.54u
-xch6 ir vss cap_cmim w=2.54u l=2.54u
+xch1 ir vss cap_cmim w=2.55u l=2.55u
+xch2 ir vss cap_cmim w=2.55u l=2.55u
+xch3 ir vss cap_cmim w=2.55u l=2.55u
+xch4 ir vss cap_cmim w=2.55u l=2.55u
+xch5 ir vss cap_cmim w=2.55u l=2.55u
+xch6 ir vss cap_cmim w=2.55u l=2.55u
 
 * Ramp reset
 * The ramp runs while DET is high, the channel is armed and no recharge is pending, so DET itself
