@@ -28,8 +28,8 @@ xn7 pdh gb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp7 pdh gb vddh vddh sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Switch, about 45 ohm at ss_cold
-* The bias lines draw about 0.2 mA for 0.2 us while the reference starts, and the switch must hold
-* that to 30 mV with VDDH at 3.0 V.
+* The bias lines draw a burst while the reference starts, which pulled VDDS 38 mV low through a
+* switch a third of this width (ff_hot, VDDH 3.0 V).
 xn8 vdd gsw vdds vss sg13_hv_nmos w=60u l=0.45u ng=6 as=20.4p ad=20.4p ps=120.68u pd=120.68u
 
 * Clamp
