@@ -191,3 +191,22 @@ above). Conclusion of attempts 6 to 9: a gain of 4 to 8 ahead of the regenerativ
 offset, but with 6 fF on each node and 2 uA a side the preamplifier's time constant is 1 to 2 ns, and
 the stage behind it, on the other half of the 10 uA, regenerates in 1.5 to 2.5 ns. None was kept, and
 the core keeps the comparator of attempt 3.
+
+**Attempt 10: CH centred on the extracted core.** The drawn comparator carries more wiring than the
+estimates (o2 8.2 fF, d2 14.0 fF), and t_cmp on the extracted core grew to 2.30, 3.56 and 1.42 ns at
+tt, ss_cold and ff_hot (core configuration, CH at 2.61 um). The dead time ran from 20.43 to 30.30 ns,
+and the rule gave r_lo (29.7 - g_slow) = 20.85 ns against r_hi (20.3 - g_fast) = 21.20 ns, so no CH
+keeps 0.3 ns at both ends; without margins it gives 21.10 against 20.85 ns, so a centring inside 20 to
+30 ns still exists. CH at 2.58 um gave 20.32 to 30.10 ns on the core bench. On the channel, whose bias
+is the real one, CH at 2.54 um gave 20.12 to 20.26 ns at ff_hot and 29.50 to 29.63 ns at ss_cold
+(channel deadtime, scratch runs with --at), so CH went to 2.55 um, which leaves about 0.2 ns at each
+end. The 0.3 ns margin of the plan is not met on the extracted core; it needs the comparator's inner
+nodes back near 1 fF each, or a comparator that is fast with 6 to 14 fF on them.
+
+## Switched rail
+
+**Droop at the reference's start-up.** With 2 pF of cap_cmim and 16 pF of MOS capacitance on VDDS, the
+rail still dipped 38 mV at ff_hot with VDDH 3.0 V (26 mV at 3.6 V), at 0.2 to 0.3 us after PD release
+(deadtime deck, extracted core, scratch run). The dip lasts about 0.2 us and is the bias lines' burst
+while the reference starts, through the switch's on-resistance, which is highest with VDDH at 3.0 V.
+Fix: the switch is three times as wide (60 um).
