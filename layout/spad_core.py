@@ -888,9 +888,8 @@ def anode_frontend(core, netlist, name, nets, x, y):
 
 def discriminator(core, netlist, name, nets, x, y):
     block = Block(core, netlist, "discriminator", name, nets)
-    lower = Row([Group(block.row("xn1 xn2 xn3 xn4 xn5"), block.net("vss"))])
-    upper = Row([Group(block.row("xp5"), block.net("vdds"), well=True),
-                 Group(block.row("xp1 xp2 xp4"), block.net("vddh"), well=True)], spacing=4.0)
+    lower = Row([Group(block.row("xn1 xn2 xn3 xn4 xn5 xn6"), block.net("vss"))])
+    upper = Row([Group(block.row("xp1 xp2 xp6 xp7 xp4"), block.net("vddh"), well=True)])
     top, _ = stack(core, x, y, [(lower, 1), (upper, -1)])
     block.finish()
     return top, x + max(lower.width(), upper.width())

@@ -29,12 +29,12 @@ xpp1 pulseb gon vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u p
 xpp2 pulseb gdly vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Recharge driver, opening pulse or rchb low
-* One NAND drives the recharge gate. Its wide pull-ups give the fast turn-on. Its narrow stack turns
-* the switch off slowly, so most of the channel charge drains to vss instead of the anode.
+* One NAND drives the recharge gate. Its wide pull-ups give the fast turn-on. Its narrower stack turns
+* the switch off in about 1 ns, so most of the channel charge drains to vss instead of the anode.
 xpr1 rg pulseb vddh vddh sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xpr2 rg rchb vddh vddh sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnr1 rg pulseb nr vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnr2 nr rchb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnr1 rg pulseb nr vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnr2 nr rchb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Active recharge
 * Wide enough to stay below 190 ohm at ss_cold and 3.0 V, so a held avalanche keeps the anode under the Schmitt's falling threshold.

@@ -2,10 +2,10 @@
 .subckt holdoff_timer gate ready detb ir ith icmp vdds vss en rch pulse
 
 * Enable and opening delay
-* DET low is accepted for ARM only once the opening recharge has held the anode low for about 3 ns.
+* DET low is accepted for ARM only once the opening recharge has held the anode low for about 2 ns.
 xen en gate ready vdds vss sg13g2_and2_1
 xenb enb en vdds vss sg13g2_inv_1
-xnoa eoa en vss vss sg13_lv_nmos w=0.3u l=3u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ starved pull-down sets the delay
+xnoa eoa en vss vss sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ starved pull-down sets the delay
 xpoa eoa en vdds vdds sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ fast reset on closing
 xcoa eoa vss cap_cmim w=3u l=3u
 xnob enopen eoa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -90,9 +90,9 @@ xcp6 cmp c1 vdds vdds sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 xsn rchb cmp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ set by the comparator
 xon1 rchb en on vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ opening request, enabled and not yet armed
 xon2 on armb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrp1 rp1 armb vdds vdds sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ reset, armed, comparator idle and recharge done
-xrp2 rp2 cmp rp1 vdds sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrp3 rchb recendb rp2 vdds sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrp1 rp1 armb vdds vdds sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ reset, armed, comparator idle and recharge done
+xrp2 rp2 cmp rp1 vdds sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ wide stack, 1 ns at ss_cold
+xrp3 rchb recendb rp2 vdds sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrp4 rchb en vdds vdds sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ reset while disabled
 xkn rchb rch vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ weak keeper
 xkp rchb rch vdds vdds sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
