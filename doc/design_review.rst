@@ -141,5 +141,13 @@ covers it. Rows marked *later* are covered by work that is not built yet.
    * - The anode ended each recharge 53 mV below ground at tt and crept back over about 100 ns, so
        the SPAD started its next window 2% over its set excess bias.
      - Minor
-     - The recharge gate falls through a narrow NMOS stack, which leaves 23 mV.
+     - The recharge gate falls through a narrow NMOS stack, which leaves about 30 mV.
      - The later events of each deadtime run agree with the first within 0.03 ns.
+   * - On the drawn core the recharge stayed on 8 to 16 ns after the anode was back, so an arrival
+       in that time fired into the recharge switch and gave its pulse up to 17 ns late (count
+       errors at tt and ss_cold in the CI run of commit a21e14e).
+     - Blocking
+     - DET is released by an NMOS follower from VDDS and a recharge-time boost of the Schmitt, and
+       the latch's reset stack and the recharge NAND's stack are wider, so the recharge ends 3 to
+       6 ns after the anode is back.
+     - counting_typical, counting, rearm and gate_arrival at every corner.

@@ -2,7 +2,7 @@
 .subckt discriminator anode vdds vddh vss rchb detb
 
 * Schmitt trigger on vddh
-* The narrow pull-up caps the current at about 2 uA while the anode rests at the excess bias.
+* The narrow pull-up caps the current at about 1 uA at tt while the anode rests at the excess bias.
 xp1 py anode vddh vddh sg13_hv_pmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ current limit during hold-off
 xp2 sout anode py vddh sg13_hv_pmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.28u pd=1.28u   $ series half of the limit
 xn2 sout anode nx vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ fast detection edge

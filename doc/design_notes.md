@@ -21,7 +21,51 @@ its tt value over every point, and g_fast and g_slow the smallest and largest su
 outside t_h, a CH that keeps 0.3 ns of margin at both ends of 20 to 30 ns exists only if
 r_lo (29.7 - g_slow) >= r_hi (20.3 - g_fast).
 
-@@CHANNEL_TERMS@@
+The CI run of commit df3c462 (`bash .ci/run` on a clean clone, extracted core, the rest of the channel
+from its schematic) gives these terms of the first event at every point, in ns. g is everything
+outside t_h. The ss rows at 70 C and the ff rows at 0 C are the own rows dead_time_ss_hot and
+dead_time_ff_cold; the tt rows at 0 and 70 C belong to the stretch row of supply and temperature.
+
+| Corner and point | t_det | t_h | t_cmp | t_logic | t_shift | t_rch | g | t_dead | t_dead - t_arm |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, 0 C, vex 2.5, VDDH 3.0 | 0.38 | 17.93 | 1.69 | 0.18 | 0.34 | 0.10 | 2.69 | 20.61 | -0.11 |
+| ff, 0 C, vex 2.5, VDDH 3.6 | 0.40 | 17.92 | 1.69 | 0.18 | 0.38 | 0.07 | 2.72 | 20.64 | -0.12 |
+| ff_hot, VDDH 3.0, vex 2.0 | 0.57 | 17.80 | 1.26 | 0.19 | 0.40 | 0.13 | 2.55 | 20.35 | -0.08 |
+| ff_hot, VDDH 3.0, vex 2.5 | 0.43 | 17.81 | 1.26 | 0.19 | 0.39 | 0.14 | 2.42 | 20.23 | -0.08 |
+| ff_hot, VDDH 3.6, vex 2.0 | 0.62 | 17.80 | 1.26 | 0.19 | 0.44 | 0.10 | 2.61 | 20.41 | -0.08 |
+| ff_hot, VDDH 3.6, vex 2.5 | 0.45 | 17.80 | 1.26 | 0.19 | 0.44 | 0.11 | 2.45 | 20.25 | -0.09 |
+| ss, 70 C, vex 2.0, VDDH 3.0 | 0.70 | 24.68 | 2.52 | 0.41 | 0.56 | 0.18 | 4.38 | 29.06 | -0.06 |
+| ss, 70 C, vex 2.0, VDDH 3.6 | 0.77 | 24.68 | 2.52 | 0.41 | 0.62 | 0.14 | 4.46 | 29.14 | -0.06 |
+| ss_cold, VDDH 3.0, vex 2.0 | 0.60 | 24.80 | 3.19 | 0.42 | 0.51 | 0.13 | 4.84 | 29.64 | -0.10 |
+| ss_cold, VDDH 3.0, vex 2.5 | 0.45 | 24.80 | 3.19 | 0.42 | 0.51 | 0.14 | 4.71 | 29.51 | -0.10 |
+| ss_cold, VDDH 3.6, vex 2.0 | 0.66 | 24.80 | 3.19 | 0.42 | 0.55 | 0.09 | 4.91 | 29.71 | -0.10 |
+| ss_cold, VDDH 3.6, vex 2.5 | 0.47 | 24.81 | 3.19 | 0.42 | 0.55 | 0.10 | 4.73 | 29.54 | -0.10 |
+| tt, 0 C, vex 2.25, VDD 1.08, VDDH 3.0 | 0.46 | 21.35 | 2.54 | 0.34 | 0.45 | 0.11 | 3.90 | 25.25 | -0.11 |
+| tt, 0 C, vex 2.25, VDD 1.08, VDDH 3.6 | 0.49 | 21.35 | 2.54 | 0.34 | 0.50 | 0.08 | 3.94 | 25.29 | -0.11 |
+| tt, 0 C, vex 2.25, VDD 1.32, VDDH 3.0 | 0.47 | 21.21 | 2.09 | 0.23 | 0.36 | 0.11 | 3.25 | 24.46 | -0.11 |
+| tt, 0 C, vex 2.25, VDD 1.32, VDDH 3.6 | 0.49 | 21.22 | 2.09 | 0.23 | 0.40 | 0.08 | 3.28 | 24.50 | -0.11 |
+| tt, 70 C, vex 2.25, VDD 1.08, VDDH 3.0 | 0.53 | 21.21 | 1.97 | 0.33 | 0.51 | 0.16 | 3.50 | 24.72 | -0.07 |
+| tt, 70 C, vex 2.25, VDD 1.08, VDDH 3.6 | 0.56 | 21.22 | 1.97 | 0.33 | 0.56 | 0.12 | 3.55 | 24.76 | -0.07 |
+| tt, 70 C, vex 2.25, VDD 1.32, VDDH 3.0 | 0.54 | 21.08 | 1.58 | 0.23 | 0.42 | 0.16 | 2.93 | 24.01 | -0.07 |
+| tt, 70 C, vex 2.25, VDD 1.32, VDDH 3.6 | 0.57 | 21.08 | 1.58 | 0.23 | 0.46 | 0.12 | 2.96 | 24.05 | -0.08 |
+| tt, VDDH 3.0, vex 2.0 | 0.57 | 21.21 | 2.06 | 0.27 | 0.41 | 0.12 | 3.44 | 24.65 | -0.09 |
+| tt, VDDH 3.0, vex 2.5 | 0.43 | 21.21 | 2.06 | 0.27 | 0.41 | 0.13 | 3.31 | 24.52 | -0.10 |
+| tt, VDDH 3.6, vex 2.0 | 0.62 | 21.21 | 2.06 | 0.27 | 0.46 | 0.09 | 3.50 | 24.71 | -0.10 |
+| tt, VDDH 3.6, vex 2.5 | 0.45 | 21.21 | 2.06 | 0.27 | 0.46 | 0.10 | 3.34 | 24.55 | -0.10 |
+
+Over every point but the stretch row's, r_lo is 0.8393, r_hi 1.1696, g_fast 2.42 ns and g_slow
+4.91 ns, so r_lo (29.7 - g_slow) = 20.81 ns against r_hi (20.3 - g_fast) = 20.91 ns. The rule with
+0.3 ns of margin is missed by 0.10 ns; without margins it gives 21.06 against 20.56 ns. Over all three
+events of every point the dead time runs from 20.23 ns (ff_hot, VDDH 3.0 V, vex 2.5 V) to 29.80 ns
+(ss_cold, VDDH 3.6 V, vex 2.0 V, a later event), which leaves 0.23 and 0.20 ns. With
+f = t_det + t_logic + t_shift + t_rch, the plan's figure 0.8165 f_ss - 1.2048 f_ff is
+0.8165 x 1.719 - 1.2048 x 1.158 = 0.008 ns (the largest f at ss_cold against the smallest at ff_hot,
+over the vex and VDDH points), under the plan's 0.25 ns. t_dead - t_arm stays between -0.06 and
+-0.12 ns, inside the plan's 0.15 ns, and the ramp's slope over its first nanoseconds is 0.949 to
+1.009 of its mid-ramp slope (ir_start_ratio).
+
+Under mismatch (30 samples at tt, same run) the dead time runs from 23.03 to 25.85 ns over all
+events, and the first events have a sigma of 0.63 ns.
 
 ## The core
 
@@ -37,9 +81,21 @@ armed, so the control sequence of the plan is kept. The recharge gate is driven 
 the 3.3 V domain. The Schmitt trigger's feedback lifts its source node from VDDS, so its rising
 threshold stays near 1.1 V at every VDDH.
 
-The anode undershoots by 23 mV at tt at the end of each recharge (53 mV in the first cut), because the
-recharge gate falls through a narrow NMOS stack and most of the channel charge drains to vss. It is
-still 11 mV some 95 ns later, and the later events' dead times differ from the first by under 0.1 ns.
+DET is released by an hv NMOS follower from VDDS whose gate is the Schmitt's vddh node, so the release
+is as strong at 1.08 V as at 1.32 V, and while the recharge is on a second pull-up lifts that node as
+soon as the anode is down. The recharge ends once DET has been low for about 0.8 ns (dla) and the
+comparator is idle again. The SPAD is ready at 90% of excess bias, but the recharge switch stays on
+until then: an arrival in that time fires into the switch, which holds the anode near 0.2 V until the
+recharge ends, so its pulse comes late and its own dead time starts late. On the core bench (scratch
+deck, extracted core) the recharge gate falls 4.1 ns after the anode is back at tt, 6.3 ns at ss_cold
+and 3.3 ns at ff_hot, of which about 3 ns at ss_cold is the comparator's return to idle. An arrival
+2.4 ns after the gate opens gives its pulse 3.8, 5.5 and 3.7 ns after its firing. The count judge
+gives a pulse to a firing at most 10 ns before it, so these delays are what the counting rows hold.
+
+The anode undershoots by 32 mV at tt at the end of each recharge (21 mV with the recharge NAND's
+stack at 0.5 um, 53 mV in the first cut; core bench, scratch decks), because the recharge gate falls
+through a narrow NMOS stack and most of the channel charge drains to vss. It is still 17 mV some
+25 ns later, and the later events' dead times differ from the first by under 0.1 ns.
 
 ## Core dead-time bench
 
@@ -54,7 +110,28 @@ tt, ss_cold, ff_hot, ss at 70 C and ff at 0 C (bias-only runs of the reference a
 runs with a 50 ps step limit, because a 0.5 ns limit with the default truncation tolerance moved single
 events by 0.2 ns, and a run takes about 26 s of CPU.
 
-@@CORE_TERMS@@
+The same CI run gives, in ns (first event's terms; the three events of each point differ by under
+0.03 ns; t_logic is zero by construction):
+
+| Point | t_det | t_h | t_cmp | t_shift | t_rch | Dead time, three events |
+|---|---|---|---|---|---|---|
+| tt, VDDH 3.0, vex 2.0 | 0.50 | 21.23 | 2.33 | 0.43 | 0.11 | 24.60, 24.58, 24.57 |
+| tt, VDDH 3.0, vex 2.5 | 0.37 | 21.24 | 2.33 | 0.43 | 0.11 | 24.48, 24.46, 24.45 |
+| tt, VDDH 3.6, vex 2.0 | 0.55 | 21.23 | 2.33 | 0.49 | 0.07 | 24.67, 24.64, 24.63 |
+| tt, VDDH 3.6, vex 2.5 | 0.39 | 21.24 | 2.33 | 0.49 | 0.08 | 24.52, 24.49, 24.48 |
+| ss_cold, VDDH 3.0, vex 2.0 | 0.53 | 24.96 | 3.59 | 0.52 | 0.11 | 29.70, 29.69, 29.68 |
+| ss_cold, VDDH 3.0, vex 2.5 | 0.39 | 24.97 | 3.59 | 0.52 | 0.12 | 29.58, 29.56, 29.56 |
+| ss_cold, VDDH 3.6, vex 2.0 | 0.58 | 24.96 | 3.59 | 0.58 | 0.07 | 29.78, 29.75, 29.75 |
+| ss_cold, VDDH 3.6, vex 2.5 | 0.40 | 24.97 | 3.59 | 0.58 | 0.08 | 29.62, 29.59, 29.58 |
+| ff_hot, VDDH 3.0, vex 2.0 | 0.50 | 17.75 | 1.44 | 0.42 | 0.11 | 20.23, 20.20, 20.20 |
+| ff_hot, VDDH 3.0, vex 2.5 | 0.37 | 17.76 | 1.44 | 0.42 | 0.12 | 20.11, 20.09, 20.08 |
+| ff_hot, VDDH 3.6, vex 2.0 | 0.55 | 17.75 | 1.44 | 0.47 | 0.08 | 20.30, 20.27, 20.26 |
+| ff_hot, VDDH 3.6, vex 2.5 | 0.39 | 17.76 | 1.44 | 0.47 | 0.08 | 20.14, 20.12, 20.11 |
+
+The bench's bias law is not the channel's: t_cmp is 0.2 to 0.4 ns longer and t_h at ff_hot 0.05 ns
+shorter, so its range of 20.08 to 29.78 ns sits a little closer to both ends than the channel's. Under mismatch (30 samples at tt)
+the first events run from 23.06 to 27.35 ns with a sigma of 0.99 ns, against the 0.5 ns of
+core_dead_time_sigma, which stays open (see the failure notes).
 
 ## Core layout
 
@@ -90,19 +167,19 @@ share the logic row. That keeps the gate channel of the comparator down to ir, i
 
 ### Extracted figures
 
-`signoff extract signoff/core.toml spad_core` on the core as committed (CH at 2.55 um) gives these
+The extraction of the CI run of commit df3c462 (CH at 2.55 um) gives these
 wiring capacitances, summed over every extracted capacitor on the net:
 
 | Figure | Drawn core | Schematic estimate of the first cut |
 |---|---|---|
-| Size | 112.1 x 185.6 um (20,812 um2) | |
-| Wiring capacitance, whole core | 870 fF | |
+| Size | 112.1 x 185.1 um (20,756 um2) | |
+| Wiring capacitance, whole core | 873 fF | |
 | ir, the ramp node | 10.0 fF | 3 fF |
-| ith | 25.2 fF | 3 fF |
+| ith | 25.1 fF | 3 fF |
 | o1, o2 (comparator load) | 7.1, 8.2 fF | 0, 1 fF |
 | c1 (output stage) | 6.2 fF | |
 | d1, d2 (input pair drains) | 8.0, 14.0 fF | |
-| anode | 24.1 fF | 80 fF |
+| anode | 24.5 fF | 80 fF |
 
 About 5.9 fF of the ramp's 10.0 fF is CH's own top plate, which the extraction counts as TopMetal1
 over Metal5, and the rest is the wiring to the pair and the reset switches. The long Metal4 riser from
@@ -145,9 +222,50 @@ Short decks wake the channel as in use. PD is released at 5 ns, the clock runs 4
 (the sequencer counts only once REFOK is high, and its edges cost most of a deck's run time), READY
 comes by 1.4 us and the dead-time events start at 1.9 us.
 
-@@REFERENCE@@
+### Against a reference
 
-@@RUNTIMES@@
+A reference run is the same deadtime deck with Gear at reltol 1e-4, the default charge and truncation
+tolerances and a 10 ps step limit. At one point of each corner, on the core as drawn and extracted
+(the deadtime decks of the CI run of commit df3c462, rerun by hand with the reference settings at low
+priority beside it), the three events give:
+
+| Point | Rig | Reference | Rig minus reference | VDDS dip, rig and reference | Time points, rig and reference |
+|---|---|---|---|---|---|
+| tt, VDDH 3.0 V, vex 2.0 V | 24.650, 24.659, 24.666 ns | 24.662, 24.670, 24.677 ns | -0.011 to -0.012 ns | 13.49, 13.46 mV | 14,360, 216,679 |
+| ss_cold, VDDH 3.0 V, vex 2.0 V | 29.643, 29.699, 29.739 ns | 29.640, 29.695, 29.737 ns | +0.002 to +0.004 ns | 10.04, 10.01 mV | 15,295, 216,678 |
+| ff_hot, VDDH 3.6 V, vex 2.5 V | 20.253, 20.250, 20.249 ns | 20.266, 20.263, 20.263 ns | -0.013 to -0.014 ns | 15.91, 15.92 mV | 13,918, 216,829 |
+
+The rig stays within 0.015 ns of the reference, inside the 0.05 ns asked of it. The reference runs
+took about 50 CPU-minutes each against 7 to 8 minutes for the rig. An earlier pair at tt on the
+schematic core before layout gave 23.703 to 23.722 ns against 23.730 to 23.745 ns (0.027 ns), and the
+trapezoidal rule with a 0.1 ns limit was 0.056 ns off there. Count errors and supply currents were
+not compared with a reference run: a reference counting run would take several hours, and the
+supply currents come from Gear runs only, which do not ring.
+
+### Run times
+
+From the run folders of the CI run of commit df3c462 on this machine (8 cores, 8 workers, with three
+single-threaded reference runs at low priority beside it). A run's time is from its command file to
+the last line of its log.
+
+| Bench | Runs | Median | Longest | CPU-minutes |
+|---|---|---|---|---|
+| deadtime | 54 | 7.2 min | 7.9 min | 388 |
+| counting | 3 | 52.4 min | 52.9 min | 156 |
+| powerdown | 3 | 16.3 min | 17.9 min | 50 |
+| gate_open | 6 | 6.1 min | 6.9 min | 37 |
+| gate_arrival | 3 | 12.2 min | 12.5 min | 36 |
+| gate_glitch | 3 | 10.8 min | 11.7 min | 33 |
+| wakeup | 3 | 10.3 min | 10.9 min | 30 |
+| rearm | 3 | 9.1 min | 9.9 min | 28 |
+| active_current | 1 | 12.1 min | 12.1 min | 12 |
+| ref_startup, ref_loop | 6 | under 0.1 min | | under 1 |
+| core_deadtime (core configuration) | 42 | 37 s | 59 s | 26 |
+
+The channel's spec check took 6,330 s and the whole CI 111 min of wall time and 772 CPU-minutes. That
+misses the aims of 30 minutes and 150 CPU-minutes by far, and it sits close to the 120 minutes past
+which a CI run does not land. The wake-up is still most of every deck, so a rig that reaches the
+awake state faster is the next step.
 
 ## Wake-up and bias
 
@@ -172,9 +290,27 @@ hv NMOS whose gate sees VDDH. The bias lines draw a burst while the reference st
 38 mV low at ff_hot with VDDH 3.0 V through a 20 um switch. The rows vdds_droop (deadtime, every corner
 and point, from 0.2 us to the end) and vdds_droop_counting hold the dip below VDD to 30 mV.
 
-@@DROOP@@
+In the CI run of commit df3c462 the dip is at most 17.7 mV in the deadtime runs (ff_hot, VDDH 3.0 V;
+8.7 mV at the least), 10.0 to 15.9 mV in the counting runs and 10.1 to 16.4 mV in the wake-up runs,
+against 30 mV.
 
-@@CURRENTS@@
+## Supply currents
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Active, VDD plus VDDH, 10 MHz of arrivals, gate open | 40.49 uA (VDD 30.95, VDDH 9.54) | | | 50 uA at tt |
+| Power-down, settled | 0.71 nA | 0.64 nA | 3.18 nA (VDD 1.65, VDDH 1.53) | 100 nA at ff_hot |
+| VDD before READY, sequencer clocked | 39.5 uA | 29.0 uA | 53.3 uA | |
+| VDD after READY, clock gated | 27.9 uA | 19.0 uA | 42.7 uA | |
+| VDDS in power-down | 5.5 uV | 4.5 uV | 1.7 uV | 50 mV |
+| READY low after PD | 0.61 ns | 0.98 ns | 0.44 ns | 20 ns |
+| Wake-up after a PD cycle | 1.17 us | 1.39 us | 1.05 us | 2 us |
+| Peak of PULSE before READY, after a PD cycle | 0.22 V | 0.19 V | 0.24 V | 0.3 V |
+
+All from the CI run of commit df3c462 (active_current, powerdown and wakeup benches). The currents are
+averages over whole microseconds of Gear runs, so they carry none of the trapezoidal ringing of the
+first cut. The Schmitt's wider current limit and the recharge-time boost moved the active current
+from 40.29 uA (a CI run of commit 3b30f4a, cut short by a restart after this bench) to 40.49 uA.
 
 ## Reference-good flag
 
@@ -202,22 +338,21 @@ with ref_startup and ref_loop, and the extracted core with core_deadtime at vex 
 
 | Crossing | Core dead time | Reference start-up | Reference loop gain |
 |---|---|---|---|
-| tt | 24.44 to 24.59 ns | 0.49 us | 0.43 |
-| ss, 70 C, 1.08 V, 3.0 V | 28.96 to 29.15 ns | 0.61 us | 0.44 |
-| ss, 70 C, 1.08 V, 3.6 V | 28.96 to 29.19 ns | 0.61 us | 0.44 |
-| ss, 70 C, 1.32 V, 3.0 V | 28.69 to 28.87 ns | 0.56 us | 0.43 |
-| ss, 70 C, 1.32 V, 3.6 V | 28.68 to 28.91 ns | 0.55 us | 0.43 |
-| ff, 0 C, 1.08 V, 3.0 V | 20.66 to 20.77 ns | 0.42 us | 0.43 |
-| ff, 0 C, 1.08 V, 3.6 V | 20.67 to 20.80 ns | 0.42 us | 0.43 |
-| ff, 0 C, 1.32 V, 3.0 V | 20.54 to 20.64 ns | 0.40 us | 0.42 |
-| ff, 0 C, 1.32 V, 3.6 V | 20.54 to 20.67 ns | 0.40 us | 0.42 |
-| tt MOS, passives bcs | 20.71 to 20.86 ns | 0.44 us | 0.43 |
+| tt | 24.46 to 24.63 ns | 0.50 us | 0.43 |
+| ss, 70 C, 1.08 V, 3.0 V | 28.97 to 29.18 ns | 0.61 us | 0.44 |
+| ss, 70 C, 1.08 V, 3.6 V | 29.00 to 29.26 ns | 0.61 us | 0.44 |
+| ss, 70 C, 1.32 V, 3.0 V | 28.70 to 28.90 ns | 0.56 us | 0.43 |
+| ss, 70 C, 1.32 V, 3.6 V | 28.72 to 28.98 ns | 0.56 us | 0.43 |
+| ff, 0 C, 1.08 V, 3.0 V | 20.68 to 20.80 ns | 0.43 us | 0.43 |
+| ff, 0 C, 1.08 V, 3.6 V | 20.72 to 20.86 ns | 0.42 us | 0.43 |
+| ff, 0 C, 1.32 V, 3.0 V | 20.55 to 20.67 ns | 0.40 us | 0.42 |
+| ff, 0 C, 1.32 V, 3.6 V | 20.58 to 20.72 ns | 0.40 us | 0.42 |
+| tt MOS, passives bcs | 20.74 to 20.90 ns | 0.44 us | 0.43 |
 | ss MOS, passives bcs, 0 C | 21.89 to 22.06 ns | 0.55 us | 0.45 |
-| tt MOS, passives wcs | 28.57 to 28.72 ns | 0.56 us | 0.42 |
-| ff MOS, passives wcs, 70 C | 27.73 to 27.92 ns | 0.48 us | 0.41 |
+| tt MOS, passives wcs | 28.60 to 28.77 ns | 0.56 us | 0.42 |
+| ff MOS, passives wcs, 70 C | 27.79 to 28.00 ns | 0.49 us | 0.41 |
 
 Every crossing stays inside its rows: the core's dead time inside 20 to 30 ns, the start-up under
 1.2 us and the loop gain under 0.9, so no block stopped working and none needed an own row. The core
-figures come from `signoff run signoff/crossed/crossed_core.toml` on the core as committed, and the
-reference figures from `signoff run signoff/crossed/crossed_channel.toml` after the bias change; the
-channel's long benches (wake-up, counting) were not run at the crossings.
+figures come from `make crossed` on a clean clone of commit df3c462 (both configurations ended
+SIGNOFF PASS); the channel's long benches (wake-up, counting) were not run at the crossings.

@@ -213,20 +213,24 @@ Fix: the switch is three times as wide (60 um).
 
 ## Late re-arm
 
-**Count errors after the core was drawn.** The CI run of commit a21e14e (extracted core) gave 2 count
-errors in counting_typical at tt, 23 in counting at ss_cold, 3 in rearm and 10 in gate_arrival at
-ss_cold. The gate_arrival errors were pulses 15 to 17 ns after their firing, which the judge cannot
-give to any arrival, and arrivals 2.5 to 4 ns after the gate opened that gave their pulse only then.
-Cause: the recharge stayed on long after the anode was back. An arrival in that time fires the SPAD
-into the recharge switch, which holds it at about 0.2 V until the recharge ends, so its pulse comes
-late. On the core bench with an arrival 2.4 ns after the gate opened (scratch deck, extracted core),
-the recharge gate fell 15.7 ns after the anode was back at ss_cold, 9.7 ns at tt and 7.7 ns at
-ff_hot. Three slow edges made it: DET's release through an hv PMOS with 1.08 V of gate drive (a ramp
-of 8 ns at ss_cold), the Schmitt's 1 uA pull-up, and the three-device reset stack of 0.5 um PMOS
-against the latch's keeper (3.7 ns).
-Fix: detb is pulled up by an hv NMOS follower from vdds whose gate is the Schmitt's vddh node; a
-second pull-up on that node is switched on by the recharge only, so the hold-off current stays at the
-narrow limit (now about 2 uA); the reset stack is 2 um wide; the recharge NAND's stack is 1 um; the
-opening delay is about 2 ns. The recharge gate now falls 6.3, 4.1 and 3.3 ns after the anode is back
-at ss_cold, tt and ff_hot, and most of what is left is the comparator's return to idle (about 3 ns at
-ss_cold), which the reset waits for.
+**Count errors after the core was drawn.** The CI run of commit a21e14e (extracted core) gave 2
+count errors in counting_typical at tt, 23 in counting at ss_cold, 3 in rearm and 10 in gate_arrival
+at ss_cold. The gate_arrival errors were pulses 15 to 17 ns after their firing, which the judge
+cannot give to any arrival, and arrivals 2.5 to 4 ns after the gate opened that gave their pulse
+only then. Cause: the recharge stayed on long after the anode was back. An arrival in that time
+fires the SPAD into the recharge switch, which holds it at about 0.2 V until the recharge ends, so
+its pulse comes late. On the core bench with an arrival 2.4 ns after the gate opened (scratch deck,
+extracted core), the recharge gate fell 15.7 ns after the anode was back at ss_cold, 9.7 ns at tt
+and 7.7 ns at ff_hot. Three slow edges made it: DET's release through an hv PMOS with 1.08 V of gate
+drive (a ramp of 8 ns at ss_cold), the Schmitt's 1 uA pull-up, and the three-device reset stack of
+0.5 um PMOS against the latch's keeper (3.7 ns). Fix: detb is pulled up by an hv NMOS follower from
+vdds whose gate is the Schmitt's vddh node; a second pull-up on that node is switched on by the
+recharge only, so the hold-off current stays at the narrow limit (now 1.0 uA at tt and 5.1 uA at
+ff_hot with VDDH 3.6 V and vex 2.0 V, against 0.6 and 3.2 uA before; DC runs of the discriminator
+alone); the reset stack is 2 um wide; the recharge NAND's stack is 1 um; the opening delay is about
+2 ns. The recharge gate now falls 6.3, 4.1 and 3.3 ns after the anode is back at ss_cold, tt and
+ff_hot, and most of what is left is the comparator's return to idle (about 3 ns at ss_cold), which
+the reset waits for (core bench with the arrival after opening, on the extracted netlist edited by
+hand before the layout was redrawn). The CI run of commit df3c462 gave no count error in any
+counting, rearm, gate_glitch or gate_arrival run at any corner, and the dead time moved by under 0.1
+ns.
