@@ -67,8 +67,8 @@ xload pulse_load pulse vdd 0 sg13g2_inv_1
 .include spad_model.spice
 vcathode cathode 0 {15 + vex}
 xspad cathode anode arrival tag release fire afterpulse spad_model vbd=15 vex={vex}
-varrival arrival 0 pwl(0 0 39.95n 0 40n 1 40.1n 1 40.15n 0 139.95n 0 140n 1 140.1n 1 140.15n 0
-+ 239.95n 0 240n 1 240.1n 1 240.15n 0)
+varrival arrival 0 pwl(0 0 29.95n 0 30n 1 30.1n 1 30.15n 0 89.95n 0 90n 1 90.1n 1 90.15n 0
++ 149.95n 0 150n 1 150.1n 1 150.15n 0)
 vrelease release 0 0
 
 .save v(vdd) v(vddh) v(cathode) v(anode) v(fire) v(xspad.excess) v(xcore.detb) v(ir) v(ith)
@@ -76,8 +76,10 @@ vrelease release 0 0
 
 .control
 * The step limit keeps the truncation error control from striding across the comparator and logic
-* edges, which it did with a 0.5 ns limit and moved single events by 0.2 ns.
-tran 10p 275n 0 50p
+* edges, which it did with a 0.5 ns limit and moved single events by 0.2 ns. A 0.1 ns limit and
+* events 60 ns apart gave 0.4 times the time points of a 50 ps limit and 100 ns, and dead times
+* within 0.008 ns of them (scratch runs at tt).
+tran 10p 185n 0 100p
 let half = v(vdd)[0] / 2
 let halfh = v(vddh)[0] / 2
 let back = (v(cathode)[0] - 15) * 0.1
@@ -87,23 +89,23 @@ let armed = (v(cathode)[0] - 15) * 0.5
 * The comparator can trip before the ramp reaches VTH under mismatch, so the crossing is extrapolated
 * from the ramp 60 mV and 30 mV below VTH, where the ramp is still straight.
 let ramp = v(ir) - v(ith)
-meas tran at_onset when v(fire)=0.5 rise=1 td=35n
-meas tran at_det when v(xcore.detb)=$&half fall=1 td=35n
-meas tran at_low when ramp=-0.06 rise=1 td=45n
-meas tran at_near when ramp=-0.03 rise=1 td=45n
-meas tran at_trip when v(xcore.rch)=$&half rise=1 td=45n
-meas tran at_gate when v(xcore.xfront.rg)=$&halfh rise=1 td=45n
-meas tran at_back when v(anode)=$&back fall=1 td=45n
-meas tran at_armed when v(xspad.excess)=$&armed rise=1 td=45n
+meas tran at_onset when v(fire)=0.5 rise=1 td=25n
+meas tran at_det when v(xcore.detb)=$&half fall=1 td=25n
+meas tran at_low when ramp=-0.06 rise=1 td=35n
+meas tran at_near when ramp=-0.03 rise=1 td=35n
+meas tran at_trip when v(xcore.rch)=$&half rise=1 td=35n
+meas tran at_gate when v(xcore.xfront.rg)=$&halfh rise=1 td=35n
+meas tran at_back when v(anode)=$&back fall=1 td=35n
+meas tran at_armed when v(xspad.excess)=$&armed rise=1 td=35n
 let at_cross = 2 * at_near - at_low
 let at_ramp = at_det + 1n
 meas tran ir_ramp find i(vmir) at=$&at_ramp
 
 * Time the later events
-meas tran at_onset2 when v(fire)=0.5 rise=1 td=135n
-meas tran at_back2 when v(anode)=$&back fall=1 td=145n
-meas tran at_onset3 when v(fire)=0.5 rise=1 td=235n
-meas tran at_back3 when v(anode)=$&back fall=1 td=245n
+meas tran at_onset2 when v(fire)=0.5 rise=1 td=85n
+meas tran at_back2 when v(anode)=$&back fall=1 td=95n
+meas tran at_onset3 when v(fire)=0.5 rise=1 td=145n
+meas tran at_back3 when v(anode)=$&back fall=1 td=155n
 
 * Split the first event into its terms
 * DET releases the ramp and the latched trip drives the RCH shifter, so no gate stands in either path

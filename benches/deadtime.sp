@@ -1,13 +1,13 @@
 Dead time of the channel, started awake
 .include rig.spice
+.include channel_ready.spice
 .include awake.spice
 
-* Gate opening at 1.8 us, once awake
-vgate gate_src 0 pwl(0 0 1.8u 0 1.8001u {vdd})
+* Gate opening at 10 ns
+vgate gate_src 0 pwl(0 0 10n 0 10.1n {vdd})
 
-* Three isolated arrivals
-varrival arrival 0 pwl(0 0 1.89995u 0 1.9u 1 1.9001u 1 1.90015u 0 1.99995u 0 2u 1 2.0001u 1 2.00015u 0
-+ 2.09995u 0 2.1u 1 2.1001u 1 2.10015u 0)
+* One arrival, 50 ns after the gate opening
+varrival arrival 0 pwl(0 0 59.95n 0 60n 1 60.1n 1 60.15n 0)
 vrelease release 0 0
 
 .save v(vdd) v(vddh) v(xchan.vdds) v(cathode) v(anode) v(pulse) v(fire) v(xspad.excess) v(xchan.xcore.detb)
@@ -15,34 +15,28 @@ vrelease release 0 0
 + v(xchan.xcore.xfront_rg)
 
 .control
-tran 0.1n 2.16u 0 0.5n
+tran 0.1n 100n 0 0.5n
 let half = v(vdd)[0] / 2
 let halfh = v(vddh)[0] / 2
 let back = (v(cathode)[0] - 15) * 0.1
 let armed = (v(cathode)[0] - 15) * 0.5
 
-* Time every step of the first event
-meas tran at_onset when v(fire)=0.5 rise=1 td=1.895u
-meas tran at_det when v(xchan.xcore.detb)=$&half fall=1 td=1.895u
+* Time every step of the event
+meas tran at_onset when v(fire)=0.5 rise=1 td=55n
+meas tran at_det when v(xchan.xcore.detb)=$&half fall=1 td=55n
 * The comparator can trip before the ramp reaches VTH under mismatch, so the crossing is extrapolated
 * from the ramp 60 mV and 30 mV below VTH, where it is still straight.
 let ramp = v(xchan.ir) - v(xchan.ith)
-meas tran at_low when ramp=-0.06 rise=1 td=1.905u
-meas tran at_near when ramp=-0.03 rise=1 td=1.905u
+meas tran at_low when ramp=-0.06 rise=1 td=65n
+meas tran at_near when ramp=-0.03 rise=1 td=65n
 let at_cross = 2 * at_near - at_low
-meas tran at_trip when v(xchan.xcore.xtimer_cmp)=$&half rise=1 td=1.905u
-meas tran at_rchon when v(xchan.xcore.rch)=$&half rise=1 td=1.905u
-meas tran at_gate when v(xchan.xcore.xfront_rg)=$&halfh rise=1 td=1.905u
-meas tran at_back when v(anode)=$&back fall=1 td=1.905u
-meas tran at_armed when v(xspad.excess)=$&armed rise=1 td=1.905u
+meas tran at_trip when v(xchan.xcore.xtimer_cmp)=$&half rise=1 td=65n
+meas tran at_rchon when v(xchan.xcore.rch)=$&half rise=1 td=65n
+meas tran at_gate when v(xchan.xcore.xfront_rg)=$&halfh rise=1 td=65n
+meas tran at_back when v(anode)=$&back fall=1 td=65n
+meas tran at_armed when v(xspad.excess)=$&armed rise=1 td=65n
 
-* Time the later events
-meas tran at_onset2 when v(fire)=0.5 rise=1 td=1.995u
-meas tran at_back2 when v(anode)=$&back fall=1 td=2.005u
-meas tran at_onset3 when v(fire)=0.5 rise=1 td=2.095u
-meas tran at_back3 when v(anode)=$&back fall=1 td=2.105u
-
-* Split the first event into its terms
+* Split the dead time into its terms
 let t_det_ns = (at_det - at_onset) * 1e9
 let t_logic_ns = (at_rchon - at_trip) * 1e9
 let t_h_ns = (at_cross - at_det) * 1e9
@@ -66,17 +60,13 @@ meas tran ramp_mid2 find v(xchan.ir) at=$&t_mid2
 let ir_start_ratio = (ramp_start2 - ramp_start1) / (ramp_mid2 - ramp_mid1)
 print ir_start_ratio
 
-* Deepest dip of the switched rail below VDD, from the wake-up to the end
-meas tran vdds_lowest min v(xchan.vdds) from=0.2u to=2.16u
+* Deepest dip of the switched rail below VDD, through the gate opening and the event
+meas tran vdds_lowest min v(xchan.vdds) from=0 to=100n
 let vdds_droop_mv = (v(vdd)[0] - vdds_lowest) * 1e3
 print vdds_droop_mv
 
-* Report every event
+* Report the dead time
 let dead_time_ns = (at_back - at_onset) * 1e9
-print dead_time_ns
-let dead_time_ns = (at_back2 - at_onset2) * 1e9
-print dead_time_ns
-let dead_time_ns = (at_back3 - at_onset3) * 1e9
 print dead_time_ns
 .endc
 .end

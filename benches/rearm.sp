@@ -1,18 +1,24 @@
 Re-arm during the recharge, started awake
 .include rig.spice
+.include channel.spice
 .include awake.spice
+.include awake_sequencer.spice
 
-* Gate open at 1.9 us, first arrivals at 2.0, 2.2 and 2.4 us
-vgate gate_src 0 pwl(0 0 1.9u 0 1.9001u {vdd})
-vfirst first 0 pwl(0 0 1.99995u 0 2u 1 2.0001u 1 2.00015u 0 2.19995u 0 2.2u 1 2.2001u 1 2.20015u 0
-+ 2.39995u 0 2.4u 1 2.4001u 1 2.40015u 0)
+* The whole channel
+* With READY held by a tie cell (channel_ready.spice) the run at ff_hot stopped with 'timestep too
+* small' at 0.648 us, in the third re-arm window; the whole channel runs through at every corner.
+
+* Gate open at 0.1 us, first arrivals at 0.2, 0.4 and 0.6 us
+vgate gate_src 0 pwl(0 0 0.1u 0 0.1001u {vdd})
+vfirst first 0 pwl(0 0 0.19995u 0 0.2u 1 0.2001u 1 0.20015u 0 0.39995u 0 0.4u 1 0.4001u 1 0.40015u 0
++ 0.59995u 0 0.6u 1 0.6001u 1 0.60015u 0)
 vrelease release 0 0
 
 * Second arrivals at 55, 75 and 95% of excess bias
 * The level marks a window in each recharge, and the second arrival is made as the junction first
 * passes that share of the excess bias inside it. A 0.1 ns delay line shapes the edge into a pulse.
-vlevel level 0 pwl(0 0 2.01u 0 2.0101u 0.55 2.04u 0.55 2.0401u 0 2.21u 0 2.2101u 0.75 2.24u 0.75
-+ 2.2401u 0 2.41u 0 2.4101u 0.95 2.44u 0.95 2.4401u 0)
+vlevel level 0 pwl(0 0 0.21u 0 0.2101u 0.55 0.24u 0.55 0.2401u 0 0.41u 0 0.4101u 0.75 0.44u 0.75
++ 0.4401u 0 0.61u 0 0.6101u 0.95 0.64u 0.95 0.6401u 0)
 bopen open 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(level) - 0.1) / 0.01))))
 bpass pass 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(xspad.excess) - v(level) * {vex}) / 0.01)))) * v(open) * (1 - v(used))
 tpass pass 0 passed 0 z0=50 td=0.1n
@@ -27,8 +33,8 @@ cused used 0 10f
 rused used 0 1g
 
 * Third arrivals 3 ns after the dead-time end of the hold-off that the second one started
-vlate late 0 pwl(0 0 2.045u 0 2.0451u 1 2.09u 1 2.0901u 0 2.245u 0 2.2451u 1 2.29u 1 2.2901u 0
-+ 2.445u 0 2.4451u 1 2.49u 1 2.4901u 0)
+vlate late 0 pwl(0 0 0.245u 0 0.2451u 1 0.29u 1 0.2901u 0 0.445u 0 0.4451u 1 0.49u 1 0.4901u 0
++ 0.645u 0 0.6451u 1 0.69u 1 0.6901u 0)
 bback back 0 v = 0.5 * (1 + tanh(max(-20, min(20, (0.1 * {vex} - v(anode)) / 0.01)))) * v(late) * (1 - v(done))
 tback back 0 backed 0 z0=50 td=3n
 rback backed 0 50
@@ -48,28 +54,28 @@ barrival arrival 0 v = v(first) + v(second) + v(third)
 .save v(vdd) v(pulse) v(anode) v(fire) v(afterpulse) v(ready) v(second) v(third)
 
 .control
-tran 0.1n 2.52u 0 0.5n
+tran 0.1n 0.72u 0 0.5n
 
 * Find the arrivals that were made
-meas tran at_second1 when v(second)=0.5 rise=1 td=2.01u
-meas tran at_second2 when v(second)=0.5 rise=1 td=2.21u
-meas tran at_second3 when v(second)=0.5 rise=1 td=2.41u
-meas tran at_third1 when v(third)=0.5 rise=1 td=2.045u
-meas tran at_third2 when v(third)=0.5 rise=1 td=2.245u
-meas tran at_third3 when v(third)=0.5 rise=1 td=2.445u
+meas tran at_second1 when v(second)=0.5 rise=1 td=0.21u
+meas tran at_second2 when v(second)=0.5 rise=1 td=0.41u
+meas tran at_second3 when v(second)=0.5 rise=1 td=0.61u
+meas tran at_third1 when v(third)=0.5 rise=1 td=0.245u
+meas tran at_third2 when v(third)=0.5 rise=1 td=0.445u
+meas tran at_third3 when v(third)=0.5 rise=1 td=0.645u
 
 * Write the record for the count judge
 echo "# rearm record, written by the rearm deck from the arrivals it made" > rearm.record.txt
 echo "record rearm seed none" >> rearm.record.txt
 echo "gate close 0" >> rearm.record.txt
-echo "gate open 1.9e-06" >> rearm.record.txt
-echo "arrival 2e-06 photon" >> rearm.record.txt
+echo "gate open 1e-07" >> rearm.record.txt
+echo "arrival 2e-07 photon" >> rearm.record.txt
 echo "arrival $&at_second1 photon" >> rearm.record.txt
 echo "arrival $&at_third1 photon" >> rearm.record.txt
-echo "arrival 2.2e-06 photon" >> rearm.record.txt
+echo "arrival 4e-07 photon" >> rearm.record.txt
 echo "arrival $&at_second2 photon" >> rearm.record.txt
 echo "arrival $&at_third2 photon" >> rearm.record.txt
-echo "arrival 2.4e-06 photon" >> rearm.record.txt
+echo "arrival 6e-07 photon" >> rearm.record.txt
 echo "arrival $&at_second3 photon" >> rearm.record.txt
 echo "arrival $&at_third3 photon" >> rearm.record.txt
 

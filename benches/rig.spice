@@ -10,8 +10,6 @@
 * keeps the supply currents free of the ringing of the trapezoidal rule. KLU and a 1 Tohm shunt on every node help the operating point; the shunts draw
 * at most 3.6 pA a node, under 1 nA in all, which the supply currents include.
 .option method=gear chgtol=1e-16 trtol=3 klu rshunt=1e12
-.include ../spice/spad_channel.spice
-.include ../build/wake_sequencer.spice
 .include spad_model.spice
 
 * Supplies
@@ -23,8 +21,8 @@ rpd pd_src pd 1k
 rgate gate_src gate 1k
 rclk clk_src clk 1k
 
-* Channel with its output loads
-xchan vdd vddh 0 anode pd gate clk ready pulse spad_channel
+* Output loads
+* The channel itself, xchan, comes from channel.spice or channel_ready.spice.
 xload_pulse pulse_load pulse vdd 0 sg13g2_inv_1
 xload_ready ready_load ready vdd 0 sg13g2_inv_1
 

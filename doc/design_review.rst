@@ -53,9 +53,10 @@ covers it. Rows marked *later* are covered by work that is not built yet.
      - deadtime prints t_arm and dead_minus_arm; the model's use of t_arm is *later*.
    * - A 300 ns short deck that starts at power-down release never sees READY.
      - Blocking
-     - Short decks wake first. Forcing the sequencer with .ic and the reference with .nodeset was
-       tried and made the operating point fail at several corners, so each short deck releases PD,
-       reaches READY and lets the bias settle before its events.
+     - Short decks start from the awake operating point, with PD low from the start and every latch
+       of the awake state (the sequencer's slave latches and the level shifters) set by .ic; without
+       the shifters the operating point failed at 13 of 46 tt points. A deck whose operating point
+       is not awake never opens the gate.
      - Every deadtime and gate_open run measures a PULSE or an opening, and fails when it does not.
    * - The gate-opening path through the timer logic and the RCH shifter takes 1.82 ns at ss_cold.
      - Risk
@@ -98,8 +99,8 @@ covers it. Rows marked *later* are covered by work that is not built yet.
      - dead_time_ss_hot and dead_time_ff_cold at ss_cold with 70 C and ff_hot with 0 C.
    * - 90 s a dead-time run and 10 minutes a counting run do not fit 150 CPU-minutes.
      - Blocking for a 2-core machine
-     - A bias that settles with the reference, short decks that clock only the wake-up, and faults
-       aimed at the core's short bench.
+     - Decks that start awake and clock only the wake-ups that they judge, looser step control
+       where only the count judge reads the run, and faults aimed at the core's short bench.
      - The run time of each bench and the CPU-minutes of CI, in the design notes.
    * - Stray capacitance on the ramp node moves the dead time by 0.15 to 0.23 ns per fF, and the
        drawn net joins the comparator gate, the CH array and the reset drains.

@@ -96,16 +96,16 @@ proc build_counting {seed command} {
     # Draw photon arrivals
     # Every gap gets 0.2 ns added and the exponential part 0.2 ns less, so pulses never merge and the mean stays 50 ns.
     set photons {}
-    set t 2300000
+    set t 300000
     for {set i 0} {$i < 200} {incr i} {
         incr t [expr {200 + [exponential_ps 49800]}]
         lappend photons $t
     }
 
     # End the record at least 200 ns after the last arrival
-    set length [expr {max(13000000, (([lindex $photons end] + 299999) / 100000) * 100000)}]
-    set record [new_record counting $seed $command powerdown $length close]
-    set gate [list [list 2200000 open]]
+    set length [expr {max(11000000, (([lindex $photons end] + 299999) / 100000) * 100000)}]
+    set record [new_record counting $seed $command awake $length close]
+    set gate [list [list 200000 open]]
 
     # Place the closing during a hold-off
     set found 0
@@ -193,8 +193,11 @@ proc build_counting {seed command} {
 
 # Gate glitch record
 proc build_gate_glitch {command} {
-    set record [new_record gate_glitch none $command awake 2850000 open]
-    set closing 2000000
+    # The gate opens once, 0.1 us after the awake start, since the hold-off timer's latches are only
+    # defined at the operating point while the gate is closed.
+    set record [new_record gate_glitch none $command awake 1050000 close]
+    dict lappend record gate [list 100000 open]
+    set closing 200000
     foreach width {500 1000 1500 2000 2500 3000 3500 4000} {
         set reopening [expr {$closing + $width}]
         dict lappend record gate [list $closing close] [list $reopening open]
@@ -206,9 +209,9 @@ proc build_gate_glitch {command} {
 
 # Gate arrival record
 proc build_gate_arrival {command} {
-    set record [new_record gate_arrival none $command awake 3050000 close]
+    set record [new_record gate_arrival none $command awake 1250000 close]
     for {set k 0} {$k <= 6} {incr k} {
-        set opening [expr {1980000 + 150000 * $k}]
+        set opening [expr {180000 + 150000 * $k}]
         dict lappend record gate [list $opening open] [list [expr {$opening + 100000}] close]
         dict lappend record arrivals [list [expr {$opening + 1000 + 500 * $k}] photon 0]
         dict lappend record arrivals [list [expr {$opening + 40000}] photon 0]

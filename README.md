@@ -93,7 +93,7 @@ time of each bench.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, with the reason for each size beside the device |
-| benches/ | ngspice decks, the shared rig, the wake-up start and the SPAD bench model |
+| benches/ | ngspice decks, the shared rig, the awake start and the SPAD bench model |
 | rtl/, synth/, tb/ | the sequencer, its Yosys script and its Icarus bench |
 | layout/ | the KLayout script that draws spad_core into build/gds, and its snapshot script |
 | tools/ | stimulus generator, count judge and netlist converter, all Tcl |

@@ -218,29 +218,47 @@ below a femtofarad node's charge and the tighter truncation tolerance make the s
 logic switching, and the step limit keeps the step short of the comparator's regeneration. The
 failure notes keep the settings that stopped and why.
 
-Short decks wake the channel as in use. PD is released at 5 ns, the clock runs 45 cycles from 0.6 us
-(the sequencer counts only once REFOK is high, and its edges cost most of a deck's run time), READY
-comes by 1.4 us and the dead-time events start at 1.9 us.
+Every deck but wakeup starts awake (benches/awake.spice): PD is low and the clock stopped from the
+start, so the operating point is the channel after READY, with the reference, bias lines and rails at
+their DC levels. The latches of that state are set by .ic, since the operating point always goes
+through gmin stepping (failure notes, Awake operating point): the two level shifters in
+benches/awake_state.spice and the sequencer's eight slave latches in benches/awake_sequencer.spice. A
+deck whose operating point came out asleep never opens the gate, so its measures fail. The gate opens
+10 to 200 ns after the start, where a wake-up took 1.4 us of clock edges and 6 minutes of CPU a deck.
+
+The decks that hold READY high from start to end and judge the analog path (deadtime, counting,
+gate_glitch, gate_arrival) take benches/channel_ready.spice: the channel with a kit tie-high cell on
+VDDS in the sequencer's place, since the idle sequencer's 356 devices cost about 70% of every time
+step (failure notes, The idle sequencer in every step). The wakeup, powerdown, gate_open,
+active_current and rearm decks take the whole channel (benches/channel.spice), so the sequencer's
+wake-up, reset, clock gate and supply current are judged on transistors there. The wakeup and powerdown decks,
+whose clock edges cost most of their time points, take chgtol 1e-15; every other deck keeps the rig.
 
 ### Against a reference
 
 A reference run is the same deadtime deck with Gear at reltol 1e-4, the default charge and truncation
-tolerances and a 10 ps step limit. At one point of each corner, on the core as drawn and extracted
-(the deadtime decks of the CI run of commit df3c462, rerun by hand with the reference settings at low
-priority beside it), the three events give:
+tolerances and a 10 ps step limit. At one point of each corner, on the core as drawn and extracted,
+the awake deck with three events (0.1, 0.2 and 0.3 us; scratch runs through `signoff sim` with the
+rig, and the same run folders rerun by hand with the reference settings) gives:
 
-| Point | Rig | Reference | Rig minus reference | VDDS dip, rig and reference | Time points, rig and reference |
-|---|---|---|---|---|---|
-| tt, VDDH 3.0 V, vex 2.0 V | 24.650, 24.659, 24.666 ns | 24.662, 24.670, 24.677 ns | -0.011 to -0.012 ns | 13.49, 13.46 mV | 14,360, 216,679 |
-| ss_cold, VDDH 3.0 V, vex 2.0 V | 29.643, 29.699, 29.739 ns | 29.640, 29.695, 29.737 ns | +0.002 to +0.004 ns | 10.04, 10.01 mV | 15,295, 216,678 |
-| ff_hot, VDDH 3.6 V, vex 2.5 V | 20.253, 20.250, 20.249 ns | 20.266, 20.263, 20.263 ns | -0.013 to -0.014 ns | 15.91, 15.92 mV | 13,918, 216,829 |
+| Point | Rig | Reference | Rig minus reference | VDDS dip, rig and reference |
+|---|---|---|---|---|
+| tt, VDDH 3.0 V, vex 2.0 V | 24.694, 24.686, 24.684 ns | 24.705, 24.699, 24.697 ns | -0.011 to -0.013 ns | 6.85, 6.85 mV |
+| ss_cold, VDDH 3.0 V, vex 2.0 V | 29.850, 29.851, 29.847 ns | 29.854, 29.848, 29.846 ns | -0.004 to +0.003 ns | 4.44, 4.44 mV |
+| ff_hot, VDDH 3.6 V, vex 2.5 V | 20.260, 20.254, 20.252 ns | 20.274, 20.268, 20.265 ns | -0.013 to -0.014 ns | 8.31, 8.31 mV |
 
-The rig stays within 0.015 ns of the reference, inside the 0.05 ns asked of it. The reference runs
-took about 50 CPU-minutes each against 7 to 8 minutes for the rig. An earlier pair at tt on the
-schematic core before layout gave 23.703 to 23.722 ns against 23.730 to 23.745 ns (0.027 ns), and the
-trapezoidal rule with a 0.1 ns limit was 0.056 ns off there. Count errors and supply currents were
-not compared with a reference run: a reference counting run would take several hours, and the
-supply currents come from Gear runs only, which do not ring.
+The rig stays within 0.015 ns of the reference, inside the 0.05 ns asked of it; the reference runs
+took 36,000 time points each. The deadtime deck now keeps only the first event, whose figure is the
+same as in these runs (24.694 ns at tt). The decks started by a wake-up (CI run of commit df3c462)
+agreed with their reference runs as closely, but gave up to 0.2 ns less at ss_cold, where the bias
+had not settled by the events (24.650, 29.643 and 20.253 ns at these points).
+
+Looser step control, tried on one tt run of the deadtime deck against the same reference: chgtol
+1e-15 gave -0.040 ns in 1,489 time points, chgtol 1e-15 with trtol 5 -0.058 ns in 1,231, and chgtol
+1e-14 -0.072 ns in 879, against -0.011 ns in 2,229 for the rig. The dead-time and count-judged decks
+therefore keep the rig; looser settings also stopped counting runs (failure notes). Count errors and
+supply currents were not compared with a reference run: a reference counting run would take several
+hours, and the supply currents come from Gear runs with the rig, which do not ring.
 
 ### Run times
 
@@ -275,8 +293,8 @@ reference. IR now settles to 0.2% of its final value 1.15 us after PD release at
 before, and follows the reference's unit current, which itself settles to 0.2% at 1.12 us (tt),
 1.40 us (ss_cold) and 0.91 us (ff_hot). VTH follows through its 1 pF filter and settles to 0.2% at
 1.46, 1.72 and 1.32 us (ref_startup deck with the ramp held at 0 V and RTH's filter as its load,
-scratch runs). The dead-time events at 1.9 to 2.1 us are therefore settled to 0.2%, and at ss_cold the
-three events still differ by about 0.1 ns.
+scratch runs). Dead-time events 0.5 us after READY would therefore be settled to 0.2%; the dead-time
+decks now start from the awake operating point, where they are settled in full (The rig).
 
 REFOK releases the asynchronous reset of the sequencer's two synchroniser flops only, and their output
 releases the counter and READY flops on a clock edge. With REFOK releasing all eight flops, every run
@@ -287,8 +305,10 @@ checks with the new reset.
 
 VDDS carries 2 pF of cap_cmim and about 16 pF of thin-oxide MOS capacitance, and the switch is a 60 um
 hv NMOS whose gate sees VDDH. The bias lines draw a burst while the reference starts, which pulled VDDS
-38 mV low at ff_hot with VDDH 3.0 V through a 20 um switch. The rows vdds_droop (deadtime, every corner
-and point, from 0.2 us to the end) and vdds_droop_counting hold the dip below VDD to 30 mV.
+38 mV low at ff_hot with VDDH 3.0 V through a 20 um switch. Three rows hold the dip below VDD to 30 mV:
+vdds_droop_wakeup (wakeup, from the rail's rise through READY and the clock stop), vdds_droop
+(deadtime, every corner and point, through the gate opening and one event) and vdds_droop_counting.
+Since the deadtime decks start awake, the wake-up's burst is judged in the wakeup deck alone.
 
 In the CI run of commit df3c462 the dip is at most 17.7 mV in the deadtime runs (ff_hot, VDDH 3.0 V;
 8.7 mV at the least), 10.0 to 15.9 mV in the counting runs and 10.1 to 16.4 mV in the wake-up runs,

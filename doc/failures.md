@@ -135,6 +135,45 @@ in proportion: the short decks now clock only the 45 cycles that the wake-up nee
 their events start at 1.9 us. A larger switched-rail decoupling did not change the point count, nor
 did gating the sequencer's clock during reset.
 
+**CI past its time limit.** The CI run of commit 4238b1b did not finish within the 120 minutes of a
+2-core machine: it took 687 CPU-minutes, 301 of them in the 54 deadtime runs, each of which woke the
+channel through 45 clock cycles before its three events. Cause: the wake-up in every short deck.
+Fix: the short decks start from the awake operating point (next note), and the counting, powerdown and
+wakeup decks clock only the cycles that their wake-up needs.
+
+**Awake operating point, second attempt.** With .ic on the synchroniser and READY flops only, 13 of
+the 46 tt points of the deadtime bench failed to converge (dynamic gmin, true gmin and source stepping
+all failed). The first Newton solve goes NaN at every point, so ngspice always falls back on gmin
+stepping, which drops every .nodeset. Runs of one failing sample converged without the sequencer or
+without the core, and `set ngdebug` showed dynamic gmin stepping stalling near a gmin of 7e-7 S, a
+fold of the solution branch. Setting all eight flops still failed there. Cause: under that gmin the
+level shifters' cascode gate (vcasc, 0.5 uA into two diodes) collapses, which leaves the shifters'
+cross-coupled latches free to flip along the path, the trouble that the core bench had with pdh held
+low. Fix: .ic also sets the four shifter outputs, so every latch of the awake state is set. The 13
+failing points converged at once, and all 54 deadtime points of the three corners gave their figures
+(`signoff sim`, scratch). A deadtime run fell from 7.2 minutes to about 75 s with 8 workers loaded.
+
+**Looser step control for the counting deck.** The awake counting deck with chgtol 1e-15, the
+default trtol and a 1 ns step limit stopped with 'timestep too small' at tt (0.411 us) and ff_hot
+(0.328 us), at the first arrivals, and passed at ss_cold. With the rig's 0.5 ns limit and the same
+tolerances it passed at tt with 0 count errors in 52,000 accepted time points (92,800 with the rig's
+tolerances), but stopped at ff_hot at 7.519 us. The rig's tolerances with a 2 ns limit stopped at
+ss_cold at 0.336 us. A counting run with chgtol 1e-15 and the rig's trtol and limit was still
+running at ff_hot after 45 minutes. Fix: none of these; the counting deck keeps the rig and drops the
+idle sequencer instead (next note). Only the wakeup and powerdown decks, whose clock edges dominate,
+take chgtol 1e-15 with the rig's trtol and limit, which passed at every corner.
+
+**The idle sequencer in every step.** A deadtime run of the whole channel spent 57.9 s of its 74 s in
+evaluating devices; with the sequencer replaced by a 1 kohm tie to VDDS the same run spent 17.3 s, in the
+same 2,229 time points, and gave the same dead time (24.694 ns at tt). The sequencer's 356 kit
+devices are two thirds of the channel's, and each is evaluated at every iteration while READY sits
+high. Fix: the decks that hold READY high from start to end and judge the analog path (deadtime,
+counting, gate_glitch, gate_arrival) take benches/channel_ready.spice, the channel with a kit tie-high
+cell on VDDS in the sequencer's place. The wakeup, powerdown, gate_open and active_current decks keep
+the whole channel, and so does rearm: with the tie cell its run at ff_hot stopped with 'timestep too
+small' at 0.648 us, in the third re-arm window, while the whole channel runs through at every corner.
+That stop was not traced to a node; it stays open.
+
 ## Dead time over the corners
 
 **Attempt 1: CH centred at tt.** CH was cut from 120 fF to 108 fF so that the dead time is 24.5 to
