@@ -40,33 +40,36 @@ timer. `spad_channel` adds the supply switch, the reference, the bias and the sy
 
 ## Results
 
-Every figure comes from the CI run of commit df3c462 (`bash .ci/run` on a clean clone). The channel's
+Every figure comes from the CI run of commit 67a501e (`bash .ci/run` on a clean clone). The channel's
 benches simulate spad_core as drawn and extracted, and the supply switch, reference, bias and the
-synthesised sequencer from their schematics. The design notes give every term at every point.
+synthesised sequencer from their schematics; the decks that hold READY high throughout put a kit
+tie-high cell in the sequencer's place (design notes, The rig). The design notes give every term at
+every point.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Dead time, every corner, vex 2.0 and 2.5 V, VDDH 3.0 and 3.6 V | 20 to 30 ns | 20.23 to 29.80 ns | channel, extracted core |
-| Dead time, ss at 70 C and ff at 0 C | 20 to 30 ns | 29.06 to 29.14 ns, 20.61 to 20.64 ns | channel, extracted core |
-| Dead time under mismatch, 30 samples at tt | 20 to 30 ns | 23.03 to 25.85 ns | channel, extracted core |
-| Dead time over supply and temperature at tt (stretch) | 22.5 to 27.5 ns | 24.01 to 25.31 ns | channel, extracted core |
-| Dead time of the core alone | 20 to 30 ns | 20.08 to 29.78 ns | core bench, extracted |
+| Dead time, every corner, vex 2.0 and 2.5 V, VDDH 3.0 and 3.6 V | 20 to 30 ns | 20.24 to 29.92 ns | channel, extracted core |
+| Dead time, ss at 70 C and ff at 0 C | 20 to 30 ns | 29.27 to 29.34 ns, 20.62 to 20.65 ns | channel, extracted core |
+| Dead time under mismatch, 30 samples at tt | 20 to 30 ns | 23.59 to 26.61 ns | channel, extracted core |
+| Dead time over supply and temperature at tt (stretch) | 22.5 to 27.5 ns | 24.05 to 25.34 ns | channel, extracted core |
+| Dead time of the core alone | 20 to 30 ns | 20.07 to 29.79 ns | core bench, extracted |
 | Sigma of the core's dead time under mismatch | at most 0.5 ns | 0.99 ns, **open** | core bench, extracted |
 | Count errors, 200 arrivals at 20 MHz with gate closings, tt | 0 | 0 | channel, extracted core |
 | Count errors, same, every corner | 0 | 0 | channel, extracted core |
 | Count errors, re-arm, short gate closings, arrivals after opening | 0 | 0, 0, 0 | channel, extracted core |
-| Gate opening, gate pin to 90% of excess bias | at most 2 ns | 0.87 to 1.23 ns | channel, extracted core |
+| Gate opening, gate pin to 90% of excess bias | at most 2 ns | 0.86 to 1.21 ns | channel, extracted core |
 | Wake-up, PD release to READY | at most 2 us | 1.05 to 1.37 us | channel |
 | Active current, 10 MHz, gate open, tt | at most 50 uA | 40.49 uA | channel |
 | Power-down current, ff_hot | at most 100 nA | 3.18 nA | channel |
 | Reference start-up | at most 1.2 us | 0.38 to 0.69 us | channel |
 | Reference loop gain | at most 0.9 | 0.43 to 0.44 | channel |
-| Switched-rail dip | at most 30 mV | 17.7 mV | channel |
+| Switched-rail dip | at most 30 mV | 16.4 mV | channel |
 | Core layout | DRC, LVS | clean, matched; 112.1 x 185.1 um | core |
 | Count-rate linearity, model agreement, sequencer benches and flow | | not built yet, **open** | |
 
 The log of that CI run ends with SIGNOFF OPEN for both configurations, channel and core, after
-111 minutes: every failing item is on the pending list, and nothing is signed off yet.
+26 minutes on 8 cores (163 CPU-minutes): every failing item is on the pending list, and nothing is
+signed off yet.
 
 ## Use
 
@@ -84,9 +87,9 @@ To work on one bench at one corner, run `signoff sim signoff/channel.toml BENCH 
 `make crossed` runs the reference and the extracted core at the crossings of the supply,
 temperature and passive ranges, outside CI (see the design notes).
 
-A channel deck runs for 6 to 18 minutes and a counting deck for about 52 minutes, and a whole
-`make test` took 111 minutes on 8 cores in the CI run of commit df3c462; the design notes give the run
-time of each bench.
+A dead-time deck runs for about 20 s, a wake-up deck for about 6 minutes and a counting deck for
+about 20 minutes, and a whole `make test` took 26 minutes and 163 CPU-minutes on 8 cores in the CI run
+of commit 67a501e; the design notes give the run time of each bench.
 
 ## Files
 

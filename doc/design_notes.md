@@ -21,51 +21,53 @@ its tt value over every point, and g_fast and g_slow the smallest and largest su
 outside t_h, a CH that keeps 0.3 ns of margin at both ends of 20 to 30 ns exists only if
 r_lo (29.7 - g_slow) >= r_hi (20.3 - g_fast).
 
-The CI run of commit df3c462 (`bash .ci/run` on a clean clone, extracted core, the rest of the channel
-from its schematic) gives these terms of the first event at every point, in ns. g is everything
+The CI run of commit 67a501e (`bash .ci/run` on a clean clone, extracted core, the rest of the channel
+from its schematic, every deck started awake) gives these terms at every point, in ns. g is everything
 outside t_h. The ss rows at 70 C and the ff rows at 0 C are the own rows dead_time_ss_hot and
 dead_time_ff_cold; the tt rows at 0 and 70 C belong to the stretch row of supply and temperature.
 
 | Corner and point | t_det | t_h | t_cmp | t_logic | t_shift | t_rch | g | t_dead | t_dead - t_arm |
 |---|---|---|---|---|---|---|---|---|---|
-| ff, 0 C, vex 2.5, VDDH 3.0 | 0.38 | 17.93 | 1.69 | 0.18 | 0.34 | 0.10 | 2.69 | 20.61 | -0.11 |
-| ff, 0 C, vex 2.5, VDDH 3.6 | 0.40 | 17.92 | 1.69 | 0.18 | 0.38 | 0.07 | 2.72 | 20.64 | -0.12 |
-| ff_hot, VDDH 3.0, vex 2.0 | 0.57 | 17.80 | 1.26 | 0.19 | 0.40 | 0.13 | 2.55 | 20.35 | -0.08 |
-| ff_hot, VDDH 3.0, vex 2.5 | 0.43 | 17.81 | 1.26 | 0.19 | 0.39 | 0.14 | 2.42 | 20.23 | -0.08 |
-| ff_hot, VDDH 3.6, vex 2.0 | 0.62 | 17.80 | 1.26 | 0.19 | 0.44 | 0.10 | 2.61 | 20.41 | -0.08 |
-| ff_hot, VDDH 3.6, vex 2.5 | 0.45 | 17.80 | 1.26 | 0.19 | 0.44 | 0.11 | 2.45 | 20.25 | -0.09 |
-| ss, 70 C, vex 2.0, VDDH 3.0 | 0.70 | 24.68 | 2.52 | 0.41 | 0.56 | 0.18 | 4.38 | 29.06 | -0.06 |
-| ss, 70 C, vex 2.0, VDDH 3.6 | 0.77 | 24.68 | 2.52 | 0.41 | 0.62 | 0.14 | 4.46 | 29.14 | -0.06 |
-| ss_cold, VDDH 3.0, vex 2.0 | 0.60 | 24.80 | 3.19 | 0.42 | 0.51 | 0.13 | 4.84 | 29.64 | -0.10 |
-| ss_cold, VDDH 3.0, vex 2.5 | 0.45 | 24.80 | 3.19 | 0.42 | 0.51 | 0.14 | 4.71 | 29.51 | -0.10 |
-| ss_cold, VDDH 3.6, vex 2.0 | 0.66 | 24.80 | 3.19 | 0.42 | 0.55 | 0.09 | 4.91 | 29.71 | -0.10 |
-| ss_cold, VDDH 3.6, vex 2.5 | 0.47 | 24.81 | 3.19 | 0.42 | 0.55 | 0.10 | 4.73 | 29.54 | -0.10 |
-| tt, 0 C, vex 2.25, VDD 1.08, VDDH 3.0 | 0.46 | 21.35 | 2.54 | 0.34 | 0.45 | 0.11 | 3.90 | 25.25 | -0.11 |
-| tt, 0 C, vex 2.25, VDD 1.08, VDDH 3.6 | 0.49 | 21.35 | 2.54 | 0.34 | 0.50 | 0.08 | 3.94 | 25.29 | -0.11 |
-| tt, 0 C, vex 2.25, VDD 1.32, VDDH 3.0 | 0.47 | 21.21 | 2.09 | 0.23 | 0.36 | 0.11 | 3.25 | 24.46 | -0.11 |
-| tt, 0 C, vex 2.25, VDD 1.32, VDDH 3.6 | 0.49 | 21.22 | 2.09 | 0.23 | 0.40 | 0.08 | 3.28 | 24.50 | -0.11 |
-| tt, 70 C, vex 2.25, VDD 1.08, VDDH 3.0 | 0.53 | 21.21 | 1.97 | 0.33 | 0.51 | 0.16 | 3.50 | 24.72 | -0.07 |
-| tt, 70 C, vex 2.25, VDD 1.08, VDDH 3.6 | 0.56 | 21.22 | 1.97 | 0.33 | 0.56 | 0.12 | 3.55 | 24.76 | -0.07 |
-| tt, 70 C, vex 2.25, VDD 1.32, VDDH 3.0 | 0.54 | 21.08 | 1.58 | 0.23 | 0.42 | 0.16 | 2.93 | 24.01 | -0.07 |
-| tt, 70 C, vex 2.25, VDD 1.32, VDDH 3.6 | 0.57 | 21.08 | 1.58 | 0.23 | 0.46 | 0.12 | 2.96 | 24.05 | -0.08 |
-| tt, VDDH 3.0, vex 2.0 | 0.57 | 21.21 | 2.06 | 0.27 | 0.41 | 0.12 | 3.44 | 24.65 | -0.09 |
-| tt, VDDH 3.0, vex 2.5 | 0.43 | 21.21 | 2.06 | 0.27 | 0.41 | 0.13 | 3.31 | 24.52 | -0.10 |
-| tt, VDDH 3.6, vex 2.0 | 0.62 | 21.21 | 2.06 | 0.27 | 0.46 | 0.09 | 3.50 | 24.71 | -0.10 |
-| tt, VDDH 3.6, vex 2.5 | 0.45 | 21.21 | 2.06 | 0.27 | 0.46 | 0.10 | 3.34 | 24.55 | -0.10 |
+| ff_hot, 0 C, VDDH 3.0 | 0.38 | 17.93 | 1.69 | 0.18 | 0.34 | 0.10 | 2.69 | 20.62 | -0.11 |
+| ff_hot, 0 C, VDDH 3.6 | 0.40 | 17.93 | 1.69 | 0.18 | 0.38 | 0.07 | 2.72 | 20.65 | -0.12 |
+| ff_hot, VDDH 3.0, vex 2.0 | 0.57 | 17.81 | 1.26 | 0.19 | 0.39 | 0.13 | 2.55 | 20.36 | -0.08 |
+| ff_hot, VDDH 3.0, vex 2.5 | 0.44 | 17.81 | 1.26 | 0.19 | 0.39 | 0.14 | 2.42 | 20.24 | -0.08 |
+| ff_hot, VDDH 3.6, vex 2.0 | 0.62 | 17.81 | 1.26 | 0.19 | 0.44 | 0.10 | 2.61 | 20.42 | -0.08 |
+| ff_hot, VDDH 3.6, vex 2.5 | 0.45 | 17.81 | 1.26 | 0.19 | 0.44 | 0.11 | 2.45 | 20.26 | -0.08 |
+| ss_cold, 70 C, VDDH 3.0 | 0.70 | 24.88 | 2.53 | 0.41 | 0.56 | 0.18 | 4.39 | 29.27 | -0.06 |
+| ss_cold, 70 C, VDDH 3.6 | 0.77 | 24.88 | 2.53 | 0.41 | 0.62 | 0.14 | 4.46 | 29.34 | -0.06 |
+| ss_cold, VDDH 3.0, vex 2.0 | 0.60 | 25.00 | 3.20 | 0.42 | 0.51 | 0.13 | 4.85 | 29.86 | -0.10 |
+| ss_cold, VDDH 3.0, vex 2.5 | 0.45 | 25.01 | 3.20 | 0.42 | 0.51 | 0.14 | 4.71 | 29.72 | -0.10 |
+| ss_cold, VDDH 3.6, vex 2.0 | 0.66 | 25.01 | 3.20 | 0.42 | 0.55 | 0.09 | 4.92 | 29.92 | -0.10 |
+| ss_cold, VDDH 3.6, vex 2.5 | 0.47 | 25.01 | 3.20 | 0.42 | 0.55 | 0.10 | 4.74 | 29.75 | -0.10 |
+| tt, 0 C, VDD 1.08, VDDH 3.0 | 0.46 | 21.40 | 2.54 | 0.34 | 0.45 | 0.11 | 3.90 | 25.30 | -0.11 |
+| tt, 0 C, VDD 1.08, VDDH 3.6 | 0.49 | 21.40 | 2.54 | 0.34 | 0.50 | 0.08 | 3.94 | 25.34 | -0.11 |
+| tt, 0 C, VDD 1.32, VDDH 3.0 | 0.47 | 21.25 | 2.09 | 0.23 | 0.36 | 0.11 | 3.25 | 24.50 | -0.11 |
+| tt, 0 C, VDD 1.32, VDDH 3.6 | 0.49 | 21.25 | 2.09 | 0.23 | 0.40 | 0.08 | 3.28 | 24.54 | -0.11 |
+| tt, 70 C, VDD 1.08, VDDH 3.0 | 0.53 | 21.27 | 1.97 | 0.33 | 0.50 | 0.16 | 3.50 | 24.77 | -0.07 |
+| tt, 70 C, VDD 1.08, VDDH 3.6 | 0.56 | 21.27 | 1.97 | 0.33 | 0.56 | 0.12 | 3.55 | 24.82 | -0.07 |
+| tt, 70 C, VDD 1.32, VDDH 3.0 | 0.54 | 21.12 | 1.58 | 0.23 | 0.42 | 0.16 | 2.93 | 24.05 | -0.07 |
+| tt, 70 C, VDD 1.32, VDDH 3.6 | 0.57 | 21.12 | 1.58 | 0.23 | 0.46 | 0.12 | 2.96 | 24.09 | -0.08 |
+| tt, VDDH 3.0, vex 2.0 | 0.57 | 21.25 | 2.06 | 0.27 | 0.41 | 0.12 | 3.44 | 24.69 | -0.09 |
+| tt, VDDH 3.0, vex 2.5 | 0.43 | 21.26 | 2.06 | 0.27 | 0.41 | 0.13 | 3.31 | 24.57 | -0.10 |
+| tt, VDDH 3.6, vex 2.0 | 0.62 | 21.25 | 2.06 | 0.27 | 0.46 | 0.09 | 3.50 | 24.76 | -0.10 |
+| tt, VDDH 3.6, vex 2.5 | 0.45 | 21.26 | 2.06 | 0.27 | 0.46 | 0.10 | 3.34 | 24.59 | -0.10 |
 
-Over every point but the stretch row's, r_lo is 0.8393, r_hi 1.1696, g_fast 2.42 ns and g_slow
-4.91 ns, so r_lo (29.7 - g_slow) = 20.81 ns against r_hi (20.3 - g_fast) = 20.91 ns. The rule with
-0.3 ns of margin is missed by 0.10 ns; without margins it gives 21.06 against 20.56 ns. Over all three
-events of every point the dead time runs from 20.23 ns (ff_hot, VDDH 3.0 V, vex 2.5 V) to 29.80 ns
-(ss_cold, VDDH 3.6 V, vex 2.0 V, a later event), which leaves 0.23 and 0.20 ns. With
-f = t_det + t_logic + t_shift + t_rch, the plan's figure 0.8165 f_ss - 1.2048 f_ff is
+Over every point but the stretch row's, r_lo is 0.8379, r_hi 1.1767, g_fast 2.42 ns and g_slow
+4.92 ns, so r_lo (29.7 - g_slow) = 20.77 ns against r_hi (20.3 - g_fast) = 21.04 ns. The rule with
+0.3 ns of margin is missed by 0.27 ns; without margins it gives 21.02 against 20.68 ns. The dead time
+runs from 20.24 ns (ff_hot, VDDH 3.0 V, vex 2.5 V) to 29.92 ns (ss_cold, VDDH 3.6 V, vex 2.0 V), which
+leaves 0.24 and 0.08 ns. The decks that woke first (CI run of commit df3c462) ran their events before
+the bias had settled at ss_cold and gave 29.80 ns there; started awake, t_h at ss_cold is 0.2 ns
+longer. With f = t_det + t_logic + t_shift + t_rch, the plan's figure 0.8165 f_ss - 1.2048 f_ff is
 0.8165 x 1.719 - 1.2048 x 1.158 = 0.008 ns (the largest f at ss_cold against the smallest at ff_hot,
 over the vex and VDDH points), under the plan's 0.25 ns. t_dead - t_arm stays between -0.06 and
 -0.12 ns, inside the plan's 0.15 ns, and the ramp's slope over its first nanoseconds is 0.949 to
 1.009 of its mid-ramp slope (ir_start_ratio).
 
-Under mismatch (30 samples at tt, same run) the dead time runs from 23.03 to 25.85 ns over all
-events, and the first events have a sigma of 0.63 ns.
+Under mismatch (30 samples at tt, same run) the dead time runs from 23.59 to 26.61 ns with a sigma of
+0.77 ns. These draws differ from those of earlier runs (23.03 to 25.85 ns, sigma 0.63 ns): the
+deck no longer holds the sequencer's devices, and a run's draws follow its netlist.
 
 ## The core
 
@@ -101,37 +103,39 @@ through a narrow NMOS stack and most of the channel charge drains to vss. It is 
 
 The core_deadtime bench simulates spad_core alone, as drawn and extracted. It starts in power-down
 (pdh high) with the gate closed, leaves power-down at 1 ns, opens the gate at 5 ns and sends three
-arrivals at 40, 140 and 240 ns. Starting in power-down gives the operating point a single solution,
+arrivals at 30, 90 and 150 ns. Starting in power-down gives the operating point a single solution,
 because the level shifters' latches are otherwise set only through cascodes on vcasc (see the failure
 notes). IR, ITH and ICMP come from copies of the channel's PMOS mirrors, and VQ and VCASC from
 diode-connected copies, all fed from a unit current that goes as absolute temperature over rppd with
 a process factor of 0.85 (slow) and 1.15 (fast). That law matches the channel's IR within about 3% at
 tt, ss_cold, ff_hot, ss at 70 C and ff at 0 C (bias-only runs of the reference and bias blocks). It
-runs with a 50 ps step limit, because a 0.5 ns limit with the default truncation tolerance moved single
-events by 0.2 ns, and a run takes about 26 s of CPU.
+runs with a 0.1 ns step limit, because a 0.5 ns limit with the default truncation tolerance moved single
+events by 0.2 ns; against a 50 ps limit with events 100 ns apart, the 0.1 ns limit and events 60 ns
+apart moved the dead time by at most 0.008 ns in 0.42 times the time points (scratch runs at tt). A
+run takes about 25 s of CPU.
 
-The same CI run gives, in ns (first event's terms; the three events of each point differ by under
-0.03 ns; t_logic is zero by construction):
+The CI run of commit 67a501e gives, in ns (first event's terms; the three events of each point differ
+by under 0.05 ns; t_logic is zero by construction):
 
 | Point | t_det | t_h | t_cmp | t_shift | t_rch | Dead time, three events |
 |---|---|---|---|---|---|---|
-| tt, VDDH 3.0, vex 2.0 | 0.50 | 21.23 | 2.33 | 0.43 | 0.11 | 24.60, 24.58, 24.57 |
-| tt, VDDH 3.0, vex 2.5 | 0.37 | 21.24 | 2.33 | 0.43 | 0.11 | 24.48, 24.46, 24.45 |
-| tt, VDDH 3.6, vex 2.0 | 0.55 | 21.23 | 2.33 | 0.49 | 0.07 | 24.67, 24.64, 24.63 |
-| tt, VDDH 3.6, vex 2.5 | 0.39 | 21.24 | 2.33 | 0.49 | 0.08 | 24.52, 24.49, 24.48 |
-| ss_cold, VDDH 3.0, vex 2.0 | 0.53 | 24.96 | 3.59 | 0.52 | 0.11 | 29.70, 29.69, 29.68 |
-| ss_cold, VDDH 3.0, vex 2.5 | 0.39 | 24.97 | 3.59 | 0.52 | 0.12 | 29.58, 29.56, 29.56 |
-| ss_cold, VDDH 3.6, vex 2.0 | 0.58 | 24.96 | 3.59 | 0.58 | 0.07 | 29.78, 29.75, 29.75 |
-| ss_cold, VDDH 3.6, vex 2.5 | 0.40 | 24.97 | 3.59 | 0.58 | 0.08 | 29.62, 29.59, 29.58 |
-| ff_hot, VDDH 3.0, vex 2.0 | 0.50 | 17.75 | 1.44 | 0.42 | 0.11 | 20.23, 20.20, 20.20 |
-| ff_hot, VDDH 3.0, vex 2.5 | 0.37 | 17.76 | 1.44 | 0.42 | 0.12 | 20.11, 20.09, 20.08 |
-| ff_hot, VDDH 3.6, vex 2.0 | 0.55 | 17.75 | 1.44 | 0.47 | 0.08 | 20.30, 20.27, 20.26 |
-| ff_hot, VDDH 3.6, vex 2.5 | 0.39 | 17.76 | 1.44 | 0.47 | 0.08 | 20.14, 20.12, 20.11 |
+| tt, VDDH 3.0, vex 2.0 | 0.50 | 21.23 | 2.33 | 0.44 | 0.11 | 24.61, 24.58, 24.56 |
+| tt, VDDH 3.0, vex 2.5 | 0.37 | 21.24 | 2.33 | 0.44 | 0.11 | 24.49, 24.46, 24.45 |
+| tt, VDDH 3.6, vex 2.0 | 0.55 | 21.23 | 2.33 | 0.49 | 0.07 | 24.68, 24.64, 24.62 |
+| tt, VDDH 3.6, vex 2.5 | 0.39 | 21.24 | 2.33 | 0.49 | 0.08 | 24.53, 24.49, 24.48 |
+| ss_cold, VDDH 3.0, vex 2.0 | 0.53 | 24.97 | 3.59 | 0.53 | 0.11 | 29.72, 29.69, 29.68 |
+| ss_cold, VDDH 3.0, vex 2.5 | 0.39 | 24.97 | 3.59 | 0.53 | 0.12 | 29.59, 29.56, 29.55 |
+| ss_cold, VDDH 3.6, vex 2.0 | 0.58 | 24.96 | 3.59 | 0.59 | 0.07 | 29.79, 29.76, 29.74 |
+| ss_cold, VDDH 3.6, vex 2.5 | 0.40 | 24.97 | 3.59 | 0.59 | 0.08 | 29.63, 29.59, 29.58 |
+| ff_hot, VDDH 3.0, vex 2.0 | 0.50 | 17.76 | 1.45 | 0.42 | 0.11 | 20.24, 20.20, 20.19 |
+| ff_hot, VDDH 3.0, vex 2.5 | 0.37 | 17.76 | 1.45 | 0.42 | 0.12 | 20.12, 20.09, 20.07 |
+| ff_hot, VDDH 3.6, vex 2.0 | 0.55 | 17.75 | 1.44 | 0.48 | 0.08 | 20.31, 20.27, 20.25 |
+| ff_hot, VDDH 3.6, vex 2.5 | 0.39 | 17.76 | 1.44 | 0.48 | 0.08 | 20.15, 20.11, 20.10 |
 
 The bench's bias law is not the channel's: t_cmp is 0.2 to 0.4 ns longer and t_h at ff_hot 0.05 ns
-shorter, so its range of 20.08 to 29.78 ns sits a little closer to both ends than the channel's. Under mismatch (30 samples at tt)
-the first events run from 23.06 to 27.35 ns with a sigma of 0.99 ns, against the 0.5 ns of
-core_dead_time_sigma, which stays open (see the failure notes).
+shorter, so its range of 20.07 to 29.79 ns sits a little closer to the low end than the channel's.
+Under mismatch (30 samples at tt) the first events run from 23.07 to 27.36 ns with a sigma of 0.99 ns,
+against the 0.5 ns of core_dead_time_sigma, which stays open (see the failure notes).
 
 ## Core layout
 
@@ -234,6 +238,12 @@ active_current and rearm decks take the whole channel (benches/channel.spice), s
 wake-up, reset, clock gate and supply current are judged on transistors there. The wakeup and powerdown decks,
 whose clock edges cost most of their time points, take chgtol 1e-15; every other deck keeps the rig.
 
+In the CI run of commit 67a501e one of the 54 deadtime runs (tt, mismatch sample 9) failed gmin and
+source stepping at its operating point and converged only through ngspice's transient fallback,
+which ignores .ic; signoff prints a note for it. With READY held by the tie cell and the shifters set
+by their inputs it still came out awake and gave 25.02 ns. Why that sample's operating point folds
+was not traced.
+
 ### Against a reference
 
 A reference run is the same deadtime deck with Gear at reltol 1e-4, the default charge and truncation
@@ -248,8 +258,9 @@ rig, and the same run folders rerun by hand with the reference settings) gives:
 | ff_hot, VDDH 3.6 V, vex 2.5 V | 20.260, 20.254, 20.252 ns | 20.274, 20.268, 20.265 ns | -0.013 to -0.014 ns | 8.31, 8.31 mV |
 
 The rig stays within 0.015 ns of the reference, inside the 0.05 ns asked of it; the reference runs
-took 36,000 time points each. The deadtime deck now keeps only the first event, whose figure is the
-same as in these runs (24.694 ns at tt). The decks started by a wake-up (CI run of commit df3c462)
+took 36,000 time points each. The deadtime deck now keeps only the first event and holds READY with a
+tie cell (channel_ready.spice); in the CI run of commit 67a501e it gives 24.694, 29.857 and 20.260 ns
+at these points, within 0.007 ns of the rig's first events above. The decks started by a wake-up (CI run of commit df3c462)
 agreed with their reference runs as closely, but gave up to 0.2 ns less at ss_cold, where the bias
 had not settled by the events (24.650, 29.643 and 20.253 ns at these points).
 
@@ -262,28 +273,29 @@ hours, and the supply currents come from Gear runs with the rig, which do not ri
 
 ### Run times
 
-From the run folders of the CI run of commit df3c462 on this machine (8 cores, 8 workers, with three
-single-threaded reference runs at low priority beside it). A run's time is from its command file to
-the last line of its log.
+From the run folders of the CI run of commit 67a501e on this machine (8 cores, 8 workers). A run's
+time is from its command file to the last line of its log.
 
 | Bench | Runs | Median | Longest | CPU-minutes |
 |---|---|---|---|---|
-| deadtime | 54 | 7.2 min | 7.9 min | 388 |
-| counting | 3 | 52.4 min | 52.9 min | 156 |
-| powerdown | 3 | 16.3 min | 17.9 min | 50 |
-| gate_open | 6 | 6.1 min | 6.9 min | 37 |
-| gate_arrival | 3 | 12.2 min | 12.5 min | 36 |
-| gate_glitch | 3 | 10.8 min | 11.7 min | 33 |
-| wakeup | 3 | 10.3 min | 10.9 min | 30 |
-| rearm | 3 | 9.1 min | 9.9 min | 28 |
-| active_current | 1 | 12.1 min | 12.1 min | 12 |
+| counting | 3 | 20.3 min | 20.5 min | 61 |
+| deadtime | 54 | 0.3 min | 0.7 min | 18 |
+| powerdown | 3 | 6.5 min | 6.9 min | 19 |
+| wakeup | 3 | 5.5 min | 5.9 min | 17 |
+| rearm | 3 | 3.4 min | 3.6 min | 10 |
+| gate_arrival | 3 | 2.8 min | 2.9 min | 9 |
+| gate_glitch | 3 | 2.2 min | 2.2 min | 7 |
+| active_current | 1 | 4.5 min | 4.5 min | 4 |
+| gate_open | 6 | 0.4 min | 0.4 min | 2 |
 | ref_startup, ref_loop | 6 | under 0.1 min | | under 1 |
-| core_deadtime (core configuration) | 42 | 37 s | 59 s | 26 |
+| core_deadtime (core configuration) | 42 | 0.4 min | 0.7 min | 16 |
 
-The channel's spec check took 6,330 s and the whole CI 111 min of wall time and 772 CPU-minutes. That
-misses the aims of 30 minutes and 150 CPU-minutes by far, and it sits close to the 120 minutes past
-which a CI run does not land. The wake-up is still most of every deck, so a rig that reaches the
-awake state faster is the next step.
+The channel's spec check took 1,350 s, and the whole CI 26 minutes of wall time and 163 CPU-minutes,
+against 111 minutes and 772 CPU-minutes for commit df3c462. Spread over 2 cores that is about 82
+minutes, inside the 120 minutes in which a CI run lands, but it still misses the aims of 30 minutes on
+8 cores and 150 CPU-minutes, and the aims of 60 s a deadtime run and 7 minutes a counting run are met
+only by the first. The counting runs are 37% of the CPU: each evaluates the 216 devices of the channel
+without its sequencer over about 93,000 accepted time points.
 
 ## Wake-up and bias
 
@@ -310,8 +322,8 @@ vdds_droop_wakeup (wakeup, from the rail's rise through READY and the clock stop
 (deadtime, every corner and point, through the gate opening and one event) and vdds_droop_counting.
 Since the deadtime decks start awake, the wake-up's burst is judged in the wakeup deck alone.
 
-In the CI run of commit df3c462 the dip is at most 17.7 mV in the deadtime runs (ff_hot, VDDH 3.0 V;
-8.7 mV at the least), 10.0 to 15.9 mV in the counting runs and 10.1 to 16.4 mV in the wake-up runs,
+In the CI run of commit 67a501e the dip is 10.1 to 16.4 mV in the wake-up runs, at most 10.9 mV in the
+deadtime runs (ff_hot, VDDH 3.0 V; 3.8 mV at the least) and 4.5 to 9.3 mV in the counting runs,
 against 30 mV.
 
 ## Supply currents
@@ -320,17 +332,19 @@ against 30 mV.
 |---|---|---|---|---|
 | Active, VDD plus VDDH, 10 MHz of arrivals, gate open | 40.49 uA (VDD 30.95, VDDH 9.54) | | | 50 uA at tt |
 | Power-down, settled | 0.71 nA | 0.64 nA | 3.18 nA (VDD 1.65, VDDH 1.53) | 100 nA at ff_hot |
-| VDD before READY, sequencer clocked | 39.5 uA | 29.0 uA | 53.3 uA | |
+| VDD before READY, sequencer clocked | 39.2 uA | 28.9 uA | 56.7 uA | |
 | VDD after READY, clock gated | 27.9 uA | 19.0 uA | 42.7 uA | |
-| VDDS in power-down | 5.5 uV | 4.5 uV | 1.7 uV | 50 mV |
-| READY low after PD | 0.61 ns | 0.98 ns | 0.44 ns | 20 ns |
-| Wake-up after a PD cycle | 1.17 us | 1.39 us | 1.05 us | 2 us |
+| VDDS in power-down | 5.5 uV | 4.6 uV | 1.7 uV | 50 mV |
+| READY low after PD | 0.62 ns | 0.98 ns | 0.44 ns | 20 ns |
+| Wake-up after a PD cycle | 1.18 us | 1.38 us | 1.06 us | 2 us |
 | Peak of PULSE before READY, after a PD cycle | 0.22 V | 0.19 V | 0.24 V | 0.3 V |
 
-All from the CI run of commit df3c462 (active_current, powerdown and wakeup benches). The currents are
-averages over whole microseconds of Gear runs, so they carry none of the trapezoidal ringing of the
-first cut. The Schmitt's wider current limit and the recharge-time boost moved the active current
-from 40.29 uA (a CI run of commit 3b30f4a, cut short by a restart after this bench) to 40.49 uA.
+All from the CI run of commit 67a501e (active_current, powerdown and wakeup benches; the active
+current now averages ten whole periods, 1 us, and the VDD current before READY is taken 0.75 to
+0.9 us after PD release, after REFOK and before READY at every corner). The currents are averages of
+Gear runs with the whole channel, so they carry none of the trapezoidal ringing of the first cut and
+include the idle sequencer. The Schmitt's wider current limit and the recharge-time boost moved the
+active current from 40.29 uA (a CI run of commit 3b30f4a) to 40.49 uA, where it stays.
 
 ## Reference-good flag
 
