@@ -1,5 +1,6 @@
 Counting over 200 arrivals, started awake
 .include rig.spice
+.include untimed.spice
 .include channel_ready.spice
 .include awake.spice
 .include ../tests/cases/counting.sources.spice

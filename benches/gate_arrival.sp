@@ -1,5 +1,6 @@
 Arrivals from 1 to 4 ns after gate opening, started awake
 .include rig.spice
+.include untimed.spice
 .include channel_ready.spice
 .include awake.spice
 .include ../tests/cases/gate_arrival.sources.spice

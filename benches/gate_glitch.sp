@@ -1,5 +1,6 @@
 Short gate closings from 0.5 to 4 ns with no arrival, started awake
 .include rig.spice
+.include untimed.spice
 .include channel_ready.spice
 .include awake.spice
 .include ../tests/cases/gate_glitch.sources.spice

@@ -1,13 +1,9 @@
 Power-down entered during a hold-off, then released
 .include rig.spice
+.include untimed.spice
 .include channel.spice
 .include awake_state.spice
 .include awake_sequencer.spice
-
-* Looser charge tolerance
-* This deck times no dead-time term, so it takes chgtol 1e-15, where the dead-time decks need the
-* rig's 1e-16. Its clock edges cost about a third fewer time points, and every corner ran through.
-.option chgtol=1e-15
 
 * Awake at the start, power-down from 0.21 us in the hold-off of the arrival at 0.2 us, release at 1.71 us
 vpd pd_src 0 pwl(0 0 0.21u 0 0.2101u {vdd} 1.71u {vdd} 1.7101u 0)

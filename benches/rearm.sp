@@ -1,12 +1,14 @@
 Re-arm during the recharge, started awake
 .include rig.spice
-.include channel.spice
+.include untimed.spice
+.include channel_ready.spice
 .include awake.spice
-.include awake_sequencer.spice
 
-* The whole channel
-* With READY held by a tie cell (channel_ready.spice) the run at ff_hot stopped with 'timestep too
-* small' at 0.648 us, in the third re-arm window; the whole channel runs through at every corner.
+* Delay lines
+* A delay line sets a breakpoint at a delayed corner only when the slope changes by more than rel
+* times the larger slope; at the default rel of 1 a corner from a flat input never does, so one
+* 0.5 ns step took a whole third arrival and its avalanche and stopped the run. rel 0.99 marks the
+* corners of these edges and no gradual change.
 
 * Gate open at 0.1 us, first arrivals at 0.2, 0.4 and 0.6 us
 vgate gate_src 0 pwl(0 0 0.1u 0 0.1001u {vdd})
@@ -16,30 +18,33 @@ vrelease release 0 0
 
 * Second arrivals at 55, 75 and 95% of excess bias
 * The level marks a window in each recharge, and the second arrival is made as the junction first
-* passes that share of the excess bias inside it. A 0.1 ns delay line shapes the edge into a pulse.
+* passes that share of the excess bias inside it.
 vlevel level 0 pwl(0 0 0.21u 0 0.2101u 0.55 0.24u 0.55 0.2401u 0 0.41u 0 0.4101u 0.75 0.44u 0.75
 + 0.4401u 0 0.61u 0 0.6101u 0.95 0.64u 0.95 0.6401u 0)
 bopen open 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(level) - 0.1) / 0.01))))
-bpass pass 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(xspad.excess) - v(level) * {vex}) / 0.01)))) * v(open) * (1 - v(used))
-tpass pass 0 passed 0 z0=50 td=0.1n
-rpass passed 0 50
-bsecond second 0 v = max(0, v(pass) - v(passed))
+bpass pass 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(xspad.excess) - v(level) * {vex}) / 0.01)))) * v(open)
 
-* Allow one second arrival a window
-* The firing empties the junction, which passes the level again later, so the first pulse is
-* remembered from its delayed copy until the window closes.
-bused 0 used i = 1m * (min(1, max(2 * v(passed), v(used) * v(open))) - v(used))
-cused used 0 10f
-rused used 0 1g
+* One second arrival a window
+* The avalanche that the arrival starts pulls the junction back under the level, so an arrival taken
+* straight from the crossing settled half-way (0.49 V) and never fired the SPAD in the 75 and 95%
+* windows. The crossing therefore sets a latch, go, that holds until the window closes, and the
+* arrival is go less its 0.1 ns delayed copy.
+bgo 0 go i = 1m * (v(open) * max(v(pass), 0.5 * (1 + tanh(max(-20, min(20, (v(go) - 0.3) / 0.05))))) - v(go))
+cgo go 0 10f
+rgo go 0 1g
+bgocopy gocopy 0 v = v(go)
+tgo gocopy 0 gone 0 z0=50 td=0.1n rel=0.99
+rgone gone 0 50
+bsecond second 0 v = max(0, v(go) - v(gone))
 
 * Third arrivals 3 ns after the dead-time end of the hold-off that the second one started
 vlate late 0 pwl(0 0 0.245u 0 0.2451u 1 0.29u 1 0.2901u 0 0.445u 0 0.4451u 1 0.49u 1 0.4901u 0
 + 0.645u 0 0.6451u 1 0.69u 1 0.6901u 0)
 bback back 0 v = 0.5 * (1 + tanh(max(-20, min(20, (0.1 * {vex} - v(anode)) / 0.01)))) * v(late) * (1 - v(done))
-tback back 0 backed 0 z0=50 td=3n
+tback back 0 backed 0 z0=50 td=3n rel=0.99
 rback backed 0 50
 bbacked backcopy 0 v = v(backed)
-tcopy backcopy 0 copied 0 z0=50 td=0.1n
+tcopy backcopy 0 copied 0 z0=50 td=0.1n rel=0.99
 rcopy copied 0 50
 bthird third 0 v = max(0, v(backed) - v(copied))
 

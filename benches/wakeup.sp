@@ -1,11 +1,7 @@
 Wake-up from power-down, the switched rail and reference from 0 V
 .include rig.spice
+.include untimed.spice
 .include channel.spice
-
-* Looser charge tolerance
-* This deck times no dead-time term, so it takes chgtol 1e-15, where the dead-time decks need the
-* rig's 1e-16. Its clock edges cost about a third fewer time points, and every corner ran through.
-.option chgtol=1e-15
 
 * Power-down released at 50 ns, 50 MHz clock, gate held open throughout
 * The clock starts 0.25 us after the release, before REFOK at every corner (0.38 us at the earliest),

@@ -225,24 +225,26 @@ failure notes keep the settings that stopped and why.
 Every deck but wakeup starts awake (benches/awake.spice): PD is low and the clock stopped from the
 start, so the operating point is the channel after READY, with the reference, bias lines and rails at
 their DC levels. The latches of that state are set by .ic, since the operating point always goes
-through gmin stepping (failure notes, Awake operating point): the two level shifters in
-benches/awake_state.spice and the sequencer's eight slave latches in benches/awake_sequencer.spice. A
+through gmin stepping (failure notes, Awake operating point): the two level shifters and the
+reference's t1 in benches/awake_state.spice, and the sequencer's eight slave latches in
+benches/awake_sequencer.spice. A
 deck whose operating point came out asleep never opens the gate, so its measures fail. The gate opens
 10 to 200 ns after the start, where a wake-up took 1.4 us of clock edges and 6 minutes of CPU a deck.
 
 The decks that hold READY high from start to end and judge the analog path (deadtime, counting,
-gate_glitch, gate_arrival) take benches/channel_ready.spice: the channel with a kit tie-high cell on
-VDDS in the sequencer's place, since the idle sequencer's 356 devices cost about 70% of every time
-step (failure notes, The idle sequencer in every step). The wakeup, powerdown, gate_open,
-active_current and rearm decks take the whole channel (benches/channel.spice), so the sequencer's
-wake-up, reset, clock gate and supply current are judged on transistors there. The wakeup and powerdown decks,
-whose clock edges cost most of their time points, take chgtol 1e-15; every other deck keeps the rig.
+rearm, gate_glitch, gate_arrival) take benches/channel_ready.spice: the channel with a kit tie-high
+cell on VDDS in the sequencer's place, since the idle sequencer's 356 devices cost about 70% of every
+time step (failure notes, The idle sequencer in every step). The wakeup, powerdown, gate_open and
+active_current decks take the whole channel (benches/channel.spice), so the sequencer's wake-up,
+reset, clock gate and supply current are judged on transistors there. The decks that time no
+dead-time term (counting, rearm, gate_glitch, gate_arrival, wakeup, powerdown) include
+benches/untimed.spice, which sets chgtol 1e-15; deadtime, gate_open, active_current and the
+reference decks keep the rig's 1e-16 (failure notes, Counting with looser step control).
 
-In the CI run of commit 67a501e one of the 54 deadtime runs (tt, mismatch sample 9) failed gmin and
-source stepping at its operating point and converged only through ngspice's transient fallback,
-which ignores .ic; signoff prints a note for it. With READY held by the tie cell and the shifters set
-by their inputs it still came out awake and gave 25.02 ns. Why that sample's operating point folds
-was not traced.
+The operating point of every deadtime run, mismatch samples included, now completes gmin stepping:
+the one sample that needed ngspice's transient fallback (tt, sample 9) folded on the reference's
+settling timer, which the awake state's t1 setting removes (failure notes, Operating point of one
+mismatch sample).
 
 ### Against a reference
 
@@ -266,8 +268,9 @@ had not settled by the events (24.650, 29.643 and 20.253 ns at these points).
 
 Looser step control, tried on one tt run of the deadtime deck against the same reference: chgtol
 1e-15 gave -0.040 ns in 1,489 time points, chgtol 1e-15 with trtol 5 -0.058 ns in 1,231, and chgtol
-1e-14 -0.072 ns in 879, against -0.011 ns in 2,229 for the rig. The dead-time and count-judged decks
-therefore keep the rig; looser settings also stopped counting runs (failure notes). Count errors and
+1e-14 -0.072 ns in 879, against -0.011 ns in 2,229 for the rig. The dead-time decks therefore keep
+the rig; the untimed decks take chgtol 1e-15 alone, since the default tolerances stopped counting runs
+(failure notes). Count errors and
 supply currents were not compared with a reference run: a reference counting run would take several
 hours, and the supply currents come from Gear runs with the rig, which do not ring.
 
@@ -372,21 +375,23 @@ with ref_startup and ref_loop, and the extracted core with core_deadtime at vex 
 
 | Crossing | Core dead time | Reference start-up | Reference loop gain |
 |---|---|---|---|
-| tt | 24.46 to 24.63 ns | 0.50 us | 0.43 |
-| ss, 70 C, 1.08 V, 3.0 V | 28.97 to 29.18 ns | 0.61 us | 0.44 |
-| ss, 70 C, 1.08 V, 3.6 V | 29.00 to 29.26 ns | 0.61 us | 0.44 |
-| ss, 70 C, 1.32 V, 3.0 V | 28.70 to 28.90 ns | 0.56 us | 0.43 |
-| ss, 70 C, 1.32 V, 3.6 V | 28.72 to 28.98 ns | 0.56 us | 0.43 |
-| ff, 0 C, 1.08 V, 3.0 V | 20.68 to 20.80 ns | 0.43 us | 0.43 |
-| ff, 0 C, 1.08 V, 3.6 V | 20.72 to 20.86 ns | 0.42 us | 0.43 |
+| tt | 24.46 to 24.64 ns | 0.50 us | 0.43 |
+| ss, 70 C, 1.08 V, 3.0 V | 28.96 to 29.19 ns | 0.61 us | 0.44 |
+| ss, 70 C, 1.08 V, 3.6 V | 28.99 to 29.27 ns | 0.61 us | 0.44 |
+| ss, 70 C, 1.32 V, 3.0 V | 28.69 to 28.91 ns | 0.56 us | 0.43 |
+| ss, 70 C, 1.32 V, 3.6 V | 28.72 to 28.99 ns | 0.56 us | 0.43 |
+| ff, 0 C, 1.08 V, 3.0 V | 20.67 to 20.81 ns | 0.43 us | 0.43 |
+| ff, 0 C, 1.08 V, 3.6 V | 20.70 to 20.87 ns | 0.42 us | 0.43 |
 | ff, 0 C, 1.32 V, 3.0 V | 20.55 to 20.67 ns | 0.40 us | 0.42 |
-| ff, 0 C, 1.32 V, 3.6 V | 20.58 to 20.72 ns | 0.40 us | 0.42 |
-| tt MOS, passives bcs | 20.74 to 20.90 ns | 0.44 us | 0.43 |
-| ss MOS, passives bcs, 0 C | 21.89 to 22.06 ns | 0.55 us | 0.45 |
-| tt MOS, passives wcs | 28.60 to 28.77 ns | 0.56 us | 0.42 |
-| ff MOS, passives wcs, 70 C | 27.79 to 28.00 ns | 0.49 us | 0.41 |
+| ff, 0 C, 1.32 V, 3.6 V | 20.57 to 20.73 ns | 0.40 us | 0.42 |
+| tt MOS, passives bcs | 20.73 to 20.91 ns | 0.44 us | 0.43 |
+| ss MOS, passives bcs, 0 C | 21.86 to 22.07 ns | 0.55 us | 0.45 |
+| tt MOS, passives wcs | 28.60 to 28.78 ns | 0.56 us | 0.42 |
+| ff MOS, passives wcs, 70 C | 27.79 to 28.01 ns | 0.49 us | 0.41 |
 
 Every crossing stays inside its rows: the core's dead time inside 20 to 30 ns, the start-up under
-1.2 us and the loop gain under 0.9, so no block stopped working and none needed an own row. The core
-figures come from `make crossed` on a clean clone of commit df3c462 (both configurations ended
-SIGNOFF PASS); the channel's long benches (wake-up, counting) were not run at the crossings.
+1.2 us and the loop gain under 0.9, so no block stopped working and none needed an own row. The
+figures come from `make crossed` in the working tree of commit df7e7ff, with the core bench's three
+events 60 ns apart (both configurations ended SIGNOFF PASS, 1 min 47 s on 8 cores); the run of commit
+df3c462, on the older core bench, gave every range within 0.03 ns of these. The channel's long
+benches (wake-up, counting) were not run at the crossings.

@@ -88,6 +88,16 @@ time the junction passed the set share of excess bias, and the junction passes i
 firing, so window one made three arrivals and the record named the wrong ones. Fix: each window keeps
 a mark of its first arrival, and each arrival time is measured inside its own window.
 
+**Second arrivals that never fired.** The rearm deck's second arrival was the crossing of the set share
+of excess bias less its 0.1 ns delayed copy. As the arrival rose, the avalanche it started pulled the
+junction back under the level, so the crossing, the arrival and the avalanche state settled half-way
+(0.49 V and 0.39, a run at ff_hot), and the SPAD never fired. In the CI run of commit df7e7ff the
+second arrivals at 75 and 95% fired at no corner and the one at 55% only at ff_hot and ss_cold, so the
+row judged the third arrivals after a plain hold-off. Fix: the crossing sets a latch that holds until
+the window closes, and the arrival is the latch less its delayed copy. Every second arrival now fires
+at tt, ss_cold and ff_hot, each gives its pulse, and the count errors stay 0 (scratch runs, 9 firings
+and 9 pulses at each corner).
+
 ## The rig: stops and run time
 
 Every figure below comes from scratch runs of the deadtime deck at tt, VDDH 3.0 V and vex 2.0 V, unless
@@ -173,6 +183,38 @@ cell on VDDS in the sequencer's place. The wakeup, powerdown, gate_open and acti
 the whole channel, and so does rearm: with the tie cell its run at ff_hot stopped with 'timestep too
 small' at 0.648 us, in the third re-arm window, while the whole channel runs through at every corner.
 That stop was not traced to a node; it stays open.
+
+**Counting with looser step control, on the channel with the tie cell.** Scratch runs of the whole
+counting deck (12 us, 200 arrivals) on a loaded machine. Gear with the default chgtol and trtol and
+the 0.5 ns limit gave 0 count errors at tt and ss_cold in 7.7 and 7.3 minutes but stopped with
+'timestep too small' at ff_hot at 6.254 us, at a comparator trip. With a 1 ns limit it stopped at the
+first trips (0.378 us at ff_hot, 0.338 us at ss_cold) and at tt at 5.77 us. A behavioural source
+across the ramp and VTH, a steep tanh on a 1 pF capacitor that reads both nodes and loads neither,
+made the truncation control see each crossing coming and passed those trips, but the runs then
+stopped after the trip at tt (0.411 us) and at the trips near 5.78 us at ff_hot and ss_cold; it was
+not kept. The rig with chgtol 1e-15 gave 0 count errors at all three corners in 12.0 to 12.8 minutes
+against 20 minutes with the rig alone, and the same VDDS droop within 0.02 mV. Fix: the decks that
+time no dead-time term (counting, rearm, gate_glitch, gate_arrival, wakeup, powerdown) include
+benches/untimed.spice, which sets chgtol 1e-15. The 7 minutes asked of a counting run are still not
+met.
+
+**The re-arm stop with the tie cell, traced.** The rearm run at ff_hot stopped at 0.648 us because the
+bench's third arrival comes out of a 3 ns delay line, and ngspice's lossless line sets a breakpoint
+at a delayed corner only when the slope changes by more than rel times the larger slope. At the
+default rel of 1 a corner that starts from a flat input never qualifies, so one 0.5 ns step took the
+whole 0.1 ns arrival and the avalanche it starts, and the Newton iteration went NaN. The whole channel
+ran through only because its step sequence differed. rel 0.1 set so many breakpoints that the run was
+still going after 6 minutes; rel 0.5 stopped at 0.478 us. Fix: rel 0.99 on the bench's delay lines,
+which marks the corners of its edges and no gradual change. rearm now takes the channel with the tie
+cell and ran through at every corner in 60 to 75 s (scratch runs).
+
+**Operating point of one mismatch sample.** Sample 9 of the deadtime deck at tt failed dynamic gmin,
+true gmin and source stepping, and converged only through ngspice's transient fallback (CI runs of
+commits 67a501e and df7e7ff). Runs with a fixed gshunt showed the fold: between 6e-7 and 5e-7 S the
+reference's settling-timer node tm, charged only by a half-unit current, is dragged below the
+threshold of t1's inverter by the shunt, so refok falls and turns the start-up on again; dynamic gmin
+stepping stalled at 6.1e-7 S. Fix: benches/awake_state.spice also sets t1 low, its awake value. Gmin
+stepping then completed, and the sample gave 25.019 ns, as through the fallback.
 
 ## Dead time over the corners
 
