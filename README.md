@@ -40,7 +40,7 @@ timer. `spad_channel` adds the supply switch, the reference, the bias and the sy
 
 ## Results
 
-Every figure comes from the CI run of commit 67a501e (`bash .ci/run` on a clean clone). The channel's
+Every figure comes from the CI run of commit 4e7a10b (`bash .ci/run` on a clean clone). The channel's
 benches simulate spad_core as drawn and extracted, and the supply switch, reference, bias and the
 synthesised sequencer from their schematics; the decks that hold READY high throughout put a kit
 tie-high cell in the sequencer's place (design notes, The rig). The design notes give every term at
@@ -68,7 +68,7 @@ every point.
 | Count-rate linearity, model agreement, sequencer benches and flow | | not built yet, **open** | |
 
 The log of that CI run ends with SIGNOFF OPEN for both configurations, channel and core, after
-26 minutes on 8 cores (163 CPU-minutes): every failing item is on the pending list, and nothing is
+20 minutes on 8 cores (126 CPU-minutes): every failing item is on the pending list, and nothing is
 signed off yet.
 
 ## Use
@@ -87,9 +87,9 @@ To work on one bench at one corner, run `signoff sim signoff/channel.toml BENCH 
 `make crossed` runs the reference and the extracted core at the crossings of the supply,
 temperature and passive ranges, outside CI (see the design notes).
 
-A dead-time deck runs for about 20 s, a wake-up deck for about 6 minutes and a counting deck for
-about 20 minutes, and a whole `make test` took 26 minutes and 163 CPU-minutes on 8 cores in the CI run
-of commit 67a501e; the design notes give the run time of each bench.
+A dead-time deck runs for about 20 s, a wake-up deck for about 5 minutes and a counting deck for
+about 13 minutes, and a whole `bash .ci/run` took 20 minutes and 126 CPU-minutes on 8 cores in the CI
+run of commit 4e7a10b; the design notes give the run time of each bench.
 
 ## Files
 

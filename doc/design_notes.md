@@ -21,7 +21,7 @@ its tt value over every point, and g_fast and g_slow the smallest and largest su
 outside t_h, a CH that keeps 0.3 ns of margin at both ends of 20 to 30 ns exists only if
 r_lo (29.7 - g_slow) >= r_hi (20.3 - g_fast).
 
-The CI run of commit 67a501e (`bash .ci/run` on a clean clone, extracted core, the rest of the channel
+The CI run of commit 4e7a10b (`bash .ci/run` on a clean clone, extracted core, the rest of the channel
 from its schematic, every deck started awake) gives these terms at every point, in ns. g is everything
 outside t_h. The ss rows at 70 C and the ff rows at 0 C are the own rows dead_time_ss_hot and
 dead_time_ff_cold; the tt rows at 0 and 70 C belong to the stretch row of supply and temperature.
@@ -114,7 +114,7 @@ events by 0.2 ns; against a 50 ps limit with events 100 ns apart, the 0.1 ns lim
 apart moved the dead time by at most 0.008 ns in 0.42 times the time points (scratch runs at tt). A
 run takes about 25 s of CPU.
 
-The CI run of commit 67a501e gives, in ns (first event's terms; the three events of each point differ
+The CI runs of commits 67a501e and 4e7a10b give the same figures, in ns (first event's terms; the three events of each point differ
 by under 0.05 ns; t_logic is zero by construction):
 
 | Point | t_det | t_h | t_cmp | t_shift | t_rch | Dead time, three events |
@@ -241,8 +241,8 @@ dead-time term (counting, rearm, gate_glitch, gate_arrival, wakeup, powerdown) i
 benches/untimed.spice, which sets chgtol 1e-15; deadtime, gate_open, active_current and the
 reference decks keep the rig's 1e-16 (failure notes, Counting with looser step control).
 
-The operating point of every deadtime run, mismatch samples included, now completes gmin stepping:
-the one sample that needed ngspice's transient fallback (tt, sample 9) folded on the reference's
+In the CI run of commit 4e7a10b no run of any bench needed ngspice's transient fallback for its
+operating point. The one that did before (deadtime, tt, mismatch sample 9) folded on the reference's
 settling timer, which the awake state's t1 setting removes (failure notes, Operating point of one
 mismatch sample).
 
@@ -276,29 +276,31 @@ hours, and the supply currents come from Gear runs with the rig, which do not ri
 
 ### Run times
 
-From the run folders of the CI run of commit 67a501e on this machine (8 cores, 8 workers). A run's
+From the run folders of the CI run of commit 4e7a10b on this machine (8 cores, 8 workers). A run's
 time is from its command file to the last line of its log.
 
 | Bench | Runs | Median | Longest | CPU-minutes |
 |---|---|---|---|---|
-| counting | 3 | 20.3 min | 20.5 min | 61 |
-| deadtime | 54 | 0.3 min | 0.7 min | 18 |
-| powerdown | 3 | 6.5 min | 6.9 min | 19 |
-| wakeup | 3 | 5.5 min | 5.9 min | 17 |
-| rearm | 3 | 3.4 min | 3.6 min | 10 |
-| gate_arrival | 3 | 2.8 min | 2.9 min | 9 |
-| gate_glitch | 3 | 2.2 min | 2.2 min | 7 |
-| active_current | 1 | 4.5 min | 4.5 min | 4 |
-| gate_open | 6 | 0.4 min | 0.4 min | 2 |
+| counting | 3 | 13.3 min | 13.4 min | 39 |
+| powerdown | 3 | 5.8 min | 6.0 min | 17 |
+| deadtime | 54 | 0.3 min | 0.4 min | 16 |
+| wakeup | 3 | 5.0 min | 5.3 min | 15 |
+| gate_arrival | 3 | 1.7 min | 1.7 min | 5 |
+| gate_glitch | 3 | 1.3 min | 1.4 min | 4 |
+| active_current | 1 | 4.3 min | 4.3 min | 4 |
+| rearm | 3 | 1.0 min | 1.1 min | 3 |
+| gate_open | 6 | 0.4 min | 0.5 min | 2 |
 | ref_startup, ref_loop | 6 | under 0.1 min | | under 1 |
-| core_deadtime (core configuration) | 42 | 0.4 min | 0.7 min | 16 |
+| core_deadtime (core configuration) | 42 | 0.3 min | 0.6 min | 15 |
 
-The channel's spec check took 1,350 s, and the whole CI 26 minutes of wall time and 163 CPU-minutes,
-against 111 minutes and 772 CPU-minutes for commit df3c462. Spread over 2 cores that is about 82
-minutes, inside the 120 minutes in which a CI run lands, but it still misses the aims of 30 minutes on
-8 cores and 150 CPU-minutes, and the aims of 60 s a deadtime run and 7 minutes a counting run are met
-only by the first. The counting runs are 37% of the CPU: each evaluates the 216 devices of the channel
-without its sequencer over about 93,000 accepted time points.
+The channel's spec check took 957 s, and the whole CI 19 minutes 37 s of wall time and 126
+CPU-minutes, against 26 minutes and 163 CPU-minutes for commit 67a501e and 111 minutes and 772
+CPU-minutes for commit df3c462. That meets the aims of 30 minutes on 8 cores and 150 CPU-minutes;
+spread over 2 cores it is about 63 minutes, inside the 120 minutes in which a CI run lands. A deadtime
+run meets its 60 s; a counting run, at 13 minutes, still misses its 7 minutes (failure notes, Counting
+with looser step control). The counting runs are 31% of the CPU: each evaluates the 216 devices of
+the channel without its sequencer over about 66,000 accepted time points (scratch runs with the same
+settings).
 
 ## Wake-up and bias
 
@@ -325,7 +327,7 @@ vdds_droop_wakeup (wakeup, from the rail's rise through READY and the clock stop
 (deadtime, every corner and point, through the gate opening and one event) and vdds_droop_counting.
 Since the deadtime decks start awake, the wake-up's burst is judged in the wakeup deck alone.
 
-In the CI run of commit 67a501e the dip is 10.1 to 16.4 mV in the wake-up runs, at most 10.9 mV in the
+In the CI run of commit 4e7a10b the dip is 10.1 to 16.4 mV in the wake-up runs, at most 10.9 mV in the
 deadtime runs (ff_hot, VDDH 3.0 V; 3.8 mV at the least) and 4.5 to 9.3 mV in the counting runs,
 against 30 mV.
 
@@ -342,7 +344,7 @@ against 30 mV.
 | Wake-up after a PD cycle | 1.18 us | 1.38 us | 1.06 us | 2 us |
 | Peak of PULSE before READY, after a PD cycle | 0.22 V | 0.19 V | 0.24 V | 0.3 V |
 
-All from the CI run of commit 67a501e (active_current, powerdown and wakeup benches; the active
+All from the CI run of commit 4e7a10b (active_current, powerdown and wakeup benches; the active
 current now averages ten whole periods, 1 us, and the VDD current before READY is taken 0.75 to
 0.9 us after PD release, after REFOK and before READY at every corner). The currents are averages of
 Gear runs with the whole channel, so they carry none of the trapezoidal ringing of the first cut and

@@ -191,8 +191,9 @@ the 0.5 ns limit gave 0 count errors at tt and ss_cold in 7.7 and 7.3 minutes bu
 first trips (0.378 us at ff_hot, 0.338 us at ss_cold) and at tt at 5.77 us. A behavioural source
 across the ramp and VTH, a steep tanh on a 1 pF capacitor that reads both nodes and loads neither,
 made the truncation control see each crossing coming and passed those trips, but the runs then
-stopped after the trip at tt (0.411 us) and at the trips near 5.78 us at ff_hot and ss_cold; it was
-not kept. The rig with chgtol 1e-15 gave 0 count errors at all three corners in 12.0 to 12.8 minutes
+stopped after the trip at tt (0.411 us) and at the trips near 5.78 us at ff_hot and ss_cold. With the
+rig, chgtol 1e-15, that source and a 2 ns limit, no corner had finished after 11 minutes, when the
+runs were stopped; the source was not kept. The rig with chgtol 1e-15 gave 0 count errors at all three corners in 12.0 to 12.8 minutes
 against 20 minutes with the rig alone, and the same VDDS droop within 0.02 mV. Fix: the decks that
 time no dead-time term (counting, rearm, gate_glitch, gate_arrival, wakeup, powerdown) include
 benches/untimed.spice, which sets chgtol 1e-15. The 7 minutes asked of a counting run are still not
