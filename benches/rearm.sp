@@ -38,8 +38,11 @@ rgone gone 0 50
 bsecond second 0 v = max(0, v(go) - v(gone))
 
 * Third arrivals 3 ns after the dead-time end of the hold-off that the second one started
-vlate late 0 pwl(0 0 0.245u 0 0.2451u 1 0.29u 1 0.2901u 0 0.445u 0 0.4451u 1 0.49u 1 0.4901u 0
-+ 0.645u 0 0.6451u 1 0.69u 1 0.6901u 0)
+* Each late window opens 35 ns after its first arrival, once the second arrival has fired (20 to
+* 30 ns after the first over the corners) and while its hold-off still holds the anode high, so the
+* third follows the anode back.
+vlate late 0 pwl(0 0 0.235u 0 0.2351u 1 0.29u 1 0.2901u 0 0.435u 0 0.4351u 1 0.49u 1 0.4901u 0
++ 0.635u 0 0.6351u 1 0.69u 1 0.6901u 0)
 bback back 0 v = 0.5 * (1 + tanh(max(-20, min(20, (0.1 * {vex} - v(anode)) / 0.01)))) * v(late) * (1 - v(done))
 tback back 0 backed 0 z0=50 td=3n rel=0.99
 rback backed 0 50
@@ -65,9 +68,9 @@ tran 0.1n 0.72u 0 0.5n
 meas tran at_second1 when v(second)=0.5 rise=1 td=0.21u
 meas tran at_second2 when v(second)=0.5 rise=1 td=0.41u
 meas tran at_second3 when v(second)=0.5 rise=1 td=0.61u
-meas tran at_third1 when v(third)=0.5 rise=1 td=0.245u
-meas tran at_third2 when v(third)=0.5 rise=1 td=0.445u
-meas tran at_third3 when v(third)=0.5 rise=1 td=0.645u
+meas tran at_third1 when v(third)=0.5 rise=1 td=0.235u
+meas tran at_third2 when v(third)=0.5 rise=1 td=0.435u
+meas tran at_third3 when v(third)=0.5 rise=1 td=0.635u
 
 * Write the record for the count judge
 echo "# rearm record, written by the rearm deck from the arrivals it made" > rearm.record.txt

@@ -96,7 +96,11 @@ second arrivals at 75 and 95% fired at no corner and the one at 55% only at ff_h
 row judged the third arrivals after a plain hold-off. Fix: the crossing sets a latch that holds until
 the window closes, and the arrival is the latch less its delayed copy. Every second arrival now fires
 at tt, ss_cold and ff_hot, each gives its pulse, and the count errors stay 0 (scratch runs, 9 firings
-and 9 pulses at each corner).
+and 9 pulses at each corner). The third arrival's window opened 45 ns after each first arrival, after
+the anode was back at ff_hot, so there the third came 3 ns after the window opened rather than after
+the dead-time end; the window now opens at 35 ns, while the second arrival's hold-off still holds the
+anode high at every corner (scratch runs: third arrivals 26.9, 36.3 and 46.9 ns after the first at
+ff_hot, tt and ss_cold, 0 count errors).
 
 ## The rig: stops and run time
 
