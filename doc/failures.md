@@ -99,7 +99,7 @@ at tt, ss_cold and ff_hot, each gives its pulse, and the count errors stay 0 (sc
 and 9 pulses at each corner). The third arrival's window opened 45 ns after each first arrival, after
 the anode was back at ff_hot, so there the third came 3 ns after the window opened rather than after
 the dead-time end; the window now opens at 35 ns, while the second arrival's hold-off still holds the
-anode high at every corner (scratch runs: third arrivals 26.9, 36.3 and 46.9 ns after the first at
+anode high at every corner (scratch runs: third arrivals 46.9, 56.3 and 69.2 ns after the first at
 ff_hot, tt and ss_cold, 0 count errors).
 
 ## The rig: stops and run time
