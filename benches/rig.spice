@@ -7,8 +7,10 @@
 * and the truncation tolerance tightened, so that the step control itself shortens the step through
 * every switching edge. Every deck also limits the step to 0.5 ns, because the comparator's
 * regeneration starts too abruptly for the truncation control to see it coming. Gear integration
-* keeps the supply currents free of the ringing of the trapezoidal rule. KLU and a 1 Tohm shunt on every node help the operating point; the shunts draw
-* at most 3.6 pA a node, under 1 nA in all, which the supply currents include.
+* keeps the supply currents free of the ringing of the trapezoidal rule. KLU and a 1 Tohm shunt on
+* every node help the operating point; the shunts draw at most 3.6 pA a node, under 1 nA in all,
+* which the supply currents include. The decks that time no dead-time term raise chgtol to 1e-15
+* after this line (untimed.spice).
 .option method=gear chgtol=1e-16 trtol=3 klu rshunt=1e12
 .include spad_model.spice
 
