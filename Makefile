@@ -8,9 +8,9 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all records test tool-tests sequencer-bench signoff crossed clean
+.PHONY: all records test tool-tests sequencer-bench flow plots signoff crossed clean
 
-all: build/wake_sequencer.spice build/gds/spad_core.gds records
+all: build/wake_sequencer.spice build/gds/spad_core.gds build/model/Vrate_bench flow records
 
 # Sequencer netlist
 build/wake_sequencer.v: rtl/wake_sequencer.sv synth/wake_sequencer.tcl
@@ -19,6 +19,17 @@ build/wake_sequencer.v: rtl/wake_sequencer.sv synth/wake_sequencer.tcl
 
 build/wake_sequencer.spice: build/wake_sequencer.v tools/verilog_to_spice.tcl
 	tclsh tools/verilog_to_spice.tcl $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# Channel model
+# The model never schedules a zero delay, but Verilator stops on the warning without the option.
+build/model/Vrate_bench: model/rate_bench.sv model/spad_channel.sv
+	mkdir -p build/model
+	verilator --binary --timing --no-sched-zero-delay -O2 -j 2 --top-module rate_bench \
+		--Mdir build/model/obj -o ../Vrate_bench model/rate_bench.sv model/spad_channel.sv
+
+# Sequencer through the stock flow, timed at both corners
+flow:
+	flow/run_flow.sh
 
 # Core layout and its snapshot
 build/gds/spad_core.gds: layout/spad_core.py $(wildcard spice/*.spice)
@@ -34,18 +45,17 @@ records:
 # Tool tests, then every sign-off configuration
 test: all tool-tests signoff
 
-tool-tests: sequencer-bench
+tool-tests: sequencer-bench build/model/Vrate_bench
 	tclsh tests/test_judge.tcl
+	tclsh tests/test_model.tcl
 
-# Sequencer RTL bench in Icarus
-# Icarus cannot compile the kit's whole cell library, so only the clock-gate cell is taken from it.
-build/lgcp.v: $(STDCELL)/verilog/sg13g2_stdcell.v
-	mkdir -p build
-	(echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $<) > $@
+# Sequencer benches in Icarus, on the RTL and the netlist
+sequencer-bench: build/wake_sequencer.v
+	bash tools/logic_bench.sh --check
 
-sequencer-bench: build/lgcp.v
-	iverilog -g2012 -o build/wake_sequencer_tb.vvp tb/wake_sequencer_tb.sv rtl/wake_sequencer.sv build/lgcp.v $(STDCELL)/verilog/sg13g2_udp.v
-	vvp -n build/wake_sequencer_tb.vvp
+# Datasheet plots from the last sign-off run
+plots:
+	python3 tools/plot_results.py --run build/signoff/channel --out doc
 
 signoff:
 	@for config in $(SIGNED); do \

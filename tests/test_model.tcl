@@ -1,0 +1,217 @@
+#!/usr/bin/env tclsh
+# Channel model and count-rate correction tests
+
+package require Tcl 8.6
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set bench [file join $root build model Vrate_bench]
+source [file join $root model correction.tcl]
+set passed 0
+set failed 0
+
+proc result {name ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "ok    $name"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}
+
+proc near {name script expected tolerance} {
+    if {[catch {uplevel 1 [list expr $script]} got]} {
+        result $name 0 "error: $got"
+        return
+    }
+    set ok [expr {[string is double -strict $got] && abs($got - $expected) <= $tolerance}]
+    result $name $ok "got $got, expected $expected within $tolerance"
+}
+
+proc refused {name script} {
+    set failed [catch {uplevel 1 $script} message]
+    result $name $failed "returned $message"
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc run_bench {arguments} {
+    global bench
+    set status 0
+    if {[catch {exec $bench {*}$arguments +verilator+quiet 2>@1} output options]} {
+        set status 1
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        }
+    }
+    return [list $status $output]
+}
+
+puts "test_model: correction known answers"
+
+# Check exact corrections
+# 20,000 counts in 1 ms against 25 ns give r tau = 0.5, so the live fraction is one half.
+near "dead time alone doubles the rate at half live" \
+    {[corrected_rate 20000 1.0e-3 25e-9 0 0]} 40.0e6 1.0
+near "afterpulses and dark counts come off the doubled rate" \
+    {[corrected_rate 20000 1.0e-3 25e-9 0.01 1000]} 39.799e6 1.0
+near "error against a higher input" {[rate_error_pct 40.0e6 50.0e6]} -20.0 1e-9
+near "error against a lower input" {[rate_error_pct 40.0e6 32.0e6]} 25.0 1e-9
+near "sigma at half live is one over root counts" \
+    {[rate_sigma_pct 20000 1.0e-3 25e-9]} [expr {100.0 / sqrt(20000)}] 1e-6
+near "sigma with afterpulses and dark counts" \
+    {[rate_sigma_pct 20000 1.0e-3 25e-9 0.01 1000]} 0.708901 1e-5
+near "sigma at low rate is one over root counts" {[rate_sigma_pct 10000 10.0 25e-9]} 1.0 1e-3
+
+# Check the worst of several points
+near "worst of a small then a large negative" {[worst_error_pct {{1e3 0.5} {1e6 -1.5}}]} 1.5 0
+near "worst of a large negative then a small" {[worst_error_pct {{1e6 -1.5} {1e3 0.5}}]} 1.5 0
+near "worst of a large positive then a small negative" {[worst_error_pct {1.2 -0.3 0.1}]} 1.2 0
+near "worst of a small negative then a large positive" {[worst_error_pct {0.1 -0.3 1.2}]} 1.2 0
+
+# Check figure names
+foreach {rate name} {1e3 1khz 1e5 100khz 1e6 1mhz 3e6 3mhz 50e6 50mhz 2.5e6 2p5mhz 500 500hz} {
+    set got [expr {[catch {rate_name $rate} text] ? "error: $text" : $text}]
+    result "rate $rate is named $name" [expr {$got eq $name}] "got $got"
+}
+
+puts "test_model: correction refusals"
+
+# Check refused inputs
+refused "missing input" {corrected_rate 20000 1.0e-3 25e-9 0.01}
+refused "garbled count" {corrected_rate 2e4 1.0e-3 25e-9 0.01 100}
+refused "zero count" {corrected_rate 0 1.0e-3 25e-9 0.01 100}
+refused "garbled time" {corrected_rate 20000 1.0.0 25e-9 0.01 100}
+refused "empty time" {corrected_rate 20000 {} 25e-9 0.01 100}
+refused "zero time" {corrected_rate 20000 0 25e-9 0.01 100}
+refused "negative dead time" {corrected_rate 20000 1.0e-3 -25e-9 0.01 100}
+refused "afterpulse probability of one" {corrected_rate 20000 1.0e-3 25e-9 1 100}
+refused "negative dark rate" {corrected_rate 20000 1.0e-3 25e-9 0.01 -100}
+refused "zero input rate" {rate_error_pct 40.0e6 0}
+refused "garbled corrected rate" {rate_error_pct nan 40.0e6}
+refused "r tau of one" {corrected_rate 40000 1.0e-3 25e-9 0 0}
+refused "r tau above one" {corrected_rate 50000 1.0e-3 25e-9 0 0}
+refused "empty list of errors" {worst_error_pct {}}
+refused "garbled error in a list" {worst_error_pct {{1e3 0.5} {1e6 x}}}
+refused "sigma of a rate that dark counts swamp" {rate_sigma_pct 100 1.0 25e-9 0 1000}
+refused "name of a zero rate" {rate_name 0}
+
+puts "test_model: bench figures"
+
+# Read written figures
+set written [file join $cases model_figures.txt]
+near "figures give the exact corrected rate" \
+    {[dict get [correction::judge_point [correction::read_figures [read_text $written]]] corrected_hz]} \
+    39.799e6 1.0
+near "figures give the exact error" \
+    {[dict get [correction::judge_point [correction::read_figures [read_text $written]]] error_percent]} \
+    -0.5025 1e-9
+refused "figures without elapsed_s" {correction::read_figures [read_text [file join $cases model_figures_missing.txt]]}
+refused "figures with a garbled elapsed_s" {correction::read_figures [read_text [file join $cases model_figures_garbled.txt]]}
+refused "no figures at all" {correction::read_figures ""}
+
+puts "test_model: bench runs"
+
+# Check the bench's dead time
+if {![file executable $bench]} {
+    result "bench is built" 0 "no $bench; run make build/model/Vrate_bench"
+} else {
+    lassign [run_bench {+rate_hz=1e5 +counts=10}] status output
+    set ok [expr {$status == 0 && ![catch {correction::read_figures $output} figures]}]
+    result "bench runs a short point" $ok "exit $status: [string range $output 0 300]"
+    if {$ok} {
+        near "typical dead time sums its terms" {[dict get $figures dead_time_ns]} 24.555 1e-6
+        near "typical re-arm comes 0.1 ns after the dead time" {[dict get $figures rearm_time_ns]} 24.655 1e-6
+    }
+
+    # Check the ramp equation
+    lassign [run_bench {+rate_hz=1e5 +counts=10 +ch_pf=0.1884}] status output
+    set ok [expr {$status == 0 && ![catch {correction::read_figures $output} figures]}]
+    result "bench runs with double CH" $ok "exit $status"
+    if {$ok} {
+        near "double CH doubles t_h" {[dict get $figures dead_time_ns]} 45.750 1e-6
+    }
+    lassign [run_bench {+rate_hz=1e5 +counts=10 +ir_ua=4}] status output
+    set ok [expr {$status == 0 && ![catch {correction::read_figures $output} figures]}]
+    result "bench runs with double IR" $ok "exit $status"
+    if {$ok} {
+        near "double IR halves t_h" {[dict get $figures dead_time_ns]} 13.9575 1e-6
+    }
+
+    # Check refused plusargs
+    foreach {name arguments} {
+        "bench refuses a missing rate" {+counts=100}
+        "bench refuses a missing count" {+rate_hz=1e6}
+        "bench refuses a zero rate" {+rate_hz=0 +counts=100}
+        "bench refuses a negative rate" {+rate_hz=-1e6 +counts=100}
+        "bench refuses a garbled rate" {+rate_hz=1e6x +counts=100}
+        "bench refuses a zero count" {+rate_hz=1e6 +counts=0}
+        "bench refuses a garbled count" {+rate_hz=1e6 +counts=1e3}
+        "bench refuses a garbled seed" {+rate_hz=1e6 +counts=100 +seed=x}
+        "bench refuses a zero CH" {+rate_hz=1e6 +counts=100 +ch_pf=0}
+    } {
+        lassign [run_bench $arguments] status
+        result $name [expr {$status != 0}] "exit $status"
+    }
+
+    # Check strong afterpulsing and dark counts
+    # At p_ap 0.2 and a dark rate a tenth of the photon rate, a sign or a factor of 2 in either term
+    # moves the corrected rate by 10% or more, against a sigma near 1.6%.
+    lassign [run_bench {+rate_hz=1e6 +counts=4000 +p_ap=0.2 +dcr_hz=1e5 +seed=5}] status output
+    set ok [expr {$status == 0 && ![catch {correction::read_figures $output} figures]}]
+    result "bench runs with strong afterpulsing" $ok "exit $status: [string range $output 0 300]"
+    if {$ok} {
+        if {[catch {correction::judge_point $figures} judged]} {
+            set judged {error_percent 100.0 sigma_percent 0.0}
+        }
+        set error [dict get $judged error_percent]
+        set sigma [dict get $judged sigma_percent]
+        puts [format "      error %.3f %%, sigma %.3f %%" $error $sigma]
+        result "corrected rate within 4 sigma with strong afterpulsing" \
+            [expr {abs($error) < 4.0 * $sigma}] [format "error %.3f %%, sigma %.3f %%" $error $sigma]
+        set firings [dict get $figures firings]
+        set live [expr {1.0 - [dict get $figures counts] / [dict get $figures elapsed_s]
+            * [dict get $figures dead_time_ns] * 1.0e-9}]
+        set expected [expr {0.2 * $firings * $live}]
+        set afterpulses [dict get $figures afterpulse_firings]
+        result "afterpulse firings near p_ap times live fraction" \
+            [expr {abs($afterpulses - $expected) < 4.0 * sqrt($expected)}] \
+            [format "%d against %.1f" $afterpulses $expected]
+    }
+
+    # Check a corrected point
+    set point {+rate_hz=1e6 +counts=4000 +seed=20240611}
+    lassign [run_bench $point] status output
+    set ok [expr {$status == 0 && ![catch {correction::read_figures $output} figures]}]
+    result "bench runs 4000 counts at 1 MHz" $ok "exit $status: [string range $output 0 300]"
+    if {$ok} {
+        if {[catch {correction::judge_point $figures} judged]} {
+            set judged {error_percent 100.0 sigma_percent 0.0}
+        }
+        set error [dict get $judged error_percent]
+        set sigma [dict get $judged sigma_percent]
+        puts [format "      error %.3f %%, sigma %.3f %%" $error $sigma]
+        result "corrected rate within 4 sigma of 1 MHz" [expr {abs($error) < 4.0 * $sigma}] \
+            [format "error %.3f %%, sigma %.3f %%" $error $sigma]
+        set sum [expr {[dict get $figures photon_firings] + [dict get $figures dark_firings]
+            + [dict get $figures afterpulse_firings]}]
+        result "firings split into their sources" [expr {$sum == [dict get $figures firings]}] \
+            "$sum against [dict get $figures firings]"
+        # Check the seed
+        lassign [run_bench $point] status again
+        result "same seed gives the same figures" [expr {$status == 0 && $again eq $output}] "exit $status"
+        lassign [run_bench {+rate_hz=1e6 +counts=4000 +seed=7}] status other
+        result "another seed gives other figures" [expr {$status == 0 && $other ne $output}] "exit $status"
+    }
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
