@@ -97,9 +97,11 @@ run of commit 4e7a10b; the design notes give the run time of each bench.
 |---|---|
 | spice/ | one subcircuit a file, with the reason for each size beside the device |
 | benches/ | ngspice decks, the shared rig, the awake start and the SPAD bench model |
-| rtl/, synth/, tb/ | the sequencer, its Yosys script and its Icarus bench |
+| rtl/, synth/, tb/ | the sequencer, its Yosys script, and its Icarus bench and reset test |
+| model/ | the real-number channel model, its rate bench, the count-rate correction and the model bench |
+| flow/ | the sequencer's stock OpenROAD flow, its constraints and the script that runs and times it |
 | layout/ | the KLayout script that draws spad_core into build/gds, and its snapshot script |
-| tools/ | stimulus generator, count judge and netlist converter, all Tcl |
+| tools/ | stimulus generator, count judge, netlist converter, the logic bench script and the datasheet plots |
 | tests/ | tool tests, in tests/cases/ the generated records and hand-written judge cases, and in tests/faults/ the planted faults |
 | signoff/ | channel.toml and core.toml, their locked limits, the pending list, and in crossed/ the crossed corners |
-| doc/ | design review, design notes and failure notes |
+| doc/ | datasheet, design review, design notes, failure notes and the datasheet's plots |

@@ -320,3 +320,31 @@ the reset waits for (core bench with the arrival after opening, on the extracted
 hand before the layout was redrawn). The CI run of commit df3c462 gave no count error in any
 counting, rearm, gate_glitch or gate_arrival run at any corner, and the dead time moved by under 0.1
 ns.
+
+## Channel model
+
+**Ramp capacitance from the slope.** The first model bench took CH as IR over the core's ramp slope
+through the middle of the ramp, from a core run whose bias lines were ideal sources with the
+channel's 3 fF wire loads. The model's dead time then agreed with the channel's within 0.8% at tt
+and ss_cold but was 3.5% short at ff_hot (19.55 against 20.26 ns; `signoff sim` of that first bench in
+the working tree). A 0 V probe between the bias and the core in a
+scratch copy of the channel deck at tt showed why: of the 1.975 uA that the bias gives, only 1.823
+uA reached the core while the ramp rose at 19.9 mV/ns, so about 7.6 fF of the ramp line's
+capacitance sits in the bias block (its wire load and the output cascode's drain), and the core's
+own share is 91.5 fF, not the 94.2 fF that the slope gave with the wire load counted twice. The
+ramp also starts about 17 mV up and speeds up near VTH, which the slope misses. Fix: the bias run
+measures the ramp line's capacitance with a 100 mV step (7.8 fF at every corner), the core run
+carries no wire loads on the bias lines, and CH is the core's charge from DET to the crossing over
+VTH plus the bias block's share. The agreement is now 0.32%, 0.23% and 0.43% at tt, ss_cold and
+ff_hot (`signoff sim` of the model bench at each corner on the tree of commit d905e97).
+
+**A planted fault that the model learnt to see.** The first planted fault for the model's agreement
+wired the quench line's decoupling capacitor in the bias block to the ramp line. With CH from the
+core alone the channel's dead time came out 33% longer than the model's. Once the bias run measured
+the ramp line's own capacitance, that capacitor is part of the model's CH and the agreement holds,
+so the fault tested nothing. The next one, the core's vq and vcasc pins swapped in the channel's
+netlist, gave 14.5% at tt, but at ss_cold the recharge gate never rose,
+the channel's deadtime deck lost its measure and the bench stopped, and signoff counts a run with no
+value as an error, not as a caught fault (CI run of commit d905e97). The fault is now the channel's
+READY wire load written on the ramp line, which no block run includes: 7.7%, 7.0% and 8.3% at tt,
+ss_cold and ff_hot (`signoff sim` in a patched copy).
