@@ -6,7 +6,7 @@ given only the requirements and the plan. They worked concrete cases through it 
 reported only faults they could show. A second reading of the plan added the two rows on the gate,
 and readings of the plan after the first cut and of the first cut itself added the rows after them. The table
 keeps each failing case, its severity, the fix built into the first-cut schematic, and the run that
-covers it. Rows marked *later* are covered by work that is not built yet.
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,9 @@ covers it. Rows marked *later* are covered by work that is not built yet.
        the anode), which biases the corrected rate.
      - Risk
      - t_arm is measured beside t_dead and the recharge is sized to keep them within 0.15 ns.
-     - deadtime prints t_arm and dead_minus_arm; the model's use of t_arm is *later*.
+     - deadtime prints t_arm and dead_minus_arm; the model re-arms at its own t_rearm from the core
+       run, and its bench prints the model's and the channel's re-arm and the 30 MHz error at every
+       corner. The transistor counting record at 30 MHz against the model has not been run.
    * - A 300 ns short deck that starts at power-down release never sees READY.
      - Blocking
      - Short decks start from the awake operating point, with PD low from the start and every latch

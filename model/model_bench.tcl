@@ -5,6 +5,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model correction.tcl]
+source [file join $root model parameters.tcl]
 
 proc fail {message} {
     puts stderr "model_bench: $message"
@@ -121,12 +122,8 @@ proc run_deck {name source parameters figures} {
     if {[regexp -line {^.*(Error|error:|Timestep too small).*$} $text line]} {
         fail "$name: $line (log $log)"
     }
-    set values {}
-    foreach figure $figures {
-        if {![regexp -line "^$figure\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-            fail "$name printed no number for $figure (log $log)"
-        }
-        dict set values $figure $value
+    if {[catch {parameters::read_deck_figures $text $figures} values]} {
+        fail "$name: $values (log $log)"
     }
     say [format "%s took %.0f s" $name $seconds]
     return $values
@@ -151,10 +148,9 @@ set core_figures {t_gate_ns t_det_ns t_h_ns t_cmp_ns t_logic_ns t_shift_ns t_rch
     core_dead_time_ns}
 set core [run_deck model_core benches/model_core.sp [dict remove $bias c_ir_ff] $core_figures]
 set vth [dict get $core vth_v]
-if {$vth <= 0 || [dict get $core t_h_ns] <= 0} {
-    fail "the core run gave no threshold or no ramp"
+if {[catch {parameters::threshold_resistance_kohm $vth [dict get $bias ith_ua]} rth_kohm]} {
+    fail "core run: $rth_kohm"
 }
-set rth_kohm [expr {$vth / [dict get $bias ith_ua] * 1e3}]
 set ramp_bias $bias
 set bias [run_deck model_bias_vth benches/model_bias.sp [list v_ir [expr {$vth / 2}] v_ith $vth] $bias_figures]
 
@@ -162,10 +158,9 @@ set bias [run_deck model_bias_vth benches/model_bias.sp [list v_ir [expr {$vth /
 # CH is the charge that IR gives the core's ramp from DET to the crossing, over VTH, so the reset
 # switch's charge injection and the comparator's input capacitance, which falls as the ramp nears VTH,
 # count in it. The bias block's own capacitance on the ramp line comes on top.
-set ch_core_pf [expr {[dict get $ramp_bias ir_ua] * [dict get $core t_h_ns] / $vth * 1e-3}]
-set ch_pf [expr {$ch_core_pf + [dict get $bias c_ir_ff] * 1e-3}]
-if {[dict get $bias c_ir_ff] < 0 || $ch_core_pf <= 0} {
-    fail "negative ramp capacitance: core [format %.4g $ch_core_pf] pF, bias [dict get $bias c_ir_ff] fF"
+if {[catch {parameters::ramp_capacitance_pf [dict get $ramp_bias ir_ua] [dict get $core t_h_ns] $vth \
+        [dict get $bias c_ir_ff]} ch_pf]} {
+    fail "ramp capacitance: $ch_pf"
 }
 
 # Channel on transistors
@@ -253,4 +248,4 @@ puts [format "transistor_rearm_time_ns = %.4f" [dict get $channel t_arm_ns]]
 puts [format "rate_error_pct = %.4f" [worst_error_pct $in_band]]
 puts [format "least_counts = %d" $least]
 puts [format "rate_error_50mhz_pct = %.4f" [worst_error_pct $top]]
-puts [format "dead_time_error_pct = %.4f" [expr {100.0 * abs($model_dead - $transistor_dead) / $transistor_dead}]]
+puts [format "dead_time_error_pct = %.4f" [parameters::dead_time_error_pct $model_dead $transistor_dead]]

@@ -11,19 +11,10 @@ set generator [file join $root tools gen_records.tcl]
 set scratch [file join [fileutil::tempdir] test_judge.[pid]]
 file delete -force $scratch
 file mkdir $scratch
-set passed 0
-set failed 0
+source [file join $root tests harness.tcl]
 
 proc run_tool {script arguments} {
-    set status 0
-    if {[catch {exec [info nameofexecutable] $script {*}$arguments 2>@1} output options]} {
-        set status 1
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        }
-    }
-    return [list $status $output]
+    return [run_command [info nameofexecutable] $script {*}$arguments]
 }
 
 proc figure {output name} {
@@ -31,17 +22,6 @@ proc figure {output name} {
         return $value
     }
     return ""
-}
-
-proc result {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
 }
 
 # Judge a case and compare every figure and the listed error lines

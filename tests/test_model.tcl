@@ -7,19 +7,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set bench [file join $root build model Vrate_bench]
 source [file join $root model correction.tcl]
-set passed 0
-set failed 0
-
-proc result {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
+source [file join $root model parameters.tcl]
+source [file join $root tests harness.tcl]
 
 proc near {name script expected tolerance} {
     if {[catch {uplevel 1 [list expr $script]} got]} {
@@ -44,16 +33,62 @@ proc read_text {path} {
 
 proc run_bench {arguments} {
     global bench
-    set status 0
-    if {[catch {exec $bench {*}$arguments +verilator+quiet 2>@1} output options]} {
-        set status 1
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        }
-    }
-    return [list $status $output]
+    return [run_command $bench {*}$arguments +verilator+quiet]
 }
+
+# Run one bench point and judge its corrected rate within 4 sigma
+# Returns the bench's figures, or an empty dict when the run failed.
+proc judged_point {label arguments} {
+    lassign [run_bench $arguments] status output
+    set ok [expr {$status == 0 && ![catch {correction::read_figures $output} figures]}]
+    result "bench runs $label" $ok "exit $status: [string range $output 0 300]"
+    if {!$ok} {
+        return {}
+    }
+    if {[catch {correction::judge_point $figures} judged]} {
+        set judged {error_percent 100.0 sigma_percent 0.0}
+    }
+    set error [dict get $judged error_percent]
+    set sigma [dict get $judged sigma_percent]
+    puts [format "      error %.3f %%, sigma %.3f %%" $error $sigma]
+    result "corrected rate within 4 sigma, $label" [expr {abs($error) < 4.0 * $sigma}] \
+        [format "error %.3f %%, sigma %.3f %%" $error $sigma]
+    dict set figures output $output
+    return $figures
+}
+
+puts "test_model: model parameters from block runs"
+
+# Read a deck's log
+set deck_log [read_text [file join $cases model_deck.log]]
+set deck_figures [parameters::read_deck_figures $deck_log {t_h_ns vth_v ir_ua}]
+near "deck figure t_h_ns" {[dict get $deck_figures t_h_ns]} 20.20236 1e-9
+near "deck figure given twice, same value" {[dict get $deck_figures vth_v]} 0.440942 1e-9
+near "deck figure ir_ua, not the measure ir_a" {[dict get $deck_figures ir_ua]} 1.975605 1e-9
+refused "deck figure missing" {parameters::read_deck_figures $deck_log {t_h_ns t_cmp_ns}}
+refused "deck figure only with trailing words" {parameters::read_deck_figures $deck_log {ir_a}}
+refused "deck figure garbled" {parameters::read_deck_figures [read_text [file join $cases model_deck_garbled.log]] {ir_ua}}
+refused "deck figure given twice, two values" {parameters::read_deck_figures [read_text [file join $cases model_deck_conflict.log]] {vth_v}}
+refused "no deck figures asked for" {parameters::read_deck_figures $deck_log {}}
+
+# Derive RTH and CH
+# 0.45 V over 2 uA is 225 kohm; 2 uA for 20 ns over 0.4 V is 100 fF, and 8 fF of line makes 108 fF.
+near "RTH from VTH and ITH" {[parameters::threshold_resistance_kohm 0.45 2.0]} 225.0 1e-9
+near "RTH halves with twice ITH" {[parameters::threshold_resistance_kohm 0.45 4.0]} 112.5 1e-9
+near "CH of the core alone" {[parameters::ramp_capacitance_pf 2.0 20.0 0.4 0]} 0.100 1e-12
+near "CH with the bias line" {[parameters::ramp_capacitance_pf 2.0 20.0 0.4 8.0]} 0.108 1e-12
+near "CH doubles with twice the ramp time" {[parameters::ramp_capacitance_pf 2.0 40.0 0.4 0]} 0.200 1e-12
+refused "RTH with no current" {parameters::threshold_resistance_kohm 0.45 0}
+refused "RTH with a negative threshold" {parameters::threshold_resistance_kohm -0.45 2.0}
+refused "CH with a garbled ramp time" {parameters::ramp_capacitance_pf 2.0 2x 0.4 0}
+refused "CH with a negative line" {parameters::ramp_capacitance_pf 2.0 20.0 0.4 -1}
+
+# Compare dead times
+near "agreement, model long" {[parameters::dead_time_error_pct 26.25 25.0]} 5.0 1e-9
+near "agreement, model short" {[parameters::dead_time_error_pct 23.75 25.0]} 5.0 1e-9
+near "agreement against the transistors, not the model" {[parameters::dead_time_error_pct 25.0 20.0]} 25.0 1e-9
+refused "agreement with no transistor figure" {parameters::dead_time_error_pct 25.0 {}}
+refused "agreement with a zero model" {parameters::dead_time_error_pct 0 25.0}
 
 puts "test_model: correction known answers"
 
@@ -165,18 +200,8 @@ if {![file executable $bench]} {
     # Check strong afterpulsing and dark counts
     # At p_ap 0.2 and a dark rate a tenth of the photon rate, a sign or a factor of 2 in either term
     # moves the corrected rate by 10% or more, against a sigma near 1.6%.
-    lassign [run_bench {+rate_hz=1e6 +counts=4000 +p_ap=0.2 +dcr_hz=1e5 +seed=5}] status output
-    set ok [expr {$status == 0 && ![catch {correction::read_figures $output} figures]}]
-    result "bench runs with strong afterpulsing" $ok "exit $status: [string range $output 0 300]"
-    if {$ok} {
-        if {[catch {correction::judge_point $figures} judged]} {
-            set judged {error_percent 100.0 sigma_percent 0.0}
-        }
-        set error [dict get $judged error_percent]
-        set sigma [dict get $judged sigma_percent]
-        puts [format "      error %.3f %%, sigma %.3f %%" $error $sigma]
-        result "corrected rate within 4 sigma with strong afterpulsing" \
-            [expr {abs($error) < 4.0 * $sigma}] [format "error %.3f %%, sigma %.3f %%" $error $sigma]
+    set figures [judged_point "with strong afterpulsing" {+rate_hz=1e6 +counts=4000 +p_ap=0.2 +dcr_hz=1e5 +seed=5}]
+    if {[dict size $figures] > 0} {
         set firings [dict get $figures firings]
         set live [expr {1.0 - [dict get $figures counts] / [dict get $figures elapsed_s]
             * [dict get $figures dead_time_ns] * 1.0e-9}]
@@ -189,18 +214,9 @@ if {![file executable $bench]} {
 
     # Check a corrected point
     set point {+rate_hz=1e6 +counts=4000 +seed=20240611}
-    lassign [run_bench $point] status output
-    set ok [expr {$status == 0 && ![catch {correction::read_figures $output} figures]}]
-    result "bench runs 4000 counts at 1 MHz" $ok "exit $status: [string range $output 0 300]"
-    if {$ok} {
-        if {[catch {correction::judge_point $figures} judged]} {
-            set judged {error_percent 100.0 sigma_percent 0.0}
-        }
-        set error [dict get $judged error_percent]
-        set sigma [dict get $judged sigma_percent]
-        puts [format "      error %.3f %%, sigma %.3f %%" $error $sigma]
-        result "corrected rate within 4 sigma of 1 MHz" [expr {abs($error) < 4.0 * $sigma}] \
-            [format "error %.3f %%, sigma %.3f %%" $error $sigma]
+    set figures [judged_point "4000 counts at 1 MHz" $point]
+    if {[dict size $figures] > 0} {
+        set output [dict get $figures output]
         set sum [expr {[dict get $figures photon_firings] + [dict get $figures dark_firings]
             + [dict get $figures afterpulse_firings]}]
         result "firings split into their sources" [expr {$sum == [dict get $figures firings]}] \

@@ -40,10 +40,11 @@ timer. `spad_channel` adds the supply switch, the reference, the bias and the sy
 
 ## Results
 
-Every figure comes from the CI run of commit 4e7a10b (`bash .ci/run` on a clean clone). The channel's
+Every figure comes from the CI run of commit dcb362d (`bash .ci/run` on a clean clone). The channel's
 benches simulate spad_core as drawn and extracted, and the supply switch, reference, bias and the
 synthesised sequencer from their schematics; the decks that hold READY high throughout put a kit
-tie-high cell in the sequencer's place (design notes, The rig). The design notes give every term at
+tie-high cell in the sequencer's place (design notes, The rig). The datasheet (doc/datasheet.md)
+gives the full figures with their conditions and sources, and the design notes give every term at
 every point.
 
 | Row | Limit | Result | Where |
@@ -61,25 +62,33 @@ every point.
 | Wake-up, PD release to READY | at most 2 us | 1.05 to 1.37 us | channel |
 | Active current, 10 MHz, gate open, tt | at most 50 uA | 40.49 uA | channel |
 | Power-down current, ff_hot | at most 100 nA | 3.18 nA | channel |
-| Reference start-up | at most 1.2 us | 0.38 to 0.69 us | channel |
-| Reference loop gain | at most 0.9 | 0.43 to 0.44 | channel |
+| Reference start-up | at most 1.2 us | 0.38 to 0.69 us | switch and reference |
+| Reference loop gain | at most 0.9 | 0.43 to 0.44 | switch and reference |
 | Switched-rail dip | at most 30 mV | 16.4 mV | channel |
+| Count-rate linearity after correction, 1 kHz to 30 MHz | at most 2% | 0.41% | model |
+| Fewest counts at a linearity point | at least 40,000 | 200,000 | model |
+| Linearity at 50 MHz (stretch) | at most 1% | 0.48% | model |
+| Model against transistors, dead time | at most 5% | 0.23 to 0.43% | model bench |
+| Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, RTL and netlist |
+| Sequencer route violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | 0; 17.342, 0.250, 17.611, 0.076 ns | stock OpenROAD flow |
 | Core layout | DRC, LVS | clean, matched; 112.1 x 185.1 um | core |
-| Count-rate linearity, model agreement, sequencer benches and flow | | not built yet, **open** | |
 
-The log of that CI run ends with SIGNOFF OPEN for both configurations, channel and core, after
-20 minutes on 8 cores (126 CPU-minutes): every failing item is on the pending list, and nothing is
-signed off yet.
+The log of that CI run ends with SIGNOFF PASS for the channel and SIGNOFF OPEN for the core, after
+27 minutes on 8 cores. The core stays open on its one pending row, the sigma of its dead time under
+mismatch, which five comparators have not met (failure notes). All four planted faults, two in
+circuits, one in the layout and one in the sequencer, are caught.
 
 ## Use
 
 You need the tools of this machine: Yosys with read_slang, ngspice 45 with the kit's OSDI models,
-Tcl 8.6, and `signoff`. `signoff` is a tool that the project needs. It judges every row of the
+Icarus Verilog, Verilator, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, Tcl 8.6, and
+`signoff`. The datasheet's plots (`make plots`) also need Python with matplotlib. `signoff` is a tool that the project needs. It judges every row of the
 specification from fresh simulations, and its last line decides: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 ```
-make          # synthesise the sequencer, write its SPICE netlist, draw the core layout, check the records
+make          # synthesise the sequencer, write its SPICE netlist, draw the core layout, build the model,
+              # run the sequencer's flow, check the records
 make test     # run the tool tests, then `signoff run` on every configuration in signoff/
 ```
 
@@ -87,9 +96,10 @@ To work on one bench at one corner, run `signoff sim signoff/channel.toml BENCH 
 `make crossed` runs the reference and the extracted core at the crossings of the supply,
 temperature and passive ranges, outside CI (see the design notes).
 
-A dead-time deck runs for about 20 s, a wake-up deck for about 5 minutes and a counting deck for
-about 13 minutes, and a whole `bash .ci/run` took 20 minutes and 126 CPU-minutes on 8 cores in the CI
-run of commit 4e7a10b; the design notes give the run time of each bench.
+A dead-time deck runs for about 20 s, a model run for about 1 minute, a wake-up deck for about 5
+minutes and a counting deck for 13 to 17 minutes, and a whole `bash .ci/run` took 27 minutes on 8
+cores in the CI run of commit dcb362d, with 150 CPU-minutes of simulation; the design notes give the
+run time of each bench.
 
 ## Files
 
@@ -98,7 +108,7 @@ run of commit 4e7a10b; the design notes give the run time of each bench.
 | spice/ | one subcircuit a file, with the reason for each size beside the device |
 | benches/ | ngspice decks, the shared rig, the awake start and the SPAD bench model |
 | rtl/, synth/, tb/ | the sequencer, its Yosys script, and its Icarus bench and reset test |
-| model/ | the real-number channel model, its rate bench, the count-rate correction and the model bench |
+| model/ | the real-number channel model, its rate bench, the count-rate correction, and the model bench with its parameter arithmetic |
 | flow/ | the sequencer's stock OpenROAD flow, its constraints and the script that runs and times it |
 | layout/ | the KLayout script that draws spad_core into build/gds, and its snapshot script |
 | tools/ | stimulus generator, count judge, netlist converter, the logic bench script and the datasheet plots |

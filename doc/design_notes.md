@@ -276,31 +276,37 @@ hours, and the supply currents come from Gear runs with the rig, which do not ri
 
 ### Run times
 
-From the run folders of the CI run of commit 4e7a10b on this machine (8 cores, 8 workers). A run's
+From the run folders of the CI run of commit dcb362d on this machine (8 cores, 8 workers). A run's
 time is from its command file to the last line of its log.
 
 | Bench | Runs | Median | Longest | CPU-minutes |
 |---|---|---|---|---|
-| counting | 3 | 13.3 min | 13.4 min | 39 |
-| powerdown | 3 | 5.8 min | 6.0 min | 17 |
-| deadtime | 54 | 0.3 min | 0.4 min | 16 |
-| wakeup | 3 | 5.0 min | 5.3 min | 15 |
-| gate_arrival | 3 | 1.7 min | 1.7 min | 5 |
-| gate_glitch | 3 | 1.3 min | 1.4 min | 4 |
-| active_current | 1 | 4.3 min | 4.3 min | 4 |
-| rearm | 3 | 1.0 min | 1.1 min | 3 |
+| counting | 3 | 16.4 min | 17.3 min | 49 |
+| powerdown | 3 | 6.7 min | 7.2 min | 20 |
+| deadtime | 54 | 0.3 min | 0.4 min | 18 |
+| wakeup | 3 | 5.4 min | 6.1 min | 17 |
+| gate_arrival | 3 | 2.4 min | 2.4 min | 7 |
+| gate_glitch | 3 | 1.8 min | 1.9 min | 5 |
+| active_current | 1 | 4.6 min | 4.6 min | 5 |
+| rearm | 3 | 1.5 min | 1.6 min | 5 |
+| model | 3 | 1.2 min | 1.2 min | 4 |
 | gate_open | 6 | 0.4 min | 0.5 min | 2 |
-| ref_startup, ref_loop | 6 | under 0.1 min | | under 1 |
-| core_deadtime (core configuration) | 42 | 0.3 min | 0.6 min | 15 |
+| flow (layout already built by make) | 1 | 0.3 min | | under 1 |
+| ref_startup, ref_loop, logic | 7 | under 0.1 min | | under 1 |
+| core_deadtime (core configuration) | 42 | 0.4 min | 0.8 min | 17 |
 
-The channel's spec check took 957 s, and the whole CI 19 minutes 37 s of wall time and 126
-CPU-minutes, against 26 minutes and 163 CPU-minutes for commit 67a501e and 111 minutes and 772
-CPU-minutes for commit df3c462. That meets the aims of 30 minutes on 8 cores and 150 CPU-minutes;
-spread over 2 cores it is about 63 minutes, inside the 120 minutes in which a CI run lands. A deadtime
-run meets its 60 s; a counting run, at 13 minutes, still misses its 7 minutes (failure notes, Counting
-with looser step control). The counting runs are 31% of the CPU: each evaluates the 216 devices of
-the channel without its sequencer over about 66,000 accepted time points (scratch runs with the same
-settings).
+The channel's spec check took 1184 s, and the whole CI 26 minutes 48 s of wall time, with 150
+CPU-minutes in the simulation runs of both configurations; the build's flow took 108 s on 2 cores.
+The same benches ran faster in the CI run of commit 4e7a10b (counting 13.3 min, spec check 957 s,
+whole CI 19 minutes 37 s, 126 CPU-minutes), with the same decks and settings, so about a fifth of
+this run's time is the machine rather than the new benches, which add about 5 CPU-minutes. The
+jitter bench, which the CI run of dcb362d skipped for want of a row, takes 0.4 to 0.6 min a corner
+(`signoff sim`). The run meets the aim of 30 minutes on 8 cores and sits at the aim of 150
+CPU-minutes; spread over 2 cores it is about 75 minutes, inside the 120 minutes in which a CI run
+lands. A deadtime run meets its 60 s; a counting run, at 13 to 17 minutes, still misses its 7 minutes
+(failure notes, Counting with looser step control). The counting runs are a third of the CPU: each
+evaluates the 216 devices of the channel without its sequencer over about 66,000 accepted time
+points (scratch runs with the same settings).
 
 ## Wake-up and bias
 
@@ -315,8 +321,7 @@ decks now start from the awake operating point, where they are settled in full (
 
 REFOK releases the asynchronous reset of the sequencer's two synchroniser flops only, and their output
 releases the counter and READY flops on a clock edge. With REFOK releasing all eight flops, every run
-with a step limit of 1 ns stopped at the REFOK edge. The sequencer bench in Icarus passes its 20
-checks with the new reset.
+with a step limit of 1 ns stopped at the REFOK edge.
 
 ## Switched rail
 
@@ -366,6 +371,113 @@ The ramp, threshold and comparator mirrors hang on their own PMOS line (vbm) ins
 reference's vbp, because their 1 pF of gate on vbp slowed the reference's start-up and let the unit
 current overshoot by 30% after REFOK.
 
+
+## Channel model
+
+model/spad_channel.sv is the channel written as its equations. A firing at t0 raises PULSE at
+t0 + t_det, and the hold-off ends at t0 + t_det + t_h + t_cmp + t_logic, with
+
+t_h = CH x ITH x RTH / IR
+
+The dead time adds t_shift and t_rch, and the SPAD takes arrivals again t_rearm after the recharge
+gate turns on, which is 0.08 to 0.10 ns after the dead-time end. Photons and dark counts (100 Hz) are
+Poisson from one seeded generator, a firing traps a carrier with a probability of 1% that is
+released 30 to 80 ns later as in the SPAD bench model's records, and an arrival or a release fires
+the SPAD only while it is re-armed and the gate has been open for t_gate. Everything else is lost,
+so the channel is non-paralyzable. The same source runs in Verilator (the rate bench) and in Icarus
+(the sequencer bench's load).
+
+### Model bench
+
+model/model_bench.tcl runs at every corner of the channel configuration. Its decks include the
+run's header and cell netlist, so the core is the extracted one.
+
+| Run | Deck | Gives |
+|---|---|---|
+| Bias block | benches/model_bias.sp: switch, reference and bias, the ramp line held at 0.22 V and the threshold line at 0.45 V | IR, ITH, ICMP, VQ, VCASC |
+| Core block | benches/model_core.sp: the core on those bias levels from bench sources, one arrival | VTH, t_det, t_h, t_cmp, t_logic, t_shift, t_rch, t_rearm, t_gate |
+| Bias block again | the ramp line at VTH/2 and the threshold line at VTH | IR, ITH, and the ramp line's capacitance from a 100 mV step |
+| Channel | benches/deadtime.sp, as in its own bench | the dead time and re-arm on transistors |
+
+RTH is VTH over ITH. CH is the charge that IR gives the core's ramp from DET to the crossing, over
+VTH, plus the 7.8 fF that the bias block puts on the ramp line, so the reset switch's charge
+injection and the comparator's input capacitance, which falls near VTH, are in it (failure notes,
+Channel model). The rate bench then runs nine input rates, 200,000 counts a point up to 10 MHz and
+1,000,000 above, and the bench corrects each measured rate r with the model's own dead time:
+
+n = r / (1 - r t_dead) - P_ap r - DCR
+
+The afterpulse term is P_ap r, not P_ap r / (1 - r t_dead), because a release finds the SPAD
+re-armed about as often as the live fraction. The one-sigma counting error of a point is close to
+1 / sqrt(counts), 0.22% at 200,000 and 0.10% at 1,000,000. Each rate point has its own fixed seed,
+the same at every corner, so the low-rate errors repeat from corner to corner.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| IR, ITH | 1.976 uA | 1.376 uA | 2.819 uA | |
+| RTH | 223.2 kohm | 244.4 kohm | 202.6 kohm | |
+| CH | 95.3 fF | 102.4 fF | 88.0 fF | |
+| t_cmp | 2.09 ns | 3.22 ns | 1.31 ns | |
+| Model dead time | 24.71 ns | 29.93 ns | 20.35 ns | |
+| Channel dead time, transistors | 24.63 ns | 29.86 ns | 20.26 ns | |
+| Agreement | 0.32% | 0.23% | 0.43% | 5% |
+| Worst corrected error, 1 kHz to 30 MHz | 0.38% | 0.35% | 0.41% | 2% |
+| Corrected error at 30 MHz | -0.25% | -0.06% | -0.37% | |
+| Corrected error at 50 MHz (stretch) | -0.40% | -0.48% | -0.26% | 1% |
+
+From the CI run of commit dcb362d. The errors at 20 to 50 MHz lean negative because the SPAD re-arms
+about 0.1 ns after the dead time that the correction uses, which reads low by about r x 0.1 ns. The
+design review's comparison of a transistor counting record at 30 MHz with the model has not been
+run.
+
+## Sequencer
+
+The sequencer's bench (tb/wake_sequencer_tb.sv) runs in Icarus on the RTL and on the synthesised
+netlist, with the channel model as READY's load at 20 MHz of photons. It checks READY on the 34th
+CLK edge after release (two synchroniser edges and 32 counts), REFOK falling and PD rising at every
+state of the sequencer and at three phases of the clock, 1 ns glitches on both, no gated clock edge
+after READY and the clock's restart after a power-down cycle, and no model pulse while READY is low:
+564 checks each. The reset test (tb/wake_sequencer_reset_tb.sv) starts six sequencers with every
+net unknown, resets each by PD or REFOK with the clock unknown, high or low, and counts READY and
+gated-clock samples that are not 0 or 1 (21,600 samples each on the RTL and the netlist).
+tools/logic_bench.sh runs all four and prints failures and unknown_outputs.
+
+flow/run_flow.sh takes the RTL through the stock OpenROAD flow on a 100 x 100 um die with a 60 um
+core, the smallest in which the kit's grid finds room for its top straps, and times the routed design
+with one corner loaded at a time and a 5% derate on cells and nets.
+
+| Figure | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) | Limit |
+|---|---|---|---|
+| Setup slack | 17.342 ns | 17.611 ns | 0 |
+| Hold slack | 0.250 ns | 0.076 ns | 0 |
+| Route violations | 0 | | 0 |
+
+From the CI run of commit dcb362d. Both corners use the flow's one extraction, so the slow corner's
+wires are not at their largest RC nor the fast corner's at their least. A clean flow took 1 min
+42 s on 2 cores (scratch run).
+
+## Dead-time jitter
+
+ngspice's devices are silent in transient, so benches/jitter.sp estimates the dead time's spread
+from .noise at the awake operating point, as the sum of three terms over the ramp's slope: the
+threshold's noise (RTH and ITH through the 1 pF filter, 1 kHz to 1 GHz), the charge noise that IR
+puts on CH over the ramp time together with the reset's kT/CH, and the comparator's input noise over
+the band that its decision time sets.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Threshold noise | 474 uV | 414 uV | 540 uV |
+| Ramp noise | 1127 uV | 995 uV | 1275 uV |
+| Comparator noise | 404 uV | 397 uV | 457 uV |
+| Ramp slope | 20.3 mV/ns | 13.1 mV/ns | 32.1 mV/ns |
+| Dead-time jitter, rms | 63 ps | 88 ps | 45 ps |
+
+From `signoff sim` of the jitter bench at each corner, in the working tree of commit dcb362d with the
+bench's row added (a bench that no row uses is not run, so the CI run of dcb362d skipped it). The
+row, dead_time_jitter, is a stretch row with 250 ps, 1% of the dead time. IR's current noise, about six times its shot noise below a few
+MHz, comes from the mirror chain and dominates. The estimate leaves out the discriminator, logic,
+shifter and recharge, supply noise, the SPAD, and noise below 1 kHz, and it adds the threshold and
+ramp terms as if independent although both come from the same bias chain.
 
 ## Crossed corners
 
