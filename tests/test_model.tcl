@@ -60,15 +60,15 @@ proc judged_point {label arguments} {
 puts "test_model: model parameters from block runs"
 
 # Read a deck's log
-set deck_log [read_text [file join $cases model_deck.log]]
+set deck_log [read_text [file join $cases model_deck.txt]]
 set deck_figures [parameters::read_deck_figures $deck_log {t_h_ns vth_v ir_ua}]
 near "deck figure t_h_ns" {[dict get $deck_figures t_h_ns]} 20.20236 1e-9
 near "deck figure given twice, same value" {[dict get $deck_figures vth_v]} 0.440942 1e-9
 near "deck figure ir_ua, not the measure ir_a" {[dict get $deck_figures ir_ua]} 1.975605 1e-9
 refused "deck figure missing" {parameters::read_deck_figures $deck_log {t_h_ns t_cmp_ns}}
 refused "deck figure only with trailing words" {parameters::read_deck_figures $deck_log {ir_a}}
-refused "deck figure garbled" {parameters::read_deck_figures [read_text [file join $cases model_deck_garbled.log]] {ir_ua}}
-refused "deck figure given twice, two values" {parameters::read_deck_figures [read_text [file join $cases model_deck_conflict.log]] {vth_v}}
+refused "deck figure garbled" {parameters::read_deck_figures [read_text [file join $cases model_deck_garbled.txt]] {ir_ua}}
+refused "deck figure given twice, two values" {parameters::read_deck_figures [read_text [file join $cases model_deck_conflict.txt]] {vth_v}}
 refused "no deck figures asked for" {parameters::read_deck_figures $deck_log {}}
 
 # Derive RTH and CH

@@ -41,11 +41,11 @@ high drops READY within 1 ns and cuts the switched rail.
 Over 1.08 to 1.32 V on VDD, 3.0 to 3.6 V on VDDH, 0 to 70 C and 2.0 to 2.5 V of excess bias, at the
 typical, slow (ss, 1.08 V, 0 C, resistors and capacitors at their high end) and fast (ff, 1.32 V,
 70 C, passives low) corners, unless a condition says otherwise. Typical is tt at 1.2 V, 3.3 V, 27 C
-and 2.25 V. Every figure comes from the CI run of commit dcb362d, but the jitter estimate (Dead-time
-jitter). Extracted means the whole channel
-on transistors with the core as drawn and extracted and the other blocks from their schematics;
-schematic means the supply switch and reference alone from their schematics, and model means the
-real-number model with its parameters from block runs at the same corner.
+and 2.25 V. The figures come from the CI run of commit dcb362d, and the jitter estimate from the runs
+named under Dead-time jitter. In the Source column, extracted means the whole channel on transistors
+with the core as drawn and extracted and the other blocks from their schematics, schematic means the
+supply switch and reference alone from their schematics, and model means the real-number model with
+its parameters from block runs at the same corner.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -73,13 +73,17 @@ real-number model with its parameters from block runs at the same corner.
 | Sequencer hold slack | slow and fast library corners, 5% derate | 0.076 ns | | | 0 | routed sequencer |
 
 The core's own sigma under mismatch is the one figure that is not met: the comparator's offset
-spreads the core's dead time by 0.99 ns against 0.5 ns. In the whole channel the same samples stay
-inside 20 to 30 ns (23.59 to 26.61 ns, sigma 0.77 ns). The design notes give every dead-time term
+spreads the core's dead time by 0.99 ns against 0.5 ns. In the whole channel, 30 mismatch samples
+stay inside 20 to 30 ns (23.59 to 26.61 ns, sigma 0.77 ns). The design notes give every dead-time term
 at every point.
 
 ## Dead time
 
 ![Dead time at every corner and point](dead_time.png)
+
+Both plots are drawn by tools/plot_results.py (`make plots`) from the run folder of the CI run of
+commit dcb362d: the dead time from its spec/values.csv, the count rate from the model bench's sweep
+at each corner.
 
 The ramp time is CH x RTH x ITH / IR, and IR and ITH are equal copies of one current, so it follows
 R times C. The kit moves rppd and cap_cmim by 10% each, which with rppd's +170 ppm/K spans the ramp
