@@ -73,10 +73,10 @@ every point.
 | Sequencer route violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | 0; 17.342, 0.250, 17.611, 0.076 ns | stock OpenROAD flow |
 | Core layout | DRC, LVS | clean, matched; 112.1 x 185.1 um | core |
 
-The log of that CI run ends with SIGNOFF PASS for the channel and SIGNOFF OPEN for the core, after
-27 minutes on 8 cores. The core stays open on its one pending row, the sigma of its dead time under
-mismatch, which five comparators have not met (failure notes). All four planted faults, two in
-circuits, one in the layout and one in the sequencer, are caught.
+The log of that CI run ends with SIGNOFF PASS for the channel and SIGNOFF OPEN for the core, and so
+does that of commit 7a112cb, with the same figures. The core stays open on its one pending row, the
+sigma of its dead time under mismatch, which five comparators have not met (failure notes). All four
+planted faults, two in circuits, one in the layout and one in the sequencer, are caught.
 
 ## Use
 
@@ -96,10 +96,11 @@ To work on one bench at one corner, run `signoff sim signoff/channel.toml BENCH 
 `make crossed` runs the reference and the extracted core at the crossings of the supply,
 temperature and passive ranges, outside CI (see the design notes).
 
-A dead-time deck runs for about 20 s, a model run for about 1 minute, a wake-up deck for about 5
-minutes and a counting deck for 13 to 17 minutes, and a whole `bash .ci/run` took 27 minutes on 8
-cores in the CI run of commit dcb362d, with 150 CPU-minutes of simulation; the design notes give the
-run time of each bench.
+A dead-time deck runs for about 15 s, a model run for under a minute, a wake-up deck for about 4
+minutes and a counting deck for about 10 minutes, and a whole `bash .ci/run` took 17 minutes and 97
+CPU-minutes of simulation on 8 cores in the CI run of commit 7a112cb. The machine's speed varies:
+the same benches took 27 minutes and 150 CPU-minutes in the CI run of commit dcb362d. The design
+notes give the run time of each bench.
 
 ## Files
 

@@ -39,13 +39,13 @@ high drops READY within 1 ns and cuts the switched rail.
 ## Electrical characteristics
 
 Over 1.08 to 1.32 V on VDD, 3.0 to 3.6 V on VDDH, 0 to 70 C and 2.0 to 2.5 V of excess bias, at the
-typical, slow (ss, 1.08 V, 0 C, resistors and capacitors at their high end) and fast (ff, 1.32 V,
-70 C, passives low) corners, unless a condition says otherwise. Typical is tt at 1.2 V, 3.3 V, 27 C
-and 2.25 V. The figures come from the CI run of commit dcb362d, and the jitter estimate from the runs
-named under Dead-time jitter. In the Source column, extracted means the whole channel on transistors
-with the core as drawn and extracted and the other blocks from their schematics, schematic means the
-supply switch and reference alone from their schematics, and model means the real-number model with
-its parameters from block runs at the same corner.
+typical, slow (ss, 1.08 V, 0 C, resistors and capacitors at their high end) and fast (ff, 1.32 V, 70
+C, passives low) corners, unless a condition says otherwise. Typical is tt at 1.2 V, 3.3 V, 27 C and
+2.25 V. The figures come from the CI run of commit dcb362d, and the jitter estimate from that of
+commit 7a112cb, which repeated every other figure. In the Source column, extracted means the whole
+channel on transistors with the core as drawn and extracted and the other blocks from their
+schematics, schematic means the supply switch and reference alone from their schematics, and model
+means the real-number model with its parameters from block runs at the same corner.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -136,8 +136,8 @@ it counts (tt). CLK may run on or stop after READY.
 ngspice's devices make no noise in a transient, so this is an estimate from .noise at the operating
 point: the threshold's noise, the charge noise of the ramp current over the ramp time with the
 reset's kT/C, and the comparator's input noise, each over the ramp's slope. It comes to 63 ps rms at
-tt, 88 ps at ss_cold and 45 ps at ff_hot (`signoff sim` of the jitter bench at each corner, in the
-tree of commit dcb362d with its row added), most of it from the ramp current's mirror noise. It leaves
+tt, 88 ps at ss_cold and 45 ps at ff_hot (CI run of commit 7a112cb), most of it from the ramp
+current's mirror noise. It leaves
 out the discriminator, the logic, the recharge and the supplies, so take it as a lower bound on the
 event-to-event spread.
 

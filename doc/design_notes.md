@@ -276,37 +276,37 @@ hours, and the supply currents come from Gear runs with the rig, which do not ri
 
 ### Run times
 
-From the run folders of the CI run of commit dcb362d on this machine (8 cores, 8 workers). A run's
+From the run folders of the CI run of commit 7a112cb on this machine (8 cores, 8 workers). A run's
 time is from its command file to the last line of its log.
 
 | Bench | Runs | Median | Longest | CPU-minutes |
 |---|---|---|---|---|
-| counting | 3 | 16.4 min | 17.3 min | 49 |
-| powerdown | 3 | 6.7 min | 7.2 min | 20 |
-| deadtime | 54 | 0.3 min | 0.4 min | 18 |
-| wakeup | 3 | 5.4 min | 6.1 min | 17 |
-| gate_arrival | 3 | 2.4 min | 2.4 min | 7 |
-| gate_glitch | 3 | 1.8 min | 1.9 min | 5 |
-| active_current | 1 | 4.6 min | 4.6 min | 5 |
-| rearm | 3 | 1.5 min | 1.6 min | 5 |
-| model | 3 | 1.2 min | 1.2 min | 4 |
-| gate_open | 6 | 0.4 min | 0.5 min | 2 |
-| flow (layout already built by make) | 1 | 0.3 min | | under 1 |
+| counting | 3 | 10.0 min | 10.6 min | 31 |
+| powerdown | 3 | 4.5 min | 4.5 min | 13 |
+| wakeup | 3 | 4.2 min | 4.2 min | 12 |
+| deadtime | 54 | 0.2 min | 0.3 min | 11 |
+| gate_arrival | 3 | 1.6 min | 1.7 min | 5 |
+| active_current | 1 | 3.2 min | 3.2 min | 3 |
+| gate_glitch | 3 | 1.1 min | 1.1 min | 3 |
+| rearm | 3 | 0.9 min | 0.9 min | 3 |
+| model | 3 | 0.6 min | 0.9 min | 2 |
+| gate_open | 6 | 0.3 min | 0.3 min | 2 |
+| jitter | 3 | 0.3 min | 0.4 min | 1 |
+| flow (layout already built by make) | 1 | 0.1 min | | under 1 |
 | ref_startup, ref_loop, logic | 7 | under 0.1 min | | under 1 |
-| core_deadtime (core configuration) | 42 | 0.4 min | 0.8 min | 17 |
+| core_deadtime (core configuration) | 42 | 0.2 min | 0.4 min | 10 |
 
-The channel's spec check took 1184 s, and the whole CI 26 minutes 48 s of wall time, with 150
-CPU-minutes in the simulation runs of both configurations; the build's flow took 108 s on 2 cores.
-The same benches ran faster in the CI run of commit 4e7a10b (counting 13.3 min, spec check 957 s,
-whole CI 19 minutes 37 s, 126 CPU-minutes), with the same decks and settings, so about a fifth of
-this run's time is the machine rather than the new benches, which add about 5 CPU-minutes. The
-jitter bench, which the CI run of dcb362d skipped for want of a row, takes 0.4 to 0.6 min a corner
-(`signoff sim`). The run meets the aim of 30 minutes on 8 cores and sits at the aim of 150
-CPU-minutes; spread over 2 cores it is about 75 minutes, inside the 120 minutes in which a CI run
-lands. A deadtime run meets its 60 s; a counting run, at 13 to 17 minutes, still misses its 7 minutes
-(failure notes, Counting with looser step control). The counting runs are a third of the CPU: each
-evaluates the 216 devices of the channel without its sequencer over about 66,000 accepted time
-points (scratch runs with the same settings).
+The channel's spec check took 773 s, and the whole CI 17 minutes 28 s of wall time, with 97
+CPU-minutes in the simulation runs of both configurations. The machine's speed varies from run to
+run: the CI run of commit dcb362d, with the same decks and settings less the jitter bench, took 26
+minutes 48 s and 150 CPU-minutes (counting 16.4 min a run), and that of commit 4e7a10b 19 minutes 37
+s and 126 CPU-minutes (counting 13.3 min). The model, logic, flow and jitter benches add about 4
+CPU-minutes, and the build's flow about 2 minutes on 2 cores. Both runs meet the aim of 30 minutes
+on 8 cores, and the slower one sits at the aim of 150 CPU-minutes; spread over 2 cores that is about
+75 minutes, inside the 120 minutes in which a CI run lands. A deadtime run meets its 60 s; a counting
+run, at 10 to 17 minutes, still misses its 7 minutes (failure notes, Counting with looser step
+control). The counting runs are a third of the CPU: each evaluates the 216 devices of the channel
+without its sequencer over about 66,000 accepted time points (scratch runs with the same settings).
 
 ## Wake-up and bias
 
@@ -472,12 +472,12 @@ the band that its decision time sets.
 | Ramp slope | 20.3 mV/ns | 13.1 mV/ns | 32.1 mV/ns |
 | Dead-time jitter, rms | 63 ps | 88 ps | 45 ps |
 
-From `signoff sim` of the jitter bench at each corner, in the working tree of commit dcb362d with the
-bench's row added (a bench that no row uses is not run, so the CI run of dcb362d skipped it). The
-row, dead_time_jitter, is a stretch row with 250 ps, 1% of the dead time. IR's current noise, about six times its shot noise below a few
-MHz, comes from the mirror chain and dominates. The estimate leaves out the discriminator, logic,
-shifter and recharge, supply noise, the SPAD, and noise below 1 kHz, and it adds the threshold and
-ramp terms as if independent although both come from the same bias chain.
+From the CI run of commit 7a112cb. The row, dead_time_jitter, is a stretch row with 250 ps, 1% of
+the dead time; without a row the bench was not run at all, as in the CI run of commit dcb362d. IR's
+current noise, about six times its shot noise below a few MHz, comes from the mirror chain and
+dominates. The estimate leaves out the discriminator, logic, shifter and recharge, supply noise, the
+SPAD, and noise below 1 kHz, and it adds the threshold and ramp terms as if independent although
+both come from the same bias chain.
 
 ## Crossed corners
 

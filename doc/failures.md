@@ -348,3 +348,7 @@ the channel's deadtime deck lost its measure and the bench stopped, and signoff 
 value as an error, not as a caught fault (CI run of commit d905e97). The fault is now the channel's
 READY wire load written on the ramp line, which no block run includes: 7.7%, 7.0% and 8.3% at tt,
 ss_cold and ff_hot (`signoff sim` in a patched copy).
+
+**Test cases that never reached CI.** The first deck-log cases of the model's tests were named
+*.log, which the repository ignores, so the clone of commit 9aa83d7 lacked them and its CI run
+stopped in the tool tests after 115 s. They are text files now (commit 7a112cb).
