@@ -1,6 +1,7 @@
 # Count-rate correction
 
 namespace eval correction {
+    namespace export real_value
     variable figure_names {counts elapsed_s firings photon_firings dark_firings afterpulse_firings
         dead_time_ns rearm_time_ns rate_hz dcr_hz p_ap}
 }

@@ -223,19 +223,22 @@ foreach {rate counts} $points {
 write_text [file join $run_dir model.sweep.csv] $csv
 
 # Figures
+# The model's dead time comes from its parameters alone, so every point prints the same one.
 set model_dead [dict get $result dead_time_ns]
 set transistor_dead [dict get $channel dead_time_ns]
 set in_band {}
+set in_band_counts {}
 set top {}
 foreach row $rows {
     lassign $row rate counts error
     if {$rate <= 30e6} {
         lappend in_band [list $rate $error]
+        lappend in_band_counts $counts
     } else {
         lappend top [list $rate $error]
     }
 }
-set least [tcl::mathfunc::min {*}[lmap row $rows {expr {[lindex $row 0] <= 30e6 ? [lindex $row 1] : 1e30}}]]
+set least [tcl::mathfunc::min {*}$in_band_counts]
 foreach row $rows {
     lassign $row rate counts error
     puts [format "error_%s_pct = %.4f" [rate_name $rate] $error]

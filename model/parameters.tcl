@@ -1,12 +1,8 @@
 # Model parameters from block runs
+# The checks on each input are those of the count-rate correction, which is sourced first.
 
-namespace eval parameters {}
-
-proc parameters::positive {name value} {
-    if {![string is double -strict $value] || $value <= 0} {
-        error "$name is not a positive number: \"$value\""
-    }
-    return $value
+namespace eval parameters {
+    namespace import ::correction::real_value
 }
 
 # Read the named figures of a deck's log
@@ -41,27 +37,20 @@ proc parameters::read_deck_figures {text figures} {
 
 # Return RTH in kohm from VTH and ITH
 proc parameters::threshold_resistance_kohm {vth_v ith_ua} {
-    positive vth_v $vth_v
-    positive ith_ua $ith_ua
-    return [expr {$vth_v / $ith_ua * 1e3}]
+    return [expr {[real_value vth_v $vth_v] / [real_value ith_ua $ith_ua] * 1e3}]
 }
 
 # Return CH in pF
 # The core's share is the charge that IR gives the ramp from DET to the crossing over VTH; the bias
 # block's capacitance on the ramp line comes on top.
 proc parameters::ramp_capacitance_pf {ir_ua t_h_ns vth_v line_ff} {
-    positive ir_ua $ir_ua
-    positive t_h_ns $t_h_ns
-    positive vth_v $vth_v
-    if {![string is double -strict $line_ff] || $line_ff < 0} {
-        error "line_ff is not a capacitance: \"$line_ff\""
-    }
-    return [expr {$ir_ua * $t_h_ns / $vth_v * 1e-3 + $line_ff * 1e-3}]
+    set core [expr {[real_value ir_ua $ir_ua] * [real_value t_h_ns $t_h_ns] / [real_value vth_v $vth_v]}]
+    return [expr {($core + [real_value line_ff $line_ff zero]) * 1e-3}]
 }
 
 # Return the model's dead time against the transistors' in percent
 proc parameters::dead_time_error_pct {model_ns transistor_ns} {
-    positive model_ns $model_ns
-    positive transistor_ns $transistor_ns
-    return [expr {100.0 * abs($model_ns - $transistor_ns) / $transistor_ns}]
+    set model [real_value model_ns $model_ns]
+    set transistor [real_value transistor_ns $transistor_ns]
+    return [expr {100.0 * abs($model - $transistor) / $transistor}]
 }
