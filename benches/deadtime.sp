@@ -48,6 +48,11 @@ let t_arm_ns = (at_armed - at_onset) * 1e9
 let dead_minus_arm_ns = (at_back - at_onset) * 1e9 - t_arm_ns
 print t_det_ns t_logic_ns t_h_ns t_cmp_ns t_shift_ns t_rch_ns fixed_ns t_arm_ns dead_minus_arm_ns
 
+* Recharge gate release against the anode's return
+meas tran at_release when v(xchan.xcore.xfront_rg)=$&halfh fall=1 td=65n
+let recharge_tail_ns = (at_release - at_back) * 1e9
+print recharge_tail_ns
+
 * Ramp slope at its start against mid-ramp, where a kick on IR would show
 let t_start1 = at_det + 1n
 let t_start2 = at_det + 3n
@@ -68,5 +73,8 @@ print vdds_droop_mv
 * Report the dead time
 let dead_time_ns = (at_back - at_onset) * 1e9
 print dead_time_ns
+
+* Analysis time of the run
+rusage time
 .endc
 .end
