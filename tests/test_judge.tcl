@@ -111,6 +111,9 @@ expect_figures "firing goes to the later of two arrivals in its window" \
     {{error at 99.800 ns: dark arrival expected to count gave 0 pulses}}
 expect_figures "thresholds on a slow anode, a runt fire mark and a runt pulse" \
     [file join $cases judge_levels.record.txt] [file join $cases judge_levels.dat] {0 2 2 0 0 0}
+expect_figures "short gate windows: a pulse after the closing counts, a held arrival does not" \
+    [file join $cases judge_short.record.txt] [file join $cases judge_short.dat] {1 3 2 1 0 0} \
+    {{error at 202.500 ns: photon arrival expected to count gave 0 pulses}}
 
 # Check swapped edges
 set inverted_pulse [file join $scratch inverted_pulse.dat]
@@ -250,6 +253,35 @@ set photons [llength [lsearch -all -glob $committed {* photon}]]
 result "committed counting record holds 200 photon arrivals" [expr {$photons == 200}] "found $photons"
 set other_photons [llength [lsearch -all -glob $other_arrivals {* photon}]]
 result "another seed still gives 200 photon arrivals" [expr {$other_photons == 200}] "found $other_photons"
+
+# Check the short gate schedule
+# Six windows of 3 to 8 ns, one arrival 2 to 3 ns after each opening, and closings of at least 50 ns.
+set openings {}
+set closings {}
+set short_arrivals {}
+foreach line [read_lines [file join $cases gate_short.record.txt]] {
+    switch -glob -- $line {
+        "gate open *" {lappend openings [expr {round([lindex $line 2] * 1e12)}]}
+        "gate close *" {lappend closings [expr {round([lindex $line 2] * 1e12)}]}
+        "arrival *" {lappend short_arrivals [expr {round([lindex $line 1] * 1e12)}]}
+    }
+}
+set closings [lrange $closings 1 end]
+set widths {}
+set offsets_ok [expr {[llength $short_arrivals] == [llength $openings]}]
+set rests_ok 1
+foreach opening $openings closing $closings arrival $short_arrivals next [lrange $openings 1 end] {
+    lappend widths [expr {$closing - $opening}]
+    if {$arrival eq "" || $arrival - $opening < 2000 || $arrival - $opening > 3000} {
+        set offsets_ok 0
+    }
+    if {$next ne "" && $next - $closing < 50000} {
+        set rests_ok 0
+    }
+}
+result "gate_short windows are 3 to 8 ns" [expr {$widths eq {3000 4000 5000 6000 7000 8000}}] "widths $widths ps"
+result "gate_short arrivals come 2 to 3 ns after each opening" $offsets_ok "openings $openings, arrivals $short_arrivals ps"
+result "gate_short closings last at least 50 ns" $rests_ok "openings $openings, closings $closings ps"
 
 # Check garbled options and committed records
 lassign [run_tool $generator {--record counting --seed x}] status

@@ -6,7 +6,7 @@ package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script_name tools/gen_records.tcl
-set record_names {counting gate_glitch gate_arrival}
+set record_names {counting gate_glitch gate_arrival gate_short}
 set default_seed(counting) 20261219
 set mask64 0xFFFFFFFFFFFFFFFF
 
@@ -217,6 +217,21 @@ proc build_gate_arrival {command} {
         dict lappend record arrivals [list [expr {$opening + 40000}] photon 0]
     }
     return [sort_arrivals $record]
+}
+
+# Short gate record
+# Each window holds one arrival 2.2 to 2.95 ns after its opening, and the 92 to 97 ns closings
+# between windows let the anode settle at VDDH.
+proc build_gate_short {command} {
+    set record [new_record gate_short none $command awake 700000 close]
+    set k 0
+    foreach width {3000 4000 5000 6000 7000 8000} {
+        set opening [expr {100000 + 100000 * $k}]
+        dict lappend record gate [list $opening open] [list [expr {$opening + $width}] close]
+        dict lappend record arrivals [list [expr {$opening + 2200 + 150 * $k}] photon 0]
+        incr k
+    }
+    return $record
 }
 
 # Waveform points
@@ -458,6 +473,10 @@ proc build_record {name options} {
         gate_arrival {
             set record [build_gate_arrival $command]
             set expected 14
+        }
+        gate_short {
+            set record [build_gate_short $command]
+            set expected 6
         }
     }
     check_record $record $expected
