@@ -27,16 +27,18 @@ xpcasc vpc vpc vdds vdds sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u 
 xccasc vdds vpc cap_cmim w=7u l=7u
 
 * Ramp and threshold currents, cascoded mirrors as in the channel
-xpir pir vbm vdds vdds sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpir pir vbm vdds vdds sg13_lv_pmos w=9u l=9u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xcir irsrc vpc pir vdds sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 vmir irsrc ir 0
-xpth pth vbm vdds vdds sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpth pth vbm vdds vdds sg13_lv_pmos w=9u l=9u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xcth ith vpc pth vdds sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 cwir ir 0 3f
 cwth ith 0 3f
 
-* Comparator tail current
-xpcmp icmp vbm vdds vdds sg13_lv_pmos w=12u l=3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Comparator tail line, sunk from the core's own diode
+bnline vdds vbn i = 2.2u * v(unit)
+xnline vbn vbn 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xncmp icmp vbn 0 0 sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cwcmp icmp 0 3f
 
 * Quench gate and cascode gate, diode-connected as in the channel
@@ -97,6 +99,9 @@ meas tran at_trip when v(xcore.rch)=$&half rise=1 td=35n
 meas tran at_gate when v(xcore.xfront.rg)=$&halfh rise=1 td=35n
 meas tran at_back when v(anode)=$&back fall=1 td=35n
 meas tran at_armed when v(xspad.excess)=$&armed rise=1 td=35n
+meas tran at_release when v(xcore.xfront.rg)=$&halfh fall=1 td=35n
+let at_rest = at_back + 5n
+meas tran anode_rest find v(anode) at=$&at_rest
 let at_cross = 2 * at_near - at_low
 let at_ramp = at_det + 1n
 meas tran ir_ramp find i(vmir) at=$&at_ramp
@@ -119,7 +124,10 @@ let t_rch_ns = (at_back - at_gate) * 1e9
 let t_arm_ns = (at_armed - at_onset) * 1e9
 let dead_minus_arm_ns = (at_back - at_onset) * 1e9 - t_arm_ns
 let ir_ramp_ua = ir_ramp * 1e6
+let recharge_tail_ns = (at_release - at_back) * 1e9
+let anode_rest_pct = anode_rest / (v(cathode)[0] - 15) * 100
 print t_det_ns t_logic_ns t_h_ns t_cmp_ns t_shift_ns t_rch_ns t_arm_ns dead_minus_arm_ns ir_ramp_ua
+print recharge_tail_ns anode_rest_pct
 
 * Report every event
 * The first event is printed once more under its own name, for the spread under mismatch.

@@ -873,10 +873,10 @@ def level_shifter(core, netlist, name, nets, x, y):
 
 def anode_frontend(core, netlist, name, nets, x, y):
     block = Block(core, netlist, "anode_frontend", name, nets)
-    fingers = {"xnr": 8, "xpr1": 4, "xpr2": 4, "xpg1": 2}
-    lower = Row([Group(block.row("xnq xng1 xnd1 xnd2 xnd3 xnd4 xnp1 xnp2 xnr1 xnr2 xnr", fingers),
-                       block.net("vss"))])
-    upper = Row([Group(block.row("xpg1 xpg xpd1 xpd2 xpd3 xpd4 xpp1 xpp2 xpr1 xpr2", fingers),
+    fingers = {"xnr": 8, "xpr1": 4, "xpr2": 4, "xpr3": 4, "xpg1": 2, "xnf": 6, "xnr1": 2, "xnr3": 2, "xk11": 2, "xn8": 1}
+    lower = Row([Group(block.row("xnq xnf xsf xng1 xnd1 xnd2 xnd3 xnd4 xnp1 xnp2 xb1 xk1 xk2 xk3 xk4 xk6 xk8 xk9 "
+                                 "xnr1 xnr2 xnr3 xnr", fingers), block.net("vss"))])
+    upper = Row([Group(block.row("xpg1 xpg xpd1 xpd2 xpd3 xpd4 xpp1 xpp2 xb2 xk5 xk7 xk10 xk11 xpr1 xpr2 xpr3", fingers),
                        block.net("vddh"), well=True)])
     top, channels = stack(core, x, y, [(lower, 1), (upper, -1)])
     right = x + max(lower.width(), upper.width())
@@ -888,8 +888,8 @@ def anode_frontend(core, netlist, name, nets, x, y):
 
 def discriminator(core, netlist, name, nets, x, y):
     block = Block(core, netlist, "discriminator", name, nets)
-    lower = Row([Group(block.row("xn1 xn2 xn3 xn4 xn5 xn6"), block.net("vss"))])
-    upper = Row([Group(block.row("xp1 xp2 xp6 xp7 xp4"), block.net("vddh"), well=True)])
+    lower = Row([Group(block.row("xn1 xn2 xn3 xn4 xn8 xn5 xn6"), block.net("vss"))])
+    upper = Row([Group(block.row("xp1 xp2 xp6 xp7 xp4 xp8"), block.net("vddh"), well=True)])
     top, _ = stack(core, x, y, [(lower, 1), (upper, -1)])
     block.finish()
     return top, x + max(lower.width(), upper.width())
@@ -899,36 +899,52 @@ def holdoff_timer(core, netlist, name, nets, x, y, spare=None):
     """spare is a free corner (x, y) of the core for the threshold resistor, else it goes beside the rows."""
     block = Block(core, netlist, "holdoff_timer", name, nets)
     net = block.net
-    core.quiet.update(block.nets("ir", "ith", "o1", "o2", "c1"))
+    core.quiet.update(block.nets("ir", "ith", "q1", "q2", "o1", "o2", "c1"))
     core.wide.add(net("ir"))
 
-    # Split the input pair as BAB, the ramp side whole in the middle, with shorted dummies at both ends
-    first, = block.mos("xcp1", ng=4)
-    second_a, second_b = block.mos("xcp2", ng=5, split=2)
-    dummies = [Mos("%s.dummy%d" % (name, index), first.model, net("icmp"), net("icmp"), net("icmp"), 1.0, first.l)
+    # Split the first stage's pair as ABBA between shorted dummies
+    ramp_a, ramp_b = block.mos("xpa1", ng=1, split=2)
+    threshold_a, threshold_b = block.mos("xpa2", ng=1, split=2)
+    dummies = [Mos("%s.dummy%d" % (name, index), ramp_a.model, net("tail"), net("tail"), net("tail"), ramp_a.w, ramp_a.l)
                for index in range(2)]
-    pair = [dummies[0], second_a, first, second_b, dummies[1]]
+    pair = [dummies[0], ramp_a, threshold_a, threshold_b, ramp_b, dummies[1]]
 
-    # Stack the kit gates, the logic row, the comparator's lower row and its input row
-    # The comparator's loads and output stage keep a row of their own, so that o1 and o2 cross only
-    # the two short channels between them and the cascodes. Logic devices of both types share a row
-    # to keep the top channel down to ir, ith, icmp and vss.
-    cells = CellRow(block.gates("xen xenb xa1 xa2 xab xrt xri xreb xpn xpb"), net("vdds"), net("vss"))
+    # Stack the kit gates, the logic row, the second stage and the first stage
+    # The second stage's pair, loads and output stage share one row, so that o1, o2 and c1 stay inside
+    # its two channels, and the first stage faces the ramp and threshold tracks above it.
+    cells = CellRow(block.gates("xen xenb xa1 xa2 xab xrt xri xreb xpn xpb xhb"), net("vdds"), net("vss"))
     logic = Row([Group(block.row("xsn xon1 xon2 xkn xdn xnoa xnob xnda xnra"), net("vss")),
                  Group(block.row("xrp1 xrp2 xrp3 xrp4 xkp xdp xpoa xpob xpda xpra"), net("vdds"), well=True)],
                 spacing=2.0)
-    loads = Row([Group(block.row("xcn3 xcn1 xcn2 xcn4 xcn5 xcn6 xcn7"), net("vss")),
-                 Group(block.row("xcp4 xcp5 xcp6"), net("vdds"), well=True)], spacing=2.0)
-    analog = Row([Group(block.row("xcc1 xcc2"), net("vdds"), well=True),
-                  Group(pair, net("icmp"), well=True),
-                  Group(block.row("xzd xzr xza"), net("vss"), turned=True)], spacing=2.0)
-    top, channels = stack(core, x, y, [(cells, 1), (logic, 1), (loads, 1), (analog, -1)])
-    gates, delays = channels[7], channels[3]
-    right = x + max(logic.width(), loads.width(), analog.width(), cells.right - x)
+    second = Row([Group(block.row("xcp6 xqc xcp5 xcp4"), net("vdds"), well=True),
+                  Group(block.row("xcn7 xcn6 xcn5 xqa xcn4 xcn2 xcn1 xcn3"), net("vss")),
+                  Group(block.row("xcp2 xcp1"), net("tailc"), well=True),
+                  Group(block.row("xsc xtc", {"xtc": 2}), net("vdds"), well=True)], spacing=2.0)
+    first = Row([Group(block.row("xzd xzr xza"), net("vss"), turned=True),
+                 Group(pair, net("tail"), well=True),
+                 Group(block.row("xtd xta xca2 xca1", {"xta": 2}), net("vdds"), well=True)], spacing=2.0)
+    top, channels = stack(core, x, y, [(cells, 1), (logic, 1), (second, 1), (first, -1)], {3: [net("icmp")]})
+    gates, delays, loads = channels[7], channels[3], channels[6]
+    right = x + max(logic.width(), second.width(), first.width(), cells.right - x)
+
+    # Place the first stage's loads right of the rows, each a chain of strips between dummies
+    # Both ends of a chain lie at its foot, which sits level with the second stage's devices, where no
+    # track runs.
+    outer = x + max(second.width(), first.width())
+    body = channels[4].y + channels[4].height
+    for names in ("xra1 xra2 xra3 xra4 xra5 xra6", "xrb1 xrb2 xrb3 xrb4 xrb5 xrb6"):
+        chain = Serpentine(block.resistors(names), net("vss"))
+        chain.place(core, outer + 2.0, body + 0.1)
+        for head_net, hx, hy in chain.free:
+            rise(core, hx, hy, 1)
+            loads.drop(head_net, hx, hy)
+        rise(core, *chain.corner, 1)
+        delays.drop(net("vss"), *chain.corner)
+        outer += 2.0 + chain.size()[0]
 
     # Place the ramp capacitor right above the pair, its lead straight down to the ramp track
     ramp = MimArray([block.cap(name) for name in block.named("cap_cmim", "ir").split()], net("vss"), 3)
-    ramp_x = snap(first.gate_pin[0] + 0.5 - ramp.exit())
+    ramp_x = snap(ramp_a.gate_pin[0] + 0.5 - ramp.exit())
     ramp.place(core, ramp_x, top + 1.0)
     ramp.connect(core, gates)
     ring_width, ring_height = ramp.size()
@@ -939,17 +955,18 @@ def holdoff_timer(core, netlist, name, nets, x, y, spare=None):
     threshold.connect(core, gates, gates)
 
     # Place the threshold resistor in the spare corner or beside the rows
+    outer = max(outer, right)
     serpentine = Serpentine(block.resistors(block.named("rppd")), net("vss"))
-    corner = spare or (max(right, threshold.box[2] - serpentine.size()[0]) + 3.0, y)
+    corner = spare or (max(outer, threshold.box[2] - serpentine.size()[0]) + 3.0, y)
     serpentine.place(core, *corner)
     for head_net, hx, hy in serpentine.free:
         rise(core, hx, hy, 1)
         gates.drop(head_net, hx, hy)
     rise(core, *serpentine.corner, 1)
     delays.drop(net("vss"), *serpentine.corner)
-    outer = max(right, corner[0] + 1.0) if spare else corner[0] + serpentine.size()[0]
+    outer = max(outer, corner[0] + 1.0) if spare else corner[0] + serpentine.size()[0]
 
-    # Delay capacitors
+    # Tail line and delay capacitors
     outer = beside(core, [block.cap(name) for name in block.named("cap_cmim").split()], outer + 3.0,
                    delays.y + delays.height, delays)
 

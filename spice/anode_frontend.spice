@@ -1,8 +1,15 @@
 * Anode front end
-.subckt anode_frontend anode vddh vss vq gateb rchb
+.subckt anode_frontend anode vddh vss vq gateb rchb rch up
 
 * Passive quench
 xnq anode vq vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ replica of the vq diode, about 1 uA
+
+* Finishing pull-down
+* While the discriminator sees the anode down, a stronger copy of the quench device finishes the
+* junction's charge after the recharge switch has let go. About 20 uA is a fifth of the SPAD's
+* latching current, so an avalanche still quenches against it, and it turns off as the anode rises.
+xnf anode vq nf vss sg13_hv_nmos w=30u l=4u ng=2 as=5.1p ad=5.1p ps=31.36u pd=31.36u   $ sixty times the quench device, about 20 uA with the anode near 0.1 V
+xsf nf back vss vss sg13_hv_nmos w=2u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Time-gate switch and its driver
 xng1 gon gateb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -28,13 +35,34 @@ xnp2 np gdly vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xpp1 pulseb gon vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpp2 pulseb gdly vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Recharge driver, opening pulse or rchb low
-* One NAND drives the recharge gate. Its wide pull-ups give the fast turn-on. Its narrower stack turns
-* the switch off in about 1 ns, so most of the channel charge drains to vss instead of the anode.
+* Recharge release
+* The recharge ends once the anode is back, whatever the 1.2 V side is still doing. kx turns the
+* driver off as soon as the discriminator's up falls. The latch kb holds the release from then on,
+* and only the request's end, once rchb is high again, sets it back, so an avalanche that the switch
+* held cannot turn the recharge on again when it lifts up again.
+xb1 back up vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb2 back up vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk1 kb rch k1 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk2 k1 back vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk3 kbb rchb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk4 kbb kb vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u           $ weak latch
+xk5 kbb kb vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xk6 kb kbb vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xk7 kb kbb vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xk8 kx kb kn vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xk9 kn up vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xk10 kx kb vddh vddh sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xk11 kx up vddh vddh sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u     $ the release edge
+
+* Recharge driver, opening pulse, or a request not yet released
+* The pull-ups give the fast turn-on. The narrower stacks turn the switch off in about 1 ns, so most
+* of the channel charge drains to vss instead of the anode.
 xpr1 rg pulseb vddh vddh sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpr2 rg rchb vddh vddh sg13_hv_pmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xnr1 rg pulseb nr vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnr2 nr rchb vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpr2 rg rchb pr vddh sg13_hv_pmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xpr3 pr kx vddh vddh sg13_hv_pmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xnr1 rg pulseb nr vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xnr2 nr rchb vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnr3 nr kx vss vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Active recharge
 * Wide enough to stay below 190 ohm at ss_cold and 3.0 V, so a held avalanche keeps the anode under the Schmitt's falling threshold.

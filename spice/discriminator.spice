@@ -1,5 +1,5 @@
 * Anode discriminator
-.subckt discriminator anode vdds vddh vss rchb detb
+.subckt discriminator anode vdds vddh vss rchb detb up
 
 * Schmitt trigger on vddh
 * The narrow pull-up caps the current at about 1 uA at tt while the anode rests at the excess bias.
@@ -17,12 +17,17 @@ xn3 vdds sout nx vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * During the recharge (rchb low) a wider pull-up lifts sout as soon as the anode is down, so DET
 * falls and the recharge ends within a few ns at ss_cold. It is off while the anode rests at the
 * excess bias, so the hold-off current stays at the narrow limit.
-xp6 pb rchb vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp7 sout anode pb vddh sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp6 pb rchb vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp7 sout anode pb vddh sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Restore full swing
 xp4 sdet sout vddh vddh sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ rising output is the detection edge
 xn4 sdet sout vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Anode up, a copy for the recharge release
+* A copy of the restoring inverter, so that the release logic loads neither sdet nor the detection edge.
+xp8 up sout vddh vddh sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn8 up sout vss vss sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u     $ quick fall, the release edge
 
 * Cross down to vdds
 * detb is DET, active low, driven by two thick-oxide NMOS from the complementary vddh nodes. The
