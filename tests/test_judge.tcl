@@ -251,6 +251,23 @@ result "committed counting record holds 200 photon arrivals" [expr {$photons == 
 set other_photons [llength [lsearch -all -glob $other_arrivals {* photon}]]
 result "another seed still gives 200 photon arrivals" [expr {$other_photons == 200}] "found $other_photons"
 
+# Check the committed replay record
+# The model bench replays it with the gate opened once, so it must hold no closing, dark count or tag.
+set replay_lines [read_lines [file join $cases replay.record.txt]]
+set photons [llength [lsearch -all -glob $replay_lines {arrival * photon}]]
+result "committed replay record holds 60 photon arrivals" [expr {$photons == 60}] "found $photons"
+set edges [lsearch -all -inline -glob $replay_lines {gate *}]
+result "committed replay record opens the gate once" [expr {$edges eq {{gate close 0} {gate open 1e-07}}}] \
+    "found $edges"
+result "committed replay record has no dark count or tag" \
+    [expr {[llength [lsearch -all -glob $replay_lines {arrival * dark}]] == 0
+        && [string match {*darks 0 tagged 0} [lindex $replay_lines 1]]}] [lindex $replay_lines 1]
+lassign [run_tool $generator [list --record replay --seed 7 --out [file join $scratch replay]]] status
+set other [arrival_lines [file join $scratch replay replay.record.txt]]
+result "another replay seed gives 60 other arrivals" \
+    [expr {$status == 0 && [llength $other] == 60 && $other ne [lsearch -all -inline -glob $replay_lines arrival*]}] \
+    "exit $status"
+
 # Check garbled options and committed records
 lassign [run_tool $generator {--record counting --seed x}] status
 result "generator refuses a garbled seed" [expr {$status != 0}] "exit $status"

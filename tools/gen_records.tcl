@@ -6,8 +6,9 @@ package require fileutil
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script_name tools/gen_records.tcl
-set record_names {counting gate_glitch gate_arrival}
+set record_names {counting gate_glitch gate_arrival replay}
 set default_seed(counting) 20261219
+set default_seed(replay) 20261221
 set mask64 0xFFFFFFFFFFFFFFFF
 
 proc fail {message} {
@@ -188,6 +189,31 @@ proc build_counting {seed command} {
     }
     dict set record arrivals $arrivals
     dict set record releases [lsort -integer [dict get $record releases]]
+    return $record
+}
+
+# Replay record
+# The model bench replays these arrivals on the transistors and in the model, so the record stays
+# short: 60 photons at a 35 MHz mean, the gate open from 0.1 us to the end, and no dark counts or
+# afterpulse tags, which the model would draw from its own generator.
+proc build_replay {seed command} {
+    seed_generator $seed
+
+    # Draw photon arrivals
+    # Every gap gets 0.2 ns added and the exponential part 0.2 ns less, so the mean stays 28.6 ns.
+    set photons {}
+    set t 120000
+    for {set i 0} {$i < 60} {incr i} {
+        incr t [expr {200 + [exponential_ps 28371]}]
+        lappend photons $t
+    }
+
+    set length [expr {max(2000000, (([lindex $photons end] + 199999) / 100000) * 100000)}]
+    set record [new_record replay $seed $command awake $length close]
+    dict set record gate [list [list 100000 open]]
+    foreach t $photons {
+        dict lappend record arrivals [list $t photon 0]
+    }
     return $record
 }
 
@@ -439,17 +465,24 @@ proc parse_options {arguments} {
 proc build_record {name options} {
     global script_name default_seed
     set command "tclsh $script_name --record $name"
-    if {$name ne "counting" && [dict get $options seed] ne ""} {
+    if {$name ni {counting replay} && [dict get $options seed] ne ""} {
         fail "$name has a fixed schedule and takes no seed"
+    }
+    if {$name in {counting replay}} {
+        set seed [dict get $options seed]
+        if {$seed eq ""} {
+            set seed $default_seed($name)
+        }
+        append command " --seed $seed"
     }
     switch -- $name {
         counting {
-            set seed [dict get $options seed]
-            if {$seed eq ""} {
-                set seed $default_seed(counting)
-            }
-            set record [build_counting $seed "$command --seed $seed"]
+            set record [build_counting $seed $command]
             set expected 200
+        }
+        replay {
+            set record [build_replay $seed $command]
+            set expected 60
         }
         gate_glitch {
             set record [build_gate_glitch $command]
