@@ -10,7 +10,8 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all records test tool-tests sequencer-bench flow plots signoff crossed clean
 
-all: build/wake_sequencer.spice build/gds/spad_core.gds build/model/Vrate_bench flow records
+all: build/wake_sequencer.spice build/gds/spad_core.gds build/model/Vrate_bench build/model/Vreplay_bench flow \
+	records
 
 # Sequencer netlist
 build/wake_sequencer.v: rtl/wake_sequencer.sv synth/wake_sequencer.tcl
@@ -26,6 +27,11 @@ build/model/Vrate_bench: model/rate_bench.sv model/spad_channel.sv
 	mkdir -p build/model
 	verilator --binary --timing --no-sched-zero-delay -O2 -j 2 --top-module rate_bench \
 		--Mdir build/model/obj -o ../Vrate_bench model/rate_bench.sv model/spad_channel.sv
+
+build/model/Vreplay_bench: model/replay_bench.sv model/spad_channel.sv
+	mkdir -p build/model
+	verilator --binary --timing --no-sched-zero-delay -O2 -j 2 --top-module replay_bench \
+		--Mdir build/model/replay_obj -o ../Vreplay_bench model/replay_bench.sv model/spad_channel.sv
 
 # Sequencer through the stock flow, timed at both corners
 flow:
@@ -45,7 +51,7 @@ records:
 # Tool tests, then every sign-off configuration
 test: all tool-tests signoff
 
-tool-tests: sequencer-bench build/model/Vrate_bench
+tool-tests: sequencer-bench build/model/Vrate_bench build/model/Vreplay_bench
 	tclsh tests/test_judge.tcl
 	tclsh tests/test_model.tcl
 

@@ -21,7 +21,7 @@ vvcasc vcasc_src 0 {vcasc_v}
 rvcasc vcasc_src vcasc 10k
 
 * Control pins through their source impedance
-* The core leaves power-down at 1 ns, opens its gate at 5 ns and sees one arrival at 30 ns.
+* The core leaves power-down at 1 ns and opens its gate at 5 ns.
 vpdh pdh_src 0 pwl(0 {vddh} 1n {vddh} 1.1n 0)
 rpdh pdh_src pdh 1k
 vready ready_src 0 {vdd}
@@ -38,14 +38,33 @@ xload pulse_load pulse vdd 0 sg13g2_inv_1
 vcathode cathode 0 {15 + vex}
 xspad cathode anode arrival tag release fire afterpulse spad_model vbd=15 vex={vex}
 cpad anode 0 80f
-varrival arrival 0 pwl(0 0 29.95n 0 30n 1 30.1n 1 30.15n 0)
+
+* One arrival at 30 ns
+vfirst first 0 pwl(0 0 29.95n 0 30n 1 30.1n 1 30.15n 0)
+
+* A second arrival as the recharge re-arms the SPAD
+* Between 40 and 64 ns the junction's first pass above 60% of excess bias sets a latch, go, and the
+* arrival is go less its 0.1 ns delayed copy, so it fires in full while the recharge gate is still on
+* and the recharge switch holds it. The first event's anode is back after 48 ns at every corner, and
+* the held event re-arms after 67 ns. An arrival held high instead left the SPAD model half fired at
+* its arming threshold. A delay line marks its delayed corners only with rel below 1 (rearm.sp).
+vwindow window 0 pwl(0 0 40n 0 40.1n 1 64n 1 64.1n 0)
+bpass pass 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(xspad.excess) - 0.6 * {vex}) / 0.01)))) * v(window)
+bgo 0 go i = 1m * (v(window) * max(v(pass), 0.5 * (1 + tanh(max(-20, min(20, (v(go) - 0.3) / 0.05))))) - v(go))
+cgo go 0 10f
+rgo go 0 1g
+bgocopy gocopy 0 v = v(go)
+tgo gocopy 0 gone 0 z0=50 td=0.1n rel=0.99
+rgone gone 0 50
+bsecond second 0 v = max(0, v(go) - v(gone))
+barrival arrival 0 v = v(first) + v(second)
 vrelease release 0 0
 
 .save v(vdd) v(vddh) v(cathode) v(anode) v(gate) v(fire) v(xspad.excess) v(xcore.detb) v(ir) v(ith)
-+ v(xcore.xtimer_cmp) v(xcore.rch) v(xcore.xfront_rg)
++ v(xcore.xtimer_cmp) v(xcore.rch) v(xcore.xfront_rg) v(pulse)
 
 .control
-tran 10p 75n 0 100p
+tran 10p 80n 0 100p
 let half = v(vdd)[0] / 2
 let halfh = v(vddh)[0] / 2
 let back = (v(cathode)[0] - 15) * 0.1
@@ -68,6 +87,12 @@ meas tran at_rchon when v(xcore.rch)=$&half rise=1 td=35n
 meas tran at_gate when v(xcore.xfront_rg)=$&halfh rise=1 td=35n
 meas tran at_back when v(anode)=$&back fall=1 td=35n
 meas tran at_armed when v(xspad.excess)=$&armed rise=1 td=35n
+meas tran at_pulse when v(pulse)=$&half rise=1 td=25n
+meas tran at_rgoff when v(xcore.xfront_rg)=$&halfh fall=1 td=35n
+
+* Held event
+meas tran at_held when v(fire)=0.5 rise=2
+meas tran at_held_det when v(xcore.detb)=$&half fall=2
 
 * Threshold
 meas tran vth_v find v(ith) at=25n
@@ -81,8 +106,13 @@ let t_logic_ns = (at_rchon - at_trip) * 1e9
 let t_shift_ns = (at_gate - at_rchon) * 1e9
 let t_rch_ns = (at_back - at_gate) * 1e9
 let t_rearm_ns = (at_armed - at_gate) * 1e9
+let t_tail_ns = (at_rgoff - at_back) * 1e9
+let t_out_ns = (at_pulse - at_det) * 1e9
+let held_ns = (at_rgoff - at_held) * 1e9
+let t_release_ns = (at_held_det - at_rgoff) * 1e9
 let core_dead_time_ns = (at_back - at_onset) * 1e9
 print t_gate_ns t_det_ns t_h_ns t_cmp_ns t_logic_ns t_shift_ns t_rch_ns t_rearm_ns vth_v
+print t_tail_ns t_out_ns held_ns t_release_ns
 print core_dead_time_ns
 .endc
 .end

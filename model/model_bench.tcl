@@ -6,6 +6,7 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model correction.tcl]
 source [file join $root model parameters.tcl]
+source [file join $root model arrivals.tcl]
 
 proc fail {message} {
     puts stderr "model_bench: $message"
@@ -45,9 +46,13 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set run_dir $env(SIGNOFF_DIR)
 set binary [file join $root build model Vrate_bench]
-if {![file executable $binary]} {
-    fail "no model binary at $binary; run make first"
+set replay_binary [file join $root build model Vreplay_bench]
+foreach path [list $binary $replay_binary] {
+    if {![file executable $path]} {
+        fail "no model binary at $path; run make first"
+    }
 }
+set replay_record [file join $root tests cases replay.record.txt]
 set kit_cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 if {![file readable $kit_cells]} {
     fail "no kit cell netlist at $kit_cells"
@@ -145,8 +150,18 @@ if {[dict get $bias refok_v] < 0.5 * $env(SIGNOFF_VDD)} {
     fail "the reference did not raise refok in the bias run"
 }
 set core_figures {t_gate_ns t_det_ns t_h_ns t_cmp_ns t_logic_ns t_shift_ns t_rch_ns t_rearm_ns vth_v
-    core_dead_time_ns}
+    core_dead_time_ns t_tail_ns t_out_ns held_ns t_release_ns}
 set core [run_deck model_core benches/model_core.sp [dict remove $bias c_ir_ff] $core_figures]
+
+# Held firing
+# The core run's second arrival fires as the recharge re-arms the SPAD. If the recharge gate was
+# already off by then, no firing can be held at this corner, and the release time is never used.
+if {[dict get $core held_ns] <= 0} {
+    say "the recharge gate fell before the SPAD re-armed, so no firing is held at this corner"
+    dict set core t_release_ns 0
+}
+say [format "recharge tail %.3f ns, held firing released %.3f ns after the recharge gate falls" \
+    [dict get $core t_tail_ns] [dict get $core t_release_ns]]
 set vth [dict get $core vth_v]
 if {[catch {parameters::threshold_resistance_kohm $vth [dict get $bias ith_ua]} rth_kohm]} {
     fail "core run: $rth_kohm"
@@ -178,6 +193,9 @@ set parameters [dict create \
     t_shift_ns [dict get $core t_shift_ns] \
     t_rch_ns [dict get $core t_rch_ns] \
     t_rearm_ns [dict get $core t_rearm_ns] \
+    t_tail_ns [dict get $core t_tail_ns] \
+    t_release_ns [dict get $core t_release_ns] \
+    t_out_ns [dict get $core t_out_ns] \
     t_gate_ns [dict get $core t_gate_ns]]
 set text "# Channel model inputs at $env(SIGNOFF_CORNER), written by the model bench from its block runs\n"
 dict for {key value} $parameters {
@@ -187,6 +205,61 @@ write_text [file join $run_dir model.params] $text
 set plusargs {}
 dict for {key value} $parameters {
     lappend plusargs "+$key=$value"
+}
+
+# Arrival replay on transistors
+# The replay record opens the gate once and keeps it open, which is all the model's replay bench
+# drives.
+if {[catch {arrivals::read_record [read_text $replay_record]} record]} {
+    fail "replay record: $record"
+}
+if {[dict get $record gate_initial] ne "close" || [llength [dict get $record gate]] != 1
+        || [lindex [dict get $record gate] 0 1] ne "open"} {
+    fail "the replay record must open the gate once and never close it"
+}
+set replay [run_deck model_replay benches/model_replay.sp {} {replay_points}]
+if {[catch {arrivals::read_wave [read_text [file join $run_dir replay.dat]]} wave]} {
+    fail "replay wave: $wave"
+}
+if {[catch {arrivals::wave_events $wave $env(SIGNOFF_VDD) $env(SIGNOFF_VEX)} transistor_events]} {
+    fail "replay wave: $transistor_events"
+}
+
+# Same arrivals in the model
+# The model's own dark counts and afterpulses are off, since the record has neither.
+set list "# Arrival times in ns from $replay_record\n"
+foreach t [dict get $record arrivals] {
+    append list [format "%.3f\n" [expr {$t * 1e9}]]
+}
+write_text [file join $run_dir replay.arrivals] $list
+set replay_arguments [list +arrivals=replay.arrivals \
+    +gate_open_ns=[format %.3f [expr {[lindex [dict get $record gate] 0 0] * 1e9}]] \
+    +end_ns=[format %.3f [expr {[lindex [dict get $wave time] end] * 1e9}]] +dcr_hz=0 +p_ap=0]
+if {[catch {exec sh -c "cd '$run_dir' && '$replay_binary' [join $plusargs] [join $replay_arguments] +verilator+quiet"} output]} {
+    fail "the model stopped in the replay: $output"
+}
+write_text [file join $run_dir replay.model.txt] "$output\n"
+if {[catch {arrivals::model_events $output} model_events]} {
+    fail "model replay: $model_events"
+}
+
+# Compare arrival by arrival
+# A pulse may come up to 1 ns apart. Pulses of free firings agree within 0.01 ns, but the core block's
+# recharge tail is about 0.2 ns longer than the channel's, so a held pulse comes 0.1 to 0.4 ns late in
+# the model, and 0.8 ns late after two held firings in a row (ss_cold). A firing held on one side
+# only moves its pulse by the rest of the tail, which exceeds 1 ns unless it fired in the tail's
+# last nanosecond.
+set tolerance_ns 1.0
+if {[catch {arrivals::compare $record $transistor_events $model_events [expr {$tolerance_ns * 1e-9}] 2e-9} \
+        comparison]} {
+    fail "arrival comparison: $comparison"
+}
+set disagreements [dict get $comparison disagreements]
+say [format "replay: %d arrivals, %d judged, %d within 2 ns of a dead-time end or gate edge, %d disagree" \
+    [llength [dict get $record arrivals]] [dict get $comparison judged] [dict get $comparison not_judged] \
+    [llength $disagreements]]
+foreach disagreement $disagreements {
+    say "disagreement, [lindex $disagreement 1]"
 }
 
 # Rate sweep
@@ -252,3 +325,11 @@ puts [format "rate_error_pct = %.4f" [worst_error_pct $in_band]]
 puts [format "least_counts = %d" $least]
 puts [format "rate_error_50mhz_pct = %.4f" [worst_error_pct $top]]
 puts [format "dead_time_error_pct = %.4f" [parameters::dead_time_error_pct $model_dead $transistor_dead]]
+puts [format "replay_points = %.0f" [dict get $replay replay_points]]
+puts [format "model_arrivals_judged = %d" [dict get $comparison judged]]
+puts [format "model_arrival_disagreements = %d" [llength $disagreements]]
+
+# CPU time of the bench and every simulation it waited for
+set stat [split [lindex [split [read_text /proc/self/stat] )] end]]
+set ticks [expr {[lindex $stat 12] + [lindex $stat 13] + [lindex $stat 14] + [lindex $stat 15]}]
+say [format "CPU time %.0f s" [expr {double($ticks) / [exec getconf CLK_TCK]}]]

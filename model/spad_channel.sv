@@ -22,6 +22,9 @@ module spad_channel (
     real t_shift_ns;
     real t_rch_ns;
     real t_rearm_ns;
+    real t_tail_ns;
+    real t_release_ns;
+    real t_out_ns;
     real t_gate_ns;
 
     // Hold-off ramp
@@ -42,11 +45,16 @@ module spad_channel (
     real ap_max_ns;
     logic [63:0] seed;
     logic [63:0] state;
+    string arrivals_path;
+    int    arrivals_file = 0;
+    int    arrivals_line = 0;
+    real   last_listed = -NEVER;
 
     // Figures of the channel
     real holdoff_ns;
     real dead_time_ns;
     real rearm_time_ns;
+    real recharge_time_ns;
 
     // Counters
     longint photon_arrivals = 0;
@@ -65,7 +73,11 @@ module spad_channel (
     logic holding = 1'b0;
     real  biased_since = 0.0;
     real  fired_at = -NEVER;
+    real  det_at = -NEVER;
+    real  back_at = -NEVER;
     real  rearm_at = -NEVER;
+    real  recharge_end_at = -NEVER;
+    logic held = 1'b0;
     real  release_at [MAX_RELEASES];
     int   pending = 0;
     longint served = 0;
@@ -173,6 +185,42 @@ module spad_channel (
         return -$ln(uniform()) / rate * 1.0e9;
     endfunction
 
+    // Read the next listed arrival
+    // The list holds one time in ns a line, rising, and lines that start with # are skipped.
+    function automatic real next_listed();
+        string line;
+        real   value;
+
+        forever begin
+            line = "";
+            if ($fgets(line, arrivals_file) == 0) begin
+                $fclose(arrivals_file);
+                arrivals_file = 0;
+                return NEVER;
+            end
+            arrivals_line++;
+            while (line.len() > 0 && (line[line.len() - 1] == "\n" || line[line.len() - 1] == "\r"))
+                line = line.substr(0, line.len() - 2);
+            if (line.len() > 0 && line[0] == "#")
+                continue;
+            if (!is_number(line))
+                $fatal(1, "spad_channel: arrival list line %0d is not a time: %s", arrivals_line, line);
+            value = line.atoreal();
+            if (value <= last_listed || value < 0.0)
+                $fatal(1, "spad_channel: arrival list line %0d is negative or not after the one before: %s", arrivals_line, line);
+            last_listed = value;
+            return value;
+        end
+    endfunction
+
+    function automatic real next_photon_after(input real previous);
+        if (arrivals_path != "")
+            return next_listed();
+        if (rate_hz > 0.0)
+            return previous + interval_ns(rate_hz);
+        return NEVER;
+    endfunction
+
     task automatic wait_until(input real time_ns);
         if (time_ns - $realtime >= RESOLUTION_NS / 2)
             #(time_ns - $realtime);
@@ -183,8 +231,17 @@ module spad_channel (
         real trap;
         real delay;
 
+        // Time the event from DET
+        // A firing while the recharge gate is still on is held by the recharge switch, and DET comes
+        // t_release after the gate turns off, but never sooner than t_det after the firing.
         fired_at = $realtime;
-        rearm_at = fired_at + rearm_time_ns;
+        held = fired_at < recharge_end_at;
+        det_at = fired_at + t_det_ns;
+        if (held && recharge_end_at + t_release_ns > det_at)
+            det_at = recharge_end_at + t_release_ns;
+        back_at = det_at - t_det_ns + dead_time_ns;
+        rearm_at = det_at - t_det_ns + rearm_time_ns;
+        recharge_end_at = det_at - t_det_ns + recharge_time_ns;
         firings++;
         case (source)
             PHOTON:     photon_firings++;
@@ -218,6 +275,9 @@ module spad_channel (
         t_shift_ns = read_real("t_shift_ns", 0.41);
         t_rch_ns   = read_real("t_rch_ns", 0.12);
         t_rearm_ns = read_real("t_rearm_ns", 0.22);
+        t_tail_ns  = read_real("t_tail_ns", 4.26);
+        t_release_ns = read_real("t_release_ns", 0.61);
+        t_out_ns   = read_real("t_out_ns", 0.25);
         t_gate_ns  = read_real("t_gate_ns", 0.6);
         rate_hz    = read_real("rate_hz", 0.0);
         dcr_hz     = read_real("dcr_hz", 100.0);
@@ -225,15 +285,24 @@ module spad_channel (
         ap_min_ns  = read_real("ap_min_ns", 30.0);
         ap_max_ns  = read_real("ap_max_ns", 80.0);
         seed       = read_seed(64'd1);
+        if (!$value$plusargs("arrivals=%s", arrivals_path))
+            arrivals_path = "";
 
         require(ir_ua > 0.0 && ith_ua > 0.0 && rth_kohm > 0.0 && ch_pf > 0.0,
                 "ramp currents, resistor and capacitor must be positive");
         require(t_det_ns >= 0.0 && t_cmp_ns >= 0.0 && t_logic_ns >= 0.0 && t_shift_ns >= 0.0
-                && t_rch_ns >= 0.0 && t_rearm_ns >= 0.0 && t_gate_ns >= 0.0,
+                && t_rch_ns >= 0.0 && t_rearm_ns >= 0.0 && t_tail_ns >= 0.0 && t_release_ns >= 0.0
+                && t_out_ns >= 0.0 && t_gate_ns >= 0.0,
                 "timing terms must not be negative");
+        require(t_out_ns < t_shift_ns + t_rearm_ns, "PULSE must fall before the SPAD re-arms");
         require(rate_hz >= 0.0 && dcr_hz >= 0.0, "rates must not be negative");
         require(p_ap >= 0.0 && p_ap < 1.0, "p_ap must lie in [0, 1)");
         require(ap_min_ns >= 0.0 && ap_max_ns >= ap_min_ns, "afterpulse window is empty or negative");
+        if (arrivals_path != "") begin
+            require(rate_hz == 0.0, "+arrivals and +rate_hz exclude each other");
+            arrivals_file = $fopen(arrivals_path, "r");
+            require(arrivals_file != 0, {"cannot read the arrival list ", arrivals_path});
+        end
 
         vth_v = ith_ua * rth_kohm * 1.0e-3;
         slope_v_per_ns = ir_ua / ch_pf * 1.0e-3;
@@ -242,6 +311,7 @@ module spad_channel (
         holdoff_ns = t_det_ns + t_h_ns + t_cmp_ns + t_logic_ns;
         dead_time_ns = holdoff_ns + t_shift_ns + t_rch_ns;
         rearm_time_ns = holdoff_ns + t_shift_ns + t_rearm_ns;
+        recharge_time_ns = dead_time_ns + t_tail_ns;
 
         state = splitmix64(seed);
         if (state == 0)
@@ -270,26 +340,31 @@ module spad_channel (
 
     // Run the hold-off
     // A photon can fire the SPAD in the very step that re-arms it, so the hold-off counts firings
-    // rather than watching a flag that it clears itself.
+    // rather than watching a flag that it clears itself. Every step is timed from DET, which a held
+    // firing delays, and PULSE follows DET and the recharge request by t_out.
     always begin : holdoff
         real start;
 
         wait (firings != served);
         served = firings;
-        start = fired_at;
+        start = det_at - t_det_ns;
         holding = 1'b1;
 
         wait_until(start + t_det_ns);
+        ramp_v = 0.0;
+
+        wait_until(start + t_det_ns + t_out_ns);
         pulse = 1'b1;
         pulses++;
-        ramp_v = 0.0;
 
         wait_until(start + t_det_ns + t_h_ns);
         ramp_v = vth_v;
 
         wait_until(start + holdoff_ns);
-        pulse = 1'b0;
         ramp_v = 0.0;
+
+        wait_until(start + holdoff_ns + t_out_ns);
+        pulse = 1'b0;
 
         wait_until(start + rearm_time_ns);
         if (firings == served)
@@ -306,7 +381,7 @@ module spad_channel (
         int  earliest;
 
         wait (configured);
-        next_photon = rate_hz > 0.0 ? interval_ns(rate_hz) : NEVER;
+        next_photon = next_photon_after(0.0);
         next_dark = dcr_hz > 0.0 ? interval_ns(dcr_hz) : NEVER;
 
         forever begin
@@ -334,7 +409,7 @@ module spad_channel (
                 photon_arrivals++;
                 if (ready_to_fire())
                     fire(PHOTON);
-                next_photon += interval_ns(rate_hz);
+                next_photon = next_photon_after(next_photon);
             end else begin
                 dark_arrivals++;
                 if (ready_to_fire())

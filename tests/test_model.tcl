@@ -6,8 +6,10 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set bench [file join $root build model Vrate_bench]
+set replay_bench [file join $root build model Vreplay_bench]
 source [file join $root model correction.tcl]
 source [file join $root model parameters.tcl]
+source [file join $root model arrivals.tcl]
 source [file join $root tests harness.tcl]
 
 proc near {name script expected tolerance} {
@@ -227,6 +229,191 @@ if {![file executable $bench]} {
         lassign [run_bench {+rate_hz=1e6 +counts=4000 +seed=7}] status other
         result "another seed gives other figures" [expr {$status == 0 && $other ne $output}] "exit $status"
     }
+}
+
+puts "test_model: arrival comparison"
+
+# Read the hand-written pair
+# The pair's arrivals at 60, 100 and 170 ns disagree (a count in the model alone, a pulse 1.52 ns
+# late in the model, a firing without its pulse in the transistors), and the transistors give a
+# pulse at 200 ns with no firing. The arrival at 46.5 ns would disagree but is 1 ns after a dead-time
+# end, and the held one at 130 ns is 0.35 ns apart, inside the tolerance.
+set pair_record [arrivals::read_record [read_text [file join $cases replay_pair.record.txt]]]
+set pair_wave [arrivals::read_wave [read_text [file join $cases replay_pair.wave.txt]]]
+set pair_transistors [arrivals::wave_events $pair_wave 1.2 2.0]
+set pair_model [arrivals::model_events [read_text [file join $cases replay_pair.model.txt]]]
+proc ns_list {times} {
+    set text {}
+    foreach t $times {
+        lappend text [format %.3f [expr {$t * 1e9}]]
+    }
+    return $text
+}
+proc compared {record transistors model {tolerance 1e-9} {guard 2e-9}} {
+    if {[catch {arrivals::compare $record $transistors $model $tolerance $guard} comparison]} {
+        return [dict create judged -1 not_judged -1 disagreements [list [list 0 "error: $comparison"]]]
+    }
+    return $comparison
+}
+proc disagreement_times {comparison} {
+    set times {}
+    foreach disagreement [dict get $comparison disagreements] {
+        lappend times [format %.3f [expr {[lindex $disagreement 0] * 1e9}]]
+    }
+    return $times
+}
+proc expect_list {name got expected} {
+    result $name [expr {$got eq $expected}] "got {$got}, expected {$expected}"
+}
+
+expect_list "pair record arrivals" [ns_list [dict get $pair_record arrivals]] \
+    {20.000 30.000 46.500 60.000 100.000 130.000 170.000}
+expect_list "pair record gate" [list [dict get $pair_record gate_initial] \
+    [ns_list [lmap edge [dict get $pair_record gate] {lindex $edge 0}]] \
+    [lmap edge [dict get $pair_record gate] {lindex $edge 1}]] {close 10.000 open}
+expect_list "transistor firings, one repeated row skipped" [ns_list [dict get $pair_transistors fires]] \
+    {20.030 46.530 100.030 130.030 170.030}
+expect_list "transistor pulses" [ns_list [dict get $pair_transistors pulses]] \
+    {20.750 47.250 100.780 133.400 200.000}
+expect_list "transistor dead-time ends, none without a falling pulse" \
+    [ns_list [dict get $pair_transistors backs]] {45.500 71.500 125.500 158.500}
+foreach {label back expected} {"anode back 9 ns after the pulse falls" 29 {29.000} \
+        "anode back 11 ns after the pulse falls ends no dead time" 31 {}} {
+    set text " time v(pulse) v(anode) v(fire)\n 0 0 0 0\n 1e-9 0 0 1\n 2e-9 1.2 2 1\n 19.99e-9 1.2 2 0\n"
+    append text " 20.01e-9 0 2 0\n [expr {$back - 0.01}]e-9 0 0.4 0\n [expr {$back + 0.01}]e-9 0 0 0\n 40e-9 0 0 0\n"
+    expect_list $label [ns_list [dict get [arrivals::wave_events [arrivals::read_wave $text] 1.2 2.0] backs]] $expected
+}
+set pulses [dict get [arrivals::wave_events $pair_wave 1 2] pulses]
+result "a whole-volt vdd is halved as a real" [expr {[llength $pulses] == 5}] "got [ns_list $pulses]"
+expect_list "model firings" [ns_list [dict get $pair_model fires]] {20.000 60.000 100.000 130.000 170.000}
+expect_list "model pulses" [ns_list [dict get $pair_model pulses]] {20.700 60.750 102.300 133.750 170.750}
+expect_list "model dead-time ends" [ns_list [dict get $pair_model backs]] {45.600 85.600 125.600 158.850 195.600}
+
+set comparison [compared $pair_record $pair_transistors $pair_model]
+expect_list "pair judged and not judged" [list [dict get $comparison judged] [dict get $comparison not_judged]] {6 1}
+expect_list "pair disagrees at four times" [disagreement_times $comparison] {60.000 100.000 170.000 200.000}
+set texts [lmap disagreement [dict get $comparison disagreements] {lindex $disagreement 1}]
+expect_list "count in the model alone names each side" [lindex $texts 0] \
+    "arrival at 60.000 ns: transistors no firing, no pulse; model fired, pulse 0.750 ns after"
+expect_list "late pulse gives both times" [lindex $texts 1] \
+    "arrival at 100.000 ns: transistors fired, pulse 0.780 ns after; model fired, pulse 2.300 ns after"
+expect_list "stray pulse names its side" [lindex $texts 3] "transistors: pulse with no firing at 200.000 ns"
+
+# Swap the sides
+set swapped [compared $pair_record $pair_model $pair_transistors]
+expect_list "swapped pair disagrees at the same times" [disagreement_times $swapped] {60.000 100.000 170.000 200.000}
+set texts [lmap disagreement [dict get $swapped disagreements] {lindex $disagreement 1}]
+expect_list "swapped, count in the transistors alone" [lindex $texts 0] \
+    "arrival at 60.000 ns: transistors fired, pulse 0.750 ns after; model no firing, no pulse"
+expect_list "swapped, stray pulse on the model side" [lindex $texts 3] "model: pulse with no firing at 200.000 ns"
+
+# Shift one pulse
+# The held arrival's model pulse is moved to either side of the transistors' pulse at 133.4 ns, by
+# just over or just under the tolerance.
+foreach {label pulse expected} {
+    "model pulse 1.01 ns late" 134.41 5
+    "model pulse 1.01 ns early" 132.39 5
+    "model pulse 0.99 ns late" 134.39 4
+    "model pulse 0.99 ns early" 132.41 4
+} {
+    set shifted $pair_model
+    dict set shifted pulses [lreplace [dict get $pair_model pulses] 3 3 [expr {$pulse * 1e-9}]]
+    set count [llength [dict get [compared $pair_record $pair_transistors $shifted] disagreements]]
+    result "$label gives $expected disagreements" [expr {$count == $expected}] "got $count"
+    set count [llength [dict get [compared $pair_record $shifted $pair_transistors] disagreements]]
+    result "$label, sides swapped, gives $expected disagreements" [expr {$count == $expected}] "got $count"
+}
+set count [llength [dict get [compared $pair_record $pair_transistors $pair_model 0.3e-9] disagreements]]
+result "a 0.3 ns tolerance also flags the held arrival" [expr {$count == 5}] "got $count"
+
+# Move the guards
+set comparison [compared $pair_record $pair_transistors $pair_model 1e-9 0.5e-9]
+expect_list "a 0.5 ns guard judges the arrival at 46.5 ns" [disagreement_times $comparison] \
+    {46.500 60.000 100.000 170.000 200.000}
+set early_gate $pair_record
+dict set early_gate gate {{19e-9 open}}
+set comparison [compared $early_gate $pair_transistors $pair_model]
+expect_list "a gate edge 1 ns before an arrival keeps it from being judged" \
+    [list [dict get $comparison judged] [dict get $comparison not_judged]] {5 2}
+set model_guard $pair_model
+dict set model_guard backs [lreplace [dict get $pair_model backs] 2 2 128.5e-9]
+set comparison [compared $pair_record $pair_transistors $model_guard]
+expect_list "a model dead-time end 1.5 ns after an arrival keeps it from being judged" \
+    [list [dict get $comparison judged] [dict get $comparison not_judged]] {5 2}
+
+# Refuse broken inputs
+refused "record with a garbled arrival" {arrivals::read_record [read_text [file join $cases replay_pair_garbled.record.txt]]}
+refused "empty record" {arrivals::read_record ""}
+refused "record with two headers" {arrivals::read_record "record a\nrecord b\ngate close 0\narrival 1e-8 photon"}
+refused "record without the gate at time 0" {arrivals::read_record "record a\ngate open 1e-8\narrival 2e-8 photon"}
+refused "record with a dark arrival" {arrivals::read_record "record a\ngate close 0\narrival 2e-8 dark"}
+refused "record with arrivals out of order" {arrivals::read_record "record a\ngate close 0\narrival 2e-8 photon\narrival 1e-8 photon"}
+refused "record with no arrival" {arrivals::read_record "record a\ngate close 0\ngate open 1e-8"}
+refused "wave without a fire column" {arrivals::read_wave [read_text [file join $cases replay_pair_no_fire.wave.txt]]}
+refused "wave with a garbled number" {arrivals::read_wave [read_text [file join $cases replay_pair_garbled.wave.txt]]}
+refused "empty wave" {arrivals::read_wave ""}
+refused "wave with time going back" {arrivals::read_wave " time v(pulse) v(anode) v(fire)\n 2e-9 0 0 0\n 1e-9 0 0 0"}
+refused "wave events with a garbled vex" {arrivals::wave_events $pair_wave 1.2 2.0.0}
+refused "wave events without vdd" {arrivals::wave_events $pair_wave {} 2.0}
+refused "model output with a garbled line" {arrivals::model_events [read_text [file join $cases replay_pair_garbled.model.txt]]}
+refused "model output with a garbled figure" {arrivals::model_events "fire 1.0 back 25.0\nfirings = x"}
+refused "empty model output" {arrivals::model_events ""}
+refused "comparison with no tolerance" {arrivals::compare $pair_record $pair_transistors $pair_model 0 2e-9}
+refused "comparison with a garbled guard" {arrivals::compare $pair_record $pair_transistors $pair_model 1e-9 x}
+refused "comparison that judges under half the arrivals" {arrivals::compare $pair_record $pair_transistors $pair_model 1e-9 50e-9}
+
+puts "test_model: model replay"
+
+proc run_replay {arguments} {
+    global replay_bench
+    return [run_command $replay_bench +gate_open_ns=100 +end_ns=400 +dcr_hz=0 +p_ap=0 {*}$arguments +verilator+quiet]
+}
+
+# Replay the held arrivals
+# With the typical terms a firing at 200 ns re-arms at 224.655 ns and its recharge gate falls at
+# 228.815 ns; the arrival at 226 ns is held and its DET comes 0.61 ns after that, its pulse 0.25 ns
+# later.
+proc replay_events {label arguments} {
+    lassign [run_replay $arguments] status output
+    set ok [expr {$status == 0 && ![catch {arrivals::model_events $output} events]}]
+    result "replay runs $label" $ok "exit $status: [string range $output 0 300]"
+    if {!$ok} {
+        return [dict create fires {} pulses {} backs {}]
+    }
+    return $events
+}
+if {![file executable $replay_bench]} {
+    result "replay bench is built" 0 "no $replay_bench; run make build/model/Vreplay_bench"
+} else {
+    set held [file join $cases replay_held.arrivals.txt]
+    set late [file join $cases replay_late.arrivals.txt]
+    set events [replay_events "with typical terms" [list +arrivals=$held]]
+    expect_list "held replay firings skip the hold-off" [ns_list [dict get $events fires]] {200.000 226.000 300.000}
+    expect_list "held replay pulses" [ns_list [dict get $events pulses]] {200.750 229.675 300.750}
+    expect_list "held replay dead-time ends" [ns_list [dict get $events backs]] {224.555 253.480 324.555}
+    set events [replay_events "without a tail" [list +arrivals=$held +t_tail_ns=0]]
+    expect_list "no tail, no held pulse" [ns_list [dict get $events pulses]] {200.750 226.750 300.750}
+    set events [replay_events "with a short release" [list +arrivals=$held +t_release_ns=0.1]]
+    expect_list "a short release moves the held pulse" [ns_list [dict get $events pulses]] {200.750 229.165 300.750}
+    set events [replay_events "with a late held firing" [list +arrivals=$late +t_release_ns=0.1]]
+    expect_list "a held pulse never comes before t_det" [ns_list [dict get $events pulses]] {200.750 229.450}
+    set events [replay_events "with PULSE at DET" [list +arrivals=$held +t_out_ns=0]]
+    expect_list "t_out moves every pulse" [ns_list [dict get $events pulses]] {200.500 229.425 300.500}
+
+    # Refuse broken replays
+    foreach {name arguments} [list \
+        "replay refuses a garbled arrival" [list +arrivals=[file join $cases replay_garbled.arrivals.txt]] \
+        "replay refuses arrivals going back" [list +arrivals=[file join $cases replay_falling.arrivals.txt]] \
+        "replay refuses a missing list" [list +arrivals=[file join $cases no_such.arrivals.txt]] \
+        "replay refuses a list with a rate" [list +arrivals=$held +rate_hz=1e6] \
+        "replay refuses no list" {} \
+        "replay refuses a negative tail" [list +arrivals=$held +t_tail_ns=-1] \
+    ] {
+        lassign [run_replay $arguments] status
+        result $name [expr {$status != 0}] "exit $status"
+    }
+    lassign [run_command $replay_bench +arrivals=$held +end_ns=400 +verilator+quiet] status
+    result "replay refuses no gate opening" [expr {$status != 0}] "exit $status"
 }
 
 puts "$passed passed, $failed failed"
