@@ -104,8 +104,9 @@ meas tran at_near2 when ramp=-0.06 rise=2 td=35n
 let at_cross2 = (5 * at_near2 - 3 * at_low2) / 2
 meas tran at_trip2 when v(xtimer.cmp)=$&half rise=2 td=35n
 let rearm_ns = (at_det2 - at_rchoff) * 1e9
+let t_h2_ns = (at_cross2 - at_det2) * 1e9
 let t_cmp2_ns = (at_trip2 - at_cross2) * 1e9
-print rearm_ns t_cmp2_ns
+print rearm_ns t_h2_ns t_cmp2_ns
 
 * Report the trip errors of both events
 let trip_error_ns = t_cmp_ns

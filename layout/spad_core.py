@@ -1,5 +1,6 @@
 # SPAD core layout
 
+import math
 import os
 import pya
 
@@ -329,11 +330,23 @@ class Ring:
         t = self.width
         name = "ntap1" if self.ntap else "ptap1"
         across = {"w": "%gu" % round(x2 - x1, 3), "l": "%gu" % t}
-        along = {"w": "%gu" % t, "l": "%gu" % round(y2 - y1 - 2 * t, 3)}
         core.pcell(name, across, x1, y1)
         core.pcell(name, across, x1, y2 - t)
-        core.pcell(name, along, x1, y1 + t)
-        core.pcell(name, along, x2 - t, y1 + t)
+
+        # Shorten the sides until their end contacts clear the corner rows
+        # The PCell centres its contacts, and on some lengths the last one comes within 0.14 um of the
+        # contacts of the top and bottom strips. The full side is drawn in Activ underneath.
+        length = round(y2 - y1 - 2 * t, 3)
+        side = length
+        while self.ntap and (side + 0.18 + 1e-6) % 0.34 < 0.2:
+            side = round(side - 0.01, 3)
+        along = {"w": "%gu" % t, "l": "%gu" % side}
+        inset = snap((length - side) / 2)
+        core.pcell(name, along, x1, y1 + t + inset)
+        core.pcell(name, along, x2 - t, y1 + t + inset)
+        if side != length:
+            core.rect("activ", x1, y1 + t, x1 + t, y2 - t)
+            core.rect("activ", x2 - t, y1 + t, x2, y2 - t)
         edge = 0.03 if self.ntap else 0.09
         for box in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)):
             core.rect("metal1", box[0] + edge, box[1] + edge, box[2] - edge, box[3] - edge)
@@ -873,13 +886,18 @@ def level_shifter(core, netlist, name, nets, x, y):
 
 def anode_frontend(core, netlist, name, nets, x, y):
     block = Block(core, netlist, "anode_frontend", name, nets)
-    fingers = {"xnr": 8, "xpr1": 4, "xpr2": 4, "xpr3": 4, "xpg1": 2, "xnf": 6, "xnr1": 2, "xnr3": 2, "xk11": 2, "xn8": 1}
-    lower = Row([Group(block.row("xnq xnf xsf xng1 xnd1 xnd2 xnd3 xnd4 xnp1 xnp2 xb1 xk1 xk2 xk3 xk4 xk6 xk8 xk9 "
-                                 "xnr1 xnr2 xnr3 xnr", fingers), block.net("vss"))])
-    upper = Row([Group(block.row("xpg1 xpg xpd1 xpd2 xpd3 xpd4 xpp1 xpp2 xb2 xk5 xk7 xk10 xk11 xpr1 xpr2 xpr3", fingers),
-                       block.net("vddh"), well=True)])
-    top, channels = stack(core, x, y, [(lower, 1), (upper, -1)])
-    right = x + max(lower.width(), upper.width())
+    fingers = {"xnr": 8, "xpr1": 4, "xpr2": 4, "xpg1": 2, "xnf": 6, "xnr1": 2, "xnr2": 2}
+
+    # Stack the gate and quench rows, then the recharge rows
+    # The recharge driver and its release logic keep rows of their own, so that their nets, which
+    # switch at every count, stay short.
+    gate_lower = Row([Group(block.row("xnq xnf xsf xng1 xnd1 xnd2 xnd3 xnd4 xnp1 xnp2", fingers), block.net("vss"))])
+    gate_upper = Row([Group(block.row("xpg1 xpg xpd1 xpd2 xpd3 xpd4 xpp1 xpp2", fingers), block.net("vddh"), well=True)])
+    recharge_lower = Row([Group(block.row("xb1 xq1 xk1 xk2 xk3 xk4 xk6 xr4 xr5 xr6 xnr1 xnr2 xnr", fingers),
+                                block.net("vss"))])
+    recharge_upper = Row([Group(block.row("xb2 xq2 xk5 xk7 xr1 xr2 xr3 xpr1 xpr2", fingers), block.net("vddh"), well=True)])
+    top, channels = stack(core, x, y, [(gate_lower, 1), (gate_upper, -1), (recharge_lower, 1), (recharge_upper, -1)])
+    right = x + max(gate_lower.width(), gate_upper.width(), recharge_lower.width(), recharge_upper.width())
     caps = [block.cap(name) for name in block.named("cap_cmim").split()]
     right = beside(core, caps, right + 1.0, channels[1].y + channels[1].height, channels[1])
     block.finish()
@@ -922,7 +940,9 @@ def holdoff_timer(core, netlist, name, nets, x, y, spare=None):
                   Group(block.row("xsc xtc", {"xtc": 2}), net("vdds"), well=True)], spacing=2.0)
     first = Row([Group(block.row("xzd xzr xza"), net("vss"), turned=True),
                  Group(pair, net("tail"), well=True),
-                 Group(block.row("xtd xta xca2 xca1", {"xta": 2}), net("vdds"), well=True)], spacing=2.0)
+                 Group(block.row("xtd xta", {"xta": 2}), net("vdds"), well=True),
+                 Group(block.row("xca2"), net("da2"), well=True),
+                 Group(block.row("xca1"), net("da1"), well=True)], spacing=2.0)
     top, channels = stack(core, x, y, [(cells, 1), (logic, 1), (second, 1), (first, -1)], {3: [net("icmp")]})
     gates, delays, loads = channels[7], channels[3], channels[6]
     right = x + max(logic.width(), second.width(), first.width(), cells.right - x)
@@ -994,7 +1014,9 @@ def spad_core(core, netlist):
     shifter_top, right = build("xshift_gate", 0, top + 2.0)
     other_top, other_right = build("xshift_rch", right + 4.0, top + 2.0)
     spare = (max(front_right, disc_right, other_right) + 4.0, 0.0)
-    build("xtimer", 0, max(shifter_top, other_top) + 2.0, spare=spare)
+    # Start the timer on a half-micron line, since the tap rings' contact arrays of some heights on
+    # other offsets come out too close at their corners
+    build("xtimer", 0, math.ceil((max(shifter_top, other_top) + 2.0) * 2) / 2, spare=spare)
 
     missing = set(instances) - placed
     if missing:

@@ -29,60 +29,59 @@ xch6 ir vss cap_cmim w=2.52u l=2.52u
 * The ramp runs while DET is high, the channel is armed and no recharge is pending, so DET itself
 * releases it and no gate stands between the discriminator and the ramp. The DET switch is the
 * smallest device, because its turn-off charge lands on the ramp.
-xzd ir detb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ least charge injection
+xzd ir detb vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.15p ad=0.15p ps=1.58u pd=1.58u   $ small for little charge injection, yet wide enough that IR holds the idle ramp within 2 mV of 0 V
 xzr ir rch vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ empties CH within the recharge
 xza ir armb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * Threshold resistor on ith
 * Eighteen equal strips in series, so the layout can interleave them with dummies.
-xth1 ith t1 vss rppd w=1u l=47.2u b=0
-xth2 t1 t2 vss rppd w=1u l=47.2u b=0
-xth3 t2 t3 vss rppd w=1u l=47.2u b=0
-xth4 t3 t4 vss rppd w=1u l=47.2u b=0
-xth5 t4 t5 vss rppd w=1u l=47.2u b=0
-xth6 t5 t6 vss rppd w=1u l=47.2u b=0
-xth7 t6 t7 vss rppd w=1u l=47.2u b=0
-xth8 t7 t8 vss rppd w=1u l=47.2u b=0
-xth9 t8 t9 vss rppd w=1u l=47.2u b=0
-xth10 t9 t10 vss rppd w=1u l=47.2u b=0
-xth11 t10 t11 vss rppd w=1u l=47.2u b=0
-xth12 t11 t12 vss rppd w=1u l=47.2u b=0
-xth13 t12 t13 vss rppd w=1u l=47.2u b=0
-xth14 t13 t14 vss rppd w=1u l=47.2u b=0
-xth15 t14 t15 vss rppd w=1u l=47.2u b=0
-xth16 t15 t16 vss rppd w=1u l=47.2u b=0
-xth17 t16 t17 vss rppd w=1u l=47.2u b=0
-xth18 t17 vss vss rppd w=1u l=47.2u b=0
+xth1 ith t1 vss rppd w=1u l=50.5u b=0
+xth2 t1 t2 vss rppd w=1u l=50.5u b=0
+xth3 t2 t3 vss rppd w=1u l=50.5u b=0
+xth4 t3 t4 vss rppd w=1u l=50.5u b=0
+xth5 t4 t5 vss rppd w=1u l=50.5u b=0
+xth6 t5 t6 vss rppd w=1u l=50.5u b=0
+xth7 t6 t7 vss rppd w=1u l=50.5u b=0
+xth8 t7 t8 vss rppd w=1u l=50.5u b=0
+xth9 t8 t9 vss rppd w=1u l=50.5u b=0
+xth10 t9 t10 vss rppd w=1u l=50.5u b=0
+xth11 t10 t11 vss rppd w=1u l=50.5u b=0
+xth12 t11 t12 vss rppd w=1u l=50.5u b=0
+xth13 t12 t13 vss rppd w=1u l=50.5u b=0
+xth14 t13 t14 vss rppd w=1u l=50.5u b=0
+xth15 t14 t15 vss rppd w=1u l=50.5u b=0
+xth16 t15 t16 vss rppd w=1u l=50.5u b=0
+xth17 t16 t17 vss rppd w=1u l=50.5u b=0
+xth18 t17 vss vss rppd w=1u l=50.5u b=0
 xcth ith vss cap_cmim w=26u l=26u                                                       $ 1 pF holds the threshold against comparator kick-back
 
 * Tail line
-* The bias block sinks about 1 uA from this diode, and every tail of the comparator mirrors it, so
-* the stage that switches never kicks the lines of IR and ITH.
+* The bias block sinks about 1 uA from this diode, and both stages mirror their tails from it.
 xtd icmp icmp vdds vdds sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xctd vdds icmp cap_cmim w=10u l=10u                                                     $ 150 fF holds the line as the second tail switches
+xctd vdds icmp cap_cmim w=20u l=20u                                                     $ 600 fF holds the line as the second tail switches
 
 * First stage, always on
 * The tail runs continuously, because a tail switched on at DET kicked the ramp by some 0.2 V through
 * the input device's gate. The ramp device stays small, because its gate capacitance adds to CH and
 * changes with the pair's offset near the crossing. The rppd loads scale with RTH, so the stage's lag
 * follows R times C.
-xta tail icmp vdds vdds sg13_lv_pmos w=7.3u l=1u as=2.48p ad=2.48p ps=15.28u pd=15.28u   $ 8 uA at tt
+xta tail icmp vdds vdds sg13_lv_pmos w=5.5u l=1u as=1.87p ad=1.87p ps=12.68u pd=12.68u   $ 6 uA at tt
 xpa1 da1 ir tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ 2 um2, 1.6 mV of offset
 xpa2 da2 ith tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xca1 q1 vss da1 vdds sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ holds the pair's drains, no Miller charge on the ramp
-xca2 q2 vss da2 vdds sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xra1 q1 qa vss rppd w=0.5u l=18.7u b=0                                                  $ six strips a side, 57 kohm, gain of about 5
-xra2 qa qb vss rppd w=0.5u l=18.7u b=0
-xra3 qb qc vss rppd w=0.5u l=18.7u b=0
-xra4 qc qd vss rppd w=0.5u l=18.7u b=0
-xra5 qd qe vss rppd w=0.5u l=18.7u b=0
-xra6 qe vss vss rppd w=0.5u l=18.7u b=0
-xrb1 q2 qg vss rppd w=0.5u l=18.7u b=0
-xrb2 qg qh vss rppd w=0.5u l=18.7u b=0
-xrb3 qh qi vss rppd w=0.5u l=18.7u b=0
-xrb4 qi qj vss rppd w=0.5u l=18.7u b=0
-xrb5 qj qk vss rppd w=0.5u l=18.7u b=0
-xrb6 qk vss vss rppd w=0.5u l=18.7u b=0
+xca1 q1 vss da1 da1 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ holds the pair's drains, no Miller charge on the ramp; own well, so no body effect lifts its source
+xca2 q2 vss da2 da2 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xra1 q1 qa vss rppd w=0.5u l=17.3u b=0                                                  $ six strips a side, 53 kohm; full tail current across one keeps the cascode and the pair out of triode
+xra2 qa qb vss rppd w=0.5u l=17.3u b=0
+xra3 qb qc vss rppd w=0.5u l=17.3u b=0
+xra4 qc qd vss rppd w=0.5u l=17.3u b=0
+xra5 qd qe vss rppd w=0.5u l=17.3u b=0
+xra6 qe vss vss rppd w=0.5u l=17.3u b=0
+xrb1 q2 qg vss rppd w=0.5u l=17.3u b=0
+xrb2 qg qh vss rppd w=0.5u l=17.3u b=0
+xrb3 qh qi vss rppd w=0.5u l=17.3u b=0
+xrb4 qi qj vss rppd w=0.5u l=17.3u b=0
+xrb5 qj qk vss rppd w=0.5u l=17.3u b=0
+xrb6 qk vss vss rppd w=0.5u l=17.3u b=0
 
 * Second stage, on only during Hold
 * A regenerative load that is small and fast, whose offset the first stage divides by its gain. The

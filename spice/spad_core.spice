@@ -8,6 +8,6 @@
 xtimer gate ready detb ir ith icmp vdds vss en rch pulse holdoff_timer
 xshift_gate en vdds vddh vss vcasc pdh gon gonb level_shifter
 xshift_rch rch vdds vddh vss vcasc pdh rchh rchhb level_shifter
-xfront anode vddh vss vq gonb rchhb rchh up anode_frontend
+xfront anode vddh vss vq gonb rchhb up anode_frontend
 xdisc anode vdds vddh vss rchhb detb up discriminator
 .ends spad_core
