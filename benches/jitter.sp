@@ -35,6 +35,13 @@ lawake_rchhb awake_high xchan.xcore.rchhb 1e6
 lawake_t1 awake_low xchan.xref.t1 1e6
 lawake_copy_t1 awake_low xreference_ramp.t1 1e6
 
+* Second stage on
+* The comparator's second stage runs only during Hold, so its hold signal is held high through
+* 1 kohm against the kit gate that drives it, which is outside the noise path. A coil, as above,
+* carried the gate's current into the transient and stopped it at its first step.
+vawake_hold awake_hold 0 {vdd}
+rawake_hold awake_hold xchan.xcore.xtimer_hold 1k
+
 * Comparator branch hold
 * The regenerative load has a hysteresis window, and an operating point inside it lands on the
 * tripped branch. The hold pins o1 at its rising-branch level through a coil, so it carries no current

@@ -59,8 +59,8 @@ xcth ith vss cap_cmim w=26u l=26u                                               
 * Each input device sits in its own well tied to the tail, so the ramp sees little of its gate. The
 * threshold side is 2.75 times the ramp side, which moves the fold of the regenerative load from about
 * 30 mV above the crossing to the crossing itself.
-xcp1 d1 ir tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ small gate on the ramp
-xcp2 d2 ith tail tail sg13_lv_pmos w=11u l=0.5u as=3.74p ad=3.74p ps=22.7u pd=22.7u   $ 2.75 times the ramp side
+xcp1 d1 ir tail tail sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u      $ small gate on the ramp
+xcp2 d2 ith tail tail sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.7u pd=32.7u   $ 2.75 times the ramp side
 
 rtail icmp tail 1m
 
@@ -71,10 +71,10 @@ xcc2 o2 vss d2 vdds sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 
 * Regenerative load
 * Cross-coupled devices 1.5 times the diodes give a fold with a short regeneration time.
-xcn1 o1 o1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcn2 o2 o2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcn3 o1 o2 vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xcn4 o2 o1 vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xcn1 o1 o1 vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcn2 o2 o2 vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xcn3 o1 o2 vss vss sg13_lv_nmos w=0.9u l=0.26u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xcn4 o2 o1 vss vss sg13_lv_nmos w=0.9u l=0.26u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * Wiring estimates, compact drawing
 cwd1 d1 vss 2f
@@ -86,7 +86,7 @@ cwc1 c1 vss 2f
 * Output stage
 * An eighth of the ramp side's current holds c1 high through a PMOS mirror. At the trip the
 * threshold side's copy pulls it down far harder, and the holding side has gone.
-xcn5 p1 o1 vss vss sg13_lv_nmos w=0.15u l=0.52u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ an eighth of the diode, the only standing current
+xcn5 p1 o1 vss vss sg13_lv_nmos w=0.15u l=1.04u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ an eighth of the diode, the only standing current
 xcp4 p1 p1 vdds vdds sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcp5 c1 p1 vdds vdds sg13_lv_pmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u     $ three times the diode, quick return of c1
 xcn6 c1 o2 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u      $ four times the diode, current only while c1 falls

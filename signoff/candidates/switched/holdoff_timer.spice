@@ -18,83 +18,94 @@ xab armb arm vdds vss sg13g2_inv_1
 
 * Ramp capacitor, six equal units
 * The layout draws them as an array with a dummy ring, so they stay separate instances.
-xch1 ir vss cap_cmim w=2.55u l=2.55u
-xch2 ir vss cap_cmim w=2.55u l=2.55u
-xch3 ir vss cap_cmim w=2.55u l=2.55u
-xch4 ir vss cap_cmim w=2.55u l=2.55u
-xch5 ir vss cap_cmim w=2.55u l=2.55u
-xch6 ir vss cap_cmim w=2.55u l=2.55u
+xch1 ir vss cap_cmim w=2.52u l=2.52u
+xch2 ir vss cap_cmim w=2.52u l=2.52u
+xch3 ir vss cap_cmim w=2.52u l=2.52u
+xch4 ir vss cap_cmim w=2.52u l=2.52u
+xch5 ir vss cap_cmim w=2.52u l=2.52u
+xch6 ir vss cap_cmim w=2.52u l=2.52u
 
 * Ramp reset
 * The ramp runs while DET is high, the channel is armed and no recharge is pending, so DET itself
 * releases it and no gate stands between the discriminator and the ramp. The DET switch is the
 * smallest device, because its turn-off charge lands on the ramp.
-xzd ir detb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ least charge injection
+xzd ir detb vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.15p ad=0.15p ps=1.58u pd=1.58u   $ small for little charge injection, yet wide enough that IR holds the idle ramp within 2 mV of 0 V
 xzr ir rch vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ empties CH within the recharge
 xza ir armb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * Threshold resistor on ith
 * Eighteen equal strips in series, so the layout can interleave them with dummies.
-xth1 ith t1 vss rppd w=1u l=48u b=0
-xth2 t1 t2 vss rppd w=1u l=48u b=0
-xth3 t2 t3 vss rppd w=1u l=48u b=0
-xth4 t3 t4 vss rppd w=1u l=48u b=0
-xth5 t4 t5 vss rppd w=1u l=48u b=0
-xth6 t5 t6 vss rppd w=1u l=48u b=0
-xth7 t6 t7 vss rppd w=1u l=48u b=0
-xth8 t7 t8 vss rppd w=1u l=48u b=0
-xth9 t8 t9 vss rppd w=1u l=48u b=0
-xth10 t9 t10 vss rppd w=1u l=48u b=0
-xth11 t10 t11 vss rppd w=1u l=48u b=0
-xth12 t11 t12 vss rppd w=1u l=48u b=0
-xth13 t12 t13 vss rppd w=1u l=48u b=0
-xth14 t13 t14 vss rppd w=1u l=48u b=0
-xth15 t14 t15 vss rppd w=1u l=48u b=0
-xth16 t15 t16 vss rppd w=1u l=48u b=0
-xth17 t16 t17 vss rppd w=1u l=48u b=0
-xth18 t17 vss vss rppd w=1u l=48u b=0
+xth1 ith t1 vss rppd w=1u l=50.5u b=0
+xth2 t1 t2 vss rppd w=1u l=50.5u b=0
+xth3 t2 t3 vss rppd w=1u l=50.5u b=0
+xth4 t3 t4 vss rppd w=1u l=50.5u b=0
+xth5 t4 t5 vss rppd w=1u l=50.5u b=0
+xth6 t5 t6 vss rppd w=1u l=50.5u b=0
+xth7 t6 t7 vss rppd w=1u l=50.5u b=0
+xth8 t7 t8 vss rppd w=1u l=50.5u b=0
+xth9 t8 t9 vss rppd w=1u l=50.5u b=0
+xth10 t9 t10 vss rppd w=1u l=50.5u b=0
+xth11 t10 t11 vss rppd w=1u l=50.5u b=0
+xth12 t11 t12 vss rppd w=1u l=50.5u b=0
+xth13 t12 t13 vss rppd w=1u l=50.5u b=0
+xth14 t13 t14 vss rppd w=1u l=50.5u b=0
+xth15 t14 t15 vss rppd w=1u l=50.5u b=0
+xth16 t15 t16 vss rppd w=1u l=50.5u b=0
+xth17 t16 t17 vss rppd w=1u l=50.5u b=0
+xth18 t17 vss vss rppd w=1u l=50.5u b=0
 xcth ith vss cap_cmim w=26u l=26u                                                       $ 1 pF holds the threshold against comparator kick-back
 
-* Tail line, local to the timer
-* The bias block sinks a fixed current from this diode.
-xtd icmp icmp vdds vdds sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xctd vdds icmp cap_cmim w=10u l=10u
+* Tail line
+* The bias block sinks about 1 uA from this diode, and both stages mirror their tails from it.
+xtd icmp icmp vdds vdds sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xctd vdds icmp cap_cmim w=20u l=20u                                                     $ 600 fF holds the line as the second tail switches
 
 * First stage, always on
-* Its tail never switches, because a switched tail kicked the ramp through the input device's gate.
-xta tail icmp vdds vdds sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u      $ four times the diode
-xpa1 da1 ir tail tail sg13_lv_pmos w=4u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xpa2 da2 ith tail tail sg13_lv_pmos w=4u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xca1 q1 vss da1 vdds sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xca2 q2 vss da2 vdds sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xra1 q1 vss vss rppd w=0.4u l=90u b=0
-xra2 q2 vss vss rppd w=0.4u l=90u b=0
+* The tail runs continuously, because a tail switched on at DET kicked the ramp by some 0.2 V through
+* the input device's gate. The ramp device stays small, because its gate capacitance adds to CH and
+* changes with the pair's offset near the crossing. The rppd loads scale with RTH, so the stage's lag
+* follows R times C.
+xta pta icmp vdds vdds sg13_lv_pmos w=5.5u l=1u as=1.87p ad=1.87p ps=12.68u pd=12.68u
+xsa tail holdb pta vdds sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpa1 da1 ir tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ 2 um2, 1.6 mV of offset
+xpa2 da2 ith tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xca1 q1 vss da1 da1 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ holds the pair's drains, no Miller charge on the ramp; own well, so no body effect lifts its source
+xca2 q2 vss da2 da2 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xra1 q1 qa vss rppd w=0.5u l=17.3u b=0                                                  $ six strips a side, 53 kohm; full tail current across one keeps the cascode and the pair out of triode
+xra2 qa qb vss rppd w=0.5u l=17.3u b=0
+xra3 qb qc vss rppd w=0.5u l=17.3u b=0
+xra4 qc qd vss rppd w=0.5u l=17.3u b=0
+xra5 qd qe vss rppd w=0.5u l=17.3u b=0
+xra6 qe vss vss rppd w=0.5u l=17.3u b=0
+xrb1 q2 qg vss rppd w=0.5u l=17.3u b=0
+xrb2 qg qh vss rppd w=0.5u l=17.3u b=0
+xrb3 qh qi vss rppd w=0.5u l=17.3u b=0
+xrb4 qi qj vss rppd w=0.5u l=17.3u b=0
+xrb5 qj qk vss rppd w=0.5u l=17.3u b=0
+xrb6 qk vss vss rppd w=0.5u l=17.3u b=0
 
-* Regenerative stage, on only during Hold
+* Second stage, on only during Hold
+* A regenerative load that is small and fast, whose offset the first stage divides by its gain. The
+* threshold side is 2.7 times the other, which puts the fold near the first stage's crossing.
 xhb holdb hold vdds vss sg13g2_inv_1
-xtc pc icmp vdds vdds sg13_lv_pmos w=16u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtc pc icmp vdds vdds sg13_lv_pmos w=14.5u l=1u as=4.93p ad=4.93p ps=29.68u pd=29.68u   $ 16 uA while holding
 xsc tailc holdb pc vdds sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcp1 o1 q2 tailc tailc sg13_lv_pmos w=1u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcp2 o2 q1 tailc tailc sg13_lv_pmos w=2.7u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcn1 o1 o1 vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xcn2 o2 o2 vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xcn3 o1 o2 vss vss sg13_lv_nmos w=0.9u l=0.26u as=0.15p ad=0.15p ps=1.58u pd=1.58u
-xcn4 o2 o1 vss vss sg13_lv_nmos w=0.9u l=0.26u as=0.15p ad=0.15p ps=1.58u pd=1.58u
+xcp1 o1 q2 tailc tailc sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcp2 o2 q1 tailc tailc sg13_lv_pmos w=2.7u l=0.25u as=0.92p ad=0.92p ps=6.08u pd=6.08u
+xcn1 o1 o1 vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xcn2 o2 o2 vss vss sg13_lv_nmos w=0.6u l=0.26u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xcn3 o1 o2 vss vss sg13_lv_nmos w=0.9u l=0.26u as=0.31p ad=0.31p ps=2.48u pd=2.48u      $ 1.5 times the diodes
+xcn4 o2 o1 vss vss sg13_lv_nmos w=0.9u l=0.26u as=0.31p ad=0.31p ps=2.48u pd=2.48u
 xqa o2 holdb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ idle state while off
 
-* Wiring estimates, compact drawing
-cwq1 q1 vss 3f
-cwq2 q2 vss 3f
-cwo1 o1 vss 2f
-cwo2 o2 vss 2f
-cwc1 c1 vss 2f
-
 * Output stage
+* An eighth of the ramp side's current holds c1 high through a PMOS mirror. At the trip the threshold
+* side's copy pulls it down far harder, and the holding side has gone.
 xcn5 p1 o1 vss vss sg13_lv_nmos w=0.15u l=1.04u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcp4 p1 p1 vdds vdds sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xcp5 c1 p1 vdds vdds sg13_lv_pmos w=0.9u l=0.13u as=0.31p ad=0.31p ps=2.48u pd=2.48u
-xcn6 c1 o2 vss vss sg13_lv_nmos w=2.4u l=0.26u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xqc c1 hold vdds vdds sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xcn6 c1 o2 vss vss sg13_lv_nmos w=2.4u l=0.26u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xqc c1 hold vdds vdds sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ idle while off
 
 * Recharge request latch
 * rchb is held by a weak keeper and driven by the set, opening and reset paths, and rch is its strong
@@ -114,10 +125,10 @@ xdn rch rchb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xdp rch rchb vdds vdds sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ rising rch is the recharge edge
 
 * End of recharge
-* Recharge ends about 0.5 ns after DET falls, or after about 8 ns if DET never falls.
-xnda dla detb vss vss sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u       $ starved pull-down sets the delay
+* The request ends as soon as DET falls, or after about 8 ns if it never does. The 3.3 V side has
+* released the recharge switch by then, on the discriminator's own signal.
+xnda dla detb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpda dla detb vdds vdds sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcda dla vss cap_cmim w=2u l=2u
 xrt rchd rch vdds vss sg13g2_inv_1
 xpra rla rchd vdds vdds sg13_lv_pmos w=0.3u l=6u as=0.1p ad=0.1p ps=1.28u pd=1.28u      $ starved pull-up sets the cap
 xnra rla rchd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

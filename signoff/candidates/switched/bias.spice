@@ -17,15 +17,16 @@ xn3 vpc vbn vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.
 xp3 vpc vpc vdds vdds sg13_lv_pmos w=0.6u l=6u as=0.2p ad=0.2p ps=1.88u pd=1.88u  $ low density, leaves 0.25 to 0.35 V across the mirror devices
 
 * Ramp current
-xp4 pir vbm vdds vdds sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ long L for matching with xp6
+xp4 pir vbm vdds vdds sg13_lv_pmos w=9u l=9u as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ 81 um2 each, a ratio sigma near 0.25%
 xp5 ir vpc pir vdds sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ wide, low saturation voltage
 
 * Threshold current
-xp6 pth vbm vdds vdds sg13_lv_pmos w=6u l=6u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xp6 pth vbm vdds vdds sg13_lv_pmos w=9u l=9u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xp7 ith vpc pth vdds sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * Comparator tail line
-xn12 icmp vbn vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ sinks a copy of vbn, about 2 uA, from the timer's tail line
+* The timer's comparator mirrors its tails from its own diode, which this device sinks from.
+xn12 icmp vbn vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ half of xn1, about 1.1 uA
 
 * Crossing to the 3.3 V domain
 xn4 nx vbn vss vss sg13_lv_nmos w=1.6u l=2u as=0.54p ad=0.54p ps=3.88u pd=3.88u  $ 0.5 uA
