@@ -8,7 +8,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all records test tool-tests sequencer-bench flow plots signoff crossed clean
+.PHONY: all records test tool-tests sequencer-bench flow plots signoff crossed candidates clean
 
 all: build/wake_sequencer.spice build/gds/spad_core.gds build/model/Vrate_bench build/model/Vreplay_bench flow \
 	records
@@ -75,6 +75,15 @@ signoff:
 crossed: all
 	-signoff run signoff/crossed/crossed_channel.toml
 	-signoff run signoff/crossed/crossed_core.toml
+
+# Comparator candidates, outside CI
+# Each candidate runs alone on the channel's reference and bias; the results go in the failure notes.
+candidates:
+	for candidate in today static switched; do \
+		signoff sim signoff/candidates/comparator.toml comparator -D timer=signoff/candidates/$$candidate \
+			-D bias=signoff/candidates/$$candidate --out build/signoff/candidates/$$candidate || exit 1; \
+	done
+	signoff sim signoff/candidates/comparator.toml comparator --out build/signoff/candidates/built
 
 clean:
 	rm -rf build

@@ -6,16 +6,16 @@ Second arrivals just after the dead-time end, started awake
 * Second arrival a set delay after the anode is back
 * The window opens once the first arrival has lifted the anode, so the first crossing of 10% of
 * excess bias inside it is the dead-time end. The delay lines take rel 0.99 for the reason given in
-* the rearm deck, and done allows one arrival a window.
+* the rearm deck, they carry the signal on its 1 V offset, and done allows one arrival a window.
 .subckt after_back anode window arrival params: delay=1n
-bback back 0 v = 0.5 * (1 + tanh(max(-20, min(20, (0.1 * {vex} - v(anode)) / 0.01)))) * v(window) * (1 - v(done))
+bback back 0 v = 1 + 0.5 * (1 + tanh(max(-20, min(20, (0.1 * {vex} - v(anode)) / 0.01)))) * v(window) * (1 - v(done))
 tback back 0 backed 0 z0=50 td={delay} rel=0.99
 rback backed 0 50
 bbacked backcopy 0 v = v(backed)
 tcopy backcopy 0 copied 0 z0=50 td=0.1n rel=0.99
 rcopy copied 0 50
 barrival arrival 0 v = max(0, v(backed) - v(copied))
-bdone 0 done i = 1m * (min(1, max(2 * v(copied), v(done) * v(window))) - v(done))
+bdone 0 done i = 1m * (min(1, max(2 * (v(copied) - 1), v(done) * v(window))) - v(done))
 cdone done 0 10f
 rdone done 0 1g
 .ends after_back

@@ -65,12 +65,11 @@ rgate gate_src gate 1k
 xcore anode gate ready pulse vdds vddh 0 pdh vq vcasc ir ith icmp spad_core
 xload pulse_load pulse vdd 0 sg13g2_inv_1
 
-* SPAD on the bench cathode, three isolated arrivals
+* SPAD on the bench cathode, two isolated arrivals
 .include spad_model.spice
 vcathode cathode 0 {15 + vex}
 xspad cathode anode arrival tag release fire afterpulse spad_model vbd=15 vex={vex}
-varrival arrival 0 pwl(0 0 29.95n 0 30n 1 30.1n 1 30.15n 0 89.95n 0 90n 1 90.1n 1 90.15n 0
-+ 149.95n 0 150n 1 150.1n 1 150.15n 0)
+varrival arrival 0 pwl(0 0 29.95n 0 30n 1 30.1n 1 30.15n 0 89.95n 0 90n 1 90.1n 1 90.15n 0)
 vrelease release 0 0
 
 .save v(vdd) v(vddh) v(cathode) v(anode) v(fire) v(xspad.excess) v(xcore.detb) v(ir) v(ith)
@@ -81,7 +80,7 @@ vrelease release 0 0
 * edges, which it did with a 0.5 ns limit and moved single events by 0.2 ns. A 0.1 ns limit and
 * events 60 ns apart gave 0.4 times the time points of a 50 ps limit and 100 ns, and dead times
 * within 0.008 ns of them (scratch runs at tt).
-tran 10p 185n 0 100p
+tran 10p 125n 0 100p
 let half = v(vdd)[0] / 2
 let halfh = v(vddh)[0] / 2
 let back = (v(cathode)[0] - 15) * 0.1
@@ -106,11 +105,9 @@ let at_cross = 2 * at_near - at_low
 let at_ramp = at_det + 1n
 meas tran ir_ramp find i(vmir) at=$&at_ramp
 
-* Time the later events
+* Time the second event
 meas tran at_onset2 when v(fire)=0.5 rise=1 td=85n
 meas tran at_back2 when v(anode)=$&back fall=1 td=95n
-meas tran at_onset3 when v(fire)=0.5 rise=1 td=145n
-meas tran at_back3 when v(anode)=$&back fall=1 td=155n
 
 * Split the first event into its terms
 * DET releases the ramp and the latched trip drives the RCH shifter, so no gate stands in either path
@@ -136,8 +133,6 @@ print dead_time_ns
 let first_dead_time_ns = dead_time_ns
 print first_dead_time_ns
 let dead_time_ns = (at_back2 - at_onset2) * 1e9
-print dead_time_ns
-let dead_time_ns = (at_back3 - at_onset3) * 1e9
 print dead_time_ns
 .endc
 .end

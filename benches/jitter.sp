@@ -37,10 +37,12 @@ lawake_copy_t1 awake_low xreference_ramp.t1 1e6
 
 * Second stage on
 * The comparator's second stage runs only during Hold, so its hold signal is held high through
-* 1 kohm against the kit gate that drives it, which is outside the noise path. A coil, as above,
-* carried the gate's current into the transient and stopped it at its first step.
+* 100 ohm against the kit gate that drives it, which is outside the noise path. A coil, as above,
+* carried the gate's current into the transient and stopped it at its first step. Through 1 kohm the
+* gate pulled hold to 0.9 V, and once the sweep tripped the comparator the recharge request pulled it
+* to mid-rail, where the sweep stopped at ff_hot.
 vawake_hold awake_hold 0 {vdd}
-rawake_hold awake_hold xchan.xcore.xtimer_hold 1k
+rawake_hold awake_hold xchan.xcore.xtimer_hold 100
 
 * Comparator branch hold
 * The regenerative load has a hysteresis window, and an operating point inside it lands on the

@@ -53,10 +53,11 @@ bpass pass 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(xspad.excess) - 0.6 * {vex}
 bgo 0 go i = 1m * (v(window) * max(v(pass), 0.5 * (1 + tanh(max(-20, min(20, (v(go) - 0.3) / 0.05))))) - v(go))
 cgo go 0 10f
 rgo go 0 1g
-bgocopy gocopy 0 v = v(go)
+* 1 V offset on the line, for the reason given in the rearm deck
+bgocopy gocopy 0 v = 1 + v(go)
 tgo gocopy 0 gone 0 z0=50 td=0.1n rel=0.99
 rgone gone 0 50
-bsecond second 0 v = max(0, v(go) - v(gone))
+bsecond second 0 v = max(0, v(go) + 1 - v(gone))
 barrival arrival 0 v = v(first) + v(second)
 vrelease release 0 0
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit work, by readers who had no part in writing it and who were
 given only the requirements and the plan. They worked concrete cases through it by calculation and
 reported only faults they could show. A second reading of the plan added the two rows on the gate,
-and readings of the plan after the first cut and of the first cut itself added the rows after them. The table
+and readings of the plan after the first cut and of the first cut itself added the rows after them. The
+reading of the first version and of the plan for its second version added the last nine. The table
 keeps each failing case, its severity, the fix built into the first-cut schematic, and the run that
 covers it.
 
@@ -154,3 +155,60 @@ covers it.
        the latch's reset stack and the recharge NAND's stack are wider, so the recharge ends 3 to
        6 ns after the anode is back.
      - counting_typical, counting, rearm and gate_arrival at every corner.
+   * - Thirty samples with another seed put 10 of 30 dead times above 30 ns at ss_cold and 13 of
+       30 below 20 ns at ff_hot: the comparator's offset of about 20 mV, mostly its small load
+       devices, over a ramp of 13 to 32 mV/ns. Mismatch was held only at tt.
+     - Blocking
+     - A resistor-loaded first stage that always runs, with a regenerative second stage behind it
+       that runs only during Hold and whose offset the first stage divides, and IR and ITH mirrors of
+       81 um2 each.
+     - dead_time_mismatch_corners (channel) and core_dead_time_mismatch_corners (core), 30 samples
+       at ss_cold and ff_hot; core_dead_time_sigma_corners at every corner.
+   * - An arrival just after the dead-time end fired into the recharge switch, which stayed on 3.3
+       to 6.5 ns while the comparator went idle, so its dead time reached 35.3 ns at ss_cold.
+     - Blocking
+     - The recharge gate is released in the 3.3 V domain as soon as the discriminator sees the anode
+       down, whatever the 1.2 V side is doing, and a latch keeps it released until the request ends;
+       the request itself ends as DET falls.
+     - recharge_tail (deadtime, every corner and point, at most 0.5 ns) and dead_time_after_rearm
+       (after_rearm, second arrivals 0.5, 1 and 3 ns after the end, every corner).
+   * - An arrival 2.4 ns after a gate opening was held by the opening recharge and gave its pulse 3.8
+       to 5.5 ns later, after a short gate window had closed, so the count was lost.
+     - Failure in use
+     - The release of the finding above.
+     - gate_short: windows of 3 to 8 ns, each with an arrival 2.2 to 2.95 ns after its opening, at
+       every corner.
+   * - The model was compared with the transistors on one isolated event, and the count judge
+       accepts a pulse up to 10 ns late, so a held arrival passed both.
+     - Risk
+     - The model bench replays a 60-arrival record at a 35 MHz mean on the transistors and in the
+       model, and the model holds a firing that comes while the recharge gate is on.
+     - model_arrival_agreement, at most 2 disagreements at every corner, each listed with its time.
+   * - The dead-time budget did not close once mismatch, extraction and a held arrival's wait were
+       counted, and a faster comparator lengthens t_h, which widens its span by 0.339 ns a ns.
+     - Blocking
+     - The acceptance rule with those terms, evaluated at the resulting t_h; the recharge ends at
+       most 0.5 ns after the anode is back.
+     - The rule's terms in the design notes; recharge_tail and the rows above.
+   * - Thirty fixed-seed samples reach past 2.2 sigma at one end one time in three, and the first
+       targets summed to 0.354 ns against a 0.35 ns row.
+     - Blocking
+     - Sized for 3 sigma: offset target 3.6 mV, mirrors of two to seven times the area.
+     - The comparator-alone bench (make candidates) and the mismatch rows; the offset target is
+       not met on the extracted core (failure notes).
+   * - An offset stored while the channel is armed has no time to settle before an arrival 0.5 ns
+       after re-arm.
+     - Blocking if chosen
+     - No storage while armed; the built comparator is static.
+     - The comparator-alone bench times a second detection 0.5 ns after the request falls.
+   * - 120 more short runs and a routed sequencer in every deck would take CI past the 120 minutes of
+       a 2-core machine.
+     - Blocking
+     - The analog decks keep the tie cell in the sequencer's place, and the new decks are costed
+       before they land.
+     - CPU-minutes of CI from its log, in the design notes.
+   * - The comparator's tail keeps only 0.17 to 0.24 V at ss_cold, so a steeper ramp from a larger
+       RTH puts it in triode.
+     - Risk
+     - RTH stays at about its first value, and the tail's margin is measured.
+     - The comparator-alone bench: 0.087 V above saturation at the crossing at ss_cold.

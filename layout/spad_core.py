@@ -931,8 +931,8 @@ def holdoff_timer(core, netlist, name, nets, x, y, spare=None):
     # The second stage's pair, loads and output stage share one row, so that o1, o2 and c1 stay inside
     # its two channels, and the first stage faces the ramp and threshold tracks above it.
     cells = CellRow(block.gates("xen xenb xa1 xa2 xab xrt xri xreb xpn xpb xhb"), net("vdds"), net("vss"))
-    logic = Row([Group(block.row("xsn xon1 xon2 xkn xdn xnoa xnob xnda xnra"), net("vss")),
-                 Group(block.row("xrp1 xrp2 xrp3 xrp4 xkp xdp xpoa xpob xpda xpra"), net("vdds"), well=True)],
+    logic = Row([Group(block.row("xsn xon1 xon2 xon3 xkn xdn xnoa xnob xnda xnra"), net("vss")),
+                 Group(block.row("xrp2 xrp3 xrp4 xkp xdp xpoa xpob xpda xpra"), net("vdds"), well=True)],
                 spacing=2.0)
     second = Row([Group(block.row("xcp6 xqc xcp5 xcp4"), net("vdds"), well=True),
                   Group(block.row("xcn7 xcn6 xcn5 xqa xcn4 xcn2 xcn1 xcn3"), net("vss")),

@@ -17,17 +17,17 @@ xpg1 gon gateb vddh vddh sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd
 xpg anode gon vddh vddh sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ lifts 0.68 pF to vddh in a few ns
 
 * Opening one-shot
-* Four slow inverters delay gateb, which sets a pulse of about 1.5 ns after the opening edge.
-xnd1 d1 gateb vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpd1 d1 gateb vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xnd2 d2 d1 vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpd2 d2 d1 vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xnd3 d3 d2 vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpd3 d3 d2 vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xnd4 gdly d3 vss vss sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpd4 gdly d3 vddh vddh sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xcd1 d1 vss cap_cmim w=1.58u l=1.58u   $ about 4 fF
-xcd2 d3 vss cap_cmim w=1.58u l=1.58u
+* Four inverters delay gateb, which sets a pulse of 0.2 to 0.4 ns at the recharge gate after the
+* opening edge: enough for the recharge switch to bring the anode down (about 0.15 ns), and over
+* before an arrival 2 ns after the opening.
+xnd1 d1 gateb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpd1 d1 gateb vddh vddh sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnd2 d2 d1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpd2 d2 d1 vddh vddh sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnd3 d3 d2 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpd3 d3 d2 vddh vddh sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnd4 gdly d3 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpd4 gdly d3 vddh vddh sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Pulse, active low: gon high and the delayed gateb still high
 xnp1 pulseb gon np vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u

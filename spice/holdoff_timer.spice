@@ -108,14 +108,17 @@ xqc c1 hold vdds vdds sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.
 
 * Recharge request latch
 * rchb is held by a weak keeper and driven by the set, opening and reset paths, and rch is its strong
-* inverse. The reset waits for cmp to fall again, so it never fights the set device.
+* inverse. The reset waits for cmp to fall again, so it never fights the set device. Before the
+* channel is armed, the opening request follows DET, so each firing in that time gets a recharge of
+* its own; the 3.3 V side releases each one as the anode comes back, and a request held until ARM
+* left a firing after the release with no recharge at all.
 xcn7 cmp c1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xcp6 cmp c1 vdds vdds sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsn rchb cmp vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ set by the comparator
-xon1 rchb en on vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ opening request, enabled and not yet armed
-xon2 on armb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrp1 rp1 armb vdds vdds sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ reset, armed, comparator idle and recharge done
-xrp2 rp2 cmp rp1 vdds sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ wide stack, 1 ns at ss_cold
+xon1 rchb en on vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ opening request, enabled, not yet armed and DET high
+xon2 on armb on2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xon3 on2 dla vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrp2 rp2 cmp vdds vdds sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ reset, comparator idle and DET low
 xrp3 rchb recendb rp2 vdds sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrp4 rchb en vdds vdds sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ reset while disabled
 xkn rchb rch vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ weak keeper

@@ -94,7 +94,8 @@ make test     # run the tool tests, then `signoff run` on every configuration in
 
 To work on one bench at one corner, run `signoff sim signoff/channel.toml BENCH --corner tt --samples 0`.
 `make crossed` runs the reference and the extracted core at the crossings of the supply,
-temperature and passive ranges, outside CI (see the design notes).
+temperature and passive ranges, and `make candidates` runs the hold-off comparator's candidates on
+their own bench, both outside CI (see the design notes and failure notes).
 
 A dead-time deck runs for about 15 s, a model run for under a minute, a wake-up deck for about 4
 minutes and a counting deck for about 10 minutes, and a whole `bash .ci/run` took 17 minutes and 97
@@ -114,5 +115,5 @@ notes give the run time of each bench.
 | layout/ | the KLayout script that draws spad_core into build/gds, and its snapshot script |
 | tools/ | stimulus generator, count judge, netlist converter, the logic bench script and the datasheet plots |
 | tests/ | tool tests, in tests/cases/ the generated records and hand-written judge cases, and in tests/faults/ the planted faults |
-| signoff/ | channel.toml and core.toml, their locked limits, the pending list, and in crossed/ the crossed corners |
+| signoff/ | channel.toml and core.toml, their locked limits, the pending list, in crossed/ the crossed corners, and in candidates/ the comparator candidates |
 | doc/ | datasheet, design review, design notes, failure notes and the datasheet's plots |

@@ -71,33 +71,50 @@ deck no longer holds the sequencer's devices, and a run's draws follow its netli
 
 ## The core
 
-The core keeps logic out of both timing paths. DET drives the ramp's smallest reset switch directly,
-and the ramp also stays reset while the recharge request is high or the channel is disarmed, so Hold
-is not a latch: it is DET high, armed and no recharge pending, and PULSE is that state. The
-comparator is a PMOS pair with PMOS cascodes into a cross-coupled NMOS load on a tail of about 7.7 uA
-at tt that is never switched. The threshold device is 2.75 times the ramp device, which puts the fold
-of the load at the crossing, and the output stage sets the recharge latch whose strong output drives
-the RCH shifter. The latch is reset a fixed delay after DET falls (or after the 8 ns cap) once the
-comparator is idle again, and the opening request sets it while the channel is enabled and not yet
-armed, so the control sequence of the plan is kept. The recharge gate is driven by a single NAND in
-the 3.3 V domain. The Schmitt trigger's feedback lifts its source node from VDDS, so its rising
-threshold stays near 1.1 V at every VDDH.
+The core keeps logic out of both timing paths. DET drives the ramp's DET switch directly, and the
+ramp also stays reset while the recharge request is high or the channel is disarmed, so Hold is not
+a latch: it is DET high, armed and no recharge pending, and PULSE is that state.
 
-DET is released by an hv NMOS follower from VDDS whose gate is the Schmitt's vddh node, so the release
-is as strong at 1.08 V as at 1.32 V, and while the recharge is on a second pull-up lifts that node as
-soon as the anode is down. The recharge ends once DET has been low for about 0.8 ns (dla) and the
-comparator is idle again. The SPAD is ready at 90% of excess bias, but the recharge switch stays on
-until then: an arrival in that time fires into the switch, which holds the anode near 0.2 V until the
-recharge ends, so its pulse comes late and its own dead time starts late. On the core bench (scratch
-deck, extracted core) the recharge gate falls 4.1 ns after the anode is back at tt, 6.3 ns at ss_cold
-and 3.3 ns at ff_hot, of which about 3 ns at ss_cold is the comparator's return to idle. An arrival
-2.4 ns after the gate opens gives its pulse 3.8, 5.5 and 3.7 ns after its firing. The count judge
-gives a pulse to a firing at most 10 ns before it, so these delays are what the counting rows hold.
+### Comparator
 
-The anode undershoots by 32 mV at tt at the end of each recharge (21 mV with the recharge NAND's
-stack at 0.5 um, 53 mV in the first cut; core bench, scratch decks), because the recharge gate falls
-through a narrow NMOS stack and most of the channel charge drains to vss. It is still 17 mV some
-25 ns later, and the later events' dead times differ from the first by under 0.1 ns.
+The comparator has two stages. The first always runs, on 6 uA at tt: a PMOS pair of 4 by 0.5 um in
+one well on its tail, PMOS cascodes with their gates at VSS in wells on their own sources, and 53
+kohm rppd loads, so its gain is about 5 and its lag follows R. A first stage whose tail switched on
+at DET kicked the ramp by some 0.2 V through the input device's gate, which is why it never switches.
+Its loads are chosen so that the whole tail current across one of them, with the ramp at rest, still
+leaves the cascode and the pair in saturation; with larger loads the pair sat in triode at rest, and
+its recovery after each reset lifted the next ramp, which made an arrival right after a dead time up
+to 0.9 ns shorter at ff_hot (failure notes). The ramp device stays small, because its gate
+capacitance adds to CH and its share changes with the pair's offset near the crossing.
+
+The second stage is the first version's regenerative comparator on the first stage's outputs, with
+load devices of 0.6 and 0.9 by 0.26 um, and its tail of 16 uA runs only during Hold. Its input pair is
+2.7 times wider on the side that the first stage's threshold output drives, which puts the fold near
+the first stage's crossing. While it is off its output is held idle. Both tails mirror one PMOS
+diode in the timer, from which the bias block sinks about 1 uA, decoupled by 600 fF. The output
+stage sets the recharge latch whose strong output drives the RCH shifter, and the second stage falls
+idle within 0.25 to 0.6 ns of the trip, as Hold ends.
+
+### Recharge
+
+The latch is reset as soon as DET falls, once the comparator is idle, so the request ends with the
+anode. The recharge switch itself is released in the 3.3 V domain: the discriminator gives a copy of
+its restored output (up, high while the anode is up), and a three-input gate drives the recharge
+NAND only while the request is up, the release latch is not set and the anode is still up. The
+release latch is set when the anode is seen down during a request, and only the request's end sets
+it back, so an avalanche that the switch held cannot turn the recharge on again; the latch on the
+1.2 V side then takes DET's level as before. The opening pulse drives the NAND's other input, so the
+gate opening is unchanged. The recharge switch is 16 um, which brings the anode back within about
+0.15 to 0.25 ns.
+
+Released that early, the junction is still some 8% short of its excess bias. While the discriminator
+sees the anode down, a copy of the quench device 60 times wider (about 20 uA, a fifth of the SPAD's
+latching current) finishes the charge in a few nanoseconds, and it turns off as soon as an avalanche
+lifts the anode, so it neither holds an avalanche nor re-arms the SPAD during a hold-off.
+
+The Schmitt trigger's feedback lifts its source node from VDDS, so its rising threshold stays near
+1.1 V at every VDDH. DET is released by an hv NMOS follower from VDDS whose gate is the Schmitt's vddh
+node, and while the recharge is on a second pull-up lifts that node as soon as the anode is down.
 
 ## Core dead-time bench
 
@@ -154,20 +171,22 @@ left edge, except ir and ith, which are labelled beside the comparator where the
 
 | Part | Drawing |
 |---|---|
-| Input pair | BAB in one n-well on ICMP: xcp1 whole in the middle (four 1 um fingers), xcp2 in two halves of five 1.1 um fingers, a shorted dummy at each end |
-| Cascodes and loads | xcc1 and xcc2 side by side beside the pair, the loads in mirror order (xcn3 xcn1 xcn2 xcn4) in the row below them, followed by the output stage |
-| CH | the six 2.55 um units in a 3 by 2 block under one TopMetal1 plate, ringed by 13 shorted dummies whose plates are joined in a TopMetal1 frame |
-| RTH | the 18 strips in chain order, each between two shorted dummy strips (19 dummies), in the free corner right of the front end |
-| ir and ith | both enter on Metal3 in the comparator's gate channel, ith with one empty track on each side and ir with two |
+| First-stage pair | ABBA in one n-well on the tail: xpa1 and xpa2 each in two halves, the ramp's halves outside, a shorted dummy at each end |
+| Cascodes | xca1 and xca2 each in an n-well on its own source, beside the tail devices |
+| First-stage loads | two chains of six strips right of the rows, in chain order, each strip between shorted dummies, both ends of a chain at its foot |
+| Second stage | its pair in an n-well on its tail, its loads in mirror order (xcn4 xcn2 xcn1 xcn3) and the output stage in the same row |
+| CH | the six 2.52 um units in a 3 by 2 block under one TopMetal1 plate, ringed by shorted dummies whose plates are joined in a TopMetal1 frame |
+| RTH | the 18 strips in chain order, each between two shorted dummy strips, in the free corner right of the front end |
+| ir and ith | both enter on Metal3 in the first stage's gate channel |
 
 The units of CH are 0.6 um apart and the dummies 2.0 um from them. The plate leaves through the gap
 of the left-out middle dummy of the lower row, to a Metal5 island just under the units, and a Metal4
 riser drops from there to the ir track right above the pair. The strips of RTH are 1.6 um apart,
 closer than the spacing rules of pSD, EXTBlock and SalBlock allow, so those layers are filled across
 the whole array. The ramp's reset switches (xzd, xzr, xza) are turned so that their drains face the
-ir track, and their sources go to their ring in Metal1. The comparator's loads and output stage
-have a row of their own between the logic row and the input row, and the logic devices of both types
-share the logic row. That keeps the gate channel of the comparator down to ir, ith, ICMP and VSS.
+ir track. The rows from the top are the kit gates, the logic devices of both types, the second stage
+and the first stage. The second stage's pair, loads and output stage share one row, so q1, q2, o1, o2
+and c1 stay inside its two channels, and the first stage faces the ir and ith tracks above it.
 
 ### Extracted figures
 

@@ -352,3 +352,124 @@ ss_cold and ff_hot (`signoff sim` in a patched copy).
 **Test cases that never reached CI.** The first deck-log cases of the model's tests were named
 *.log, which the repository ignores, so the clone of commit 9aa83d7 lacked them and its CI run
 stopped in the tool tests after 115 s. They are text files now (commit 7a112cb).
+
+## Second version of the hold-off timer
+
+**Comparator candidates.** The comparator-alone bench (benches/comparator.sp, `make candidates`)
+runs each candidate of signoff/candidates/ with the channel's reference and bias, a ramp on CH
+against VTH on RTH and the real recharge latch, and a second detection 0.5 ns after the request
+falls. Figures from `signoff sim` of that configuration on the final tree, schematics without
+wiring, 30 samples at ss_cold and ff_hot:
+
+| Candidate | t_cmp, tt / ss_cold / ff_hot | Sigma of t_cmp, ss_cold / ff_hot | Sigma of t_h, ss_cold / ff_hot | Outcome |
+|---|---|---|---|---|
+| First version: PMOS pair on a regenerative load of 0.3 and 0.45 by 0.13 um, tail always on | 0.35 / 0.59 / 0.10 ns | 1.33 / 0.53 ns | 0.22 / 0.13 ns | offset about 20 mV |
+| Same, load devices at four times the area, pair 8 and 16 um, tail 1.5 times | 2.25 / 3.39 / 1.38 ns | 0.84 / 0.30 ns | 0.32 / 0.16 ns | slower, offset still about 13 mV |
+| First stage's tail switched on at Hold | trips at once | | | the tail's step of about 0.3 V lifts the ramp through the input device's gate |
+| Resistor-loaded first stage always on, regenerative second stage on only during Hold (built) | 1.06 / 1.40 / 0.84 ns | 0.36 / 0.13 ns | 0.10 / 0.11 ns | drawn |
+
+The tail device keeps 0.087 V above its saturation voltage at the crossing at ss_cold in the built
+comparator (VDS 0.243 V, VDSsat 0.156 V from the device's operating point), against 0.103 V for
+the first version's tail. Two schemes that store the offset were weighed and not built. Storage
+while disarmed droops for as long as the gate stays open, by up to about 10 mV a microsecond from an
+lv switch's leakage at 70 C, and two comparators that take turns need two storage capacitors in
+series with the ramp or the threshold, whose switching kicks the 1 pF threshold at every hold-off.
+
+**Attempt 1 on the core's sigma at every corner: first stage in triode at rest.** The built
+comparator with 57 kohm loads and cascodes on VDDS wells gave a channel sigma of 0.39 ns at ss_cold
+(CI-like runs of the working tree, 30 samples), but a second arrival 0.5 ns after the dead-time end
+came 0.7 to 0.9 ns short at ff_hot. Cause: with the ramp at rest the whole tail current crosses one
+load, which lifts the cascode's source and leaves the input pair with 45 mV across it. The pair's
+channel then ties the ramp's gate to its drain, and after each reset the first stage takes some 4 ns
+to settle, lifting the next ramp through the input device as it does. A stiffer tail line (600 fF)
+and a preset of the tail to a replica during the recharge changed nothing, because the coupling is
+the triode channel, not the tail current.
+
+**Attempt 2: loads that keep the first stage out of triode.** 40 kohm loads, cascodes in wells on
+their own sources and 4 um wide, keep the pair saturated at rest at every corner. The second arrival
+now comes within 0.1 ns of the first at ff_hot and 0.2 ns at ss_cold (comparator bench), t_cmp spans
+1.04 to 0.56 ns instead of 1.40 to 0.84, but the first stage's gain falls to about 4, and the sigma
+of t_cmp at ss_cold rises to 0.40 ns. A separate line for the switched second stage, through an
+NMOS mirror, raised it to 0.42 ns by adding four small mirror devices to the second stage's current.
+
+**Attempt 3: 53 kohm loads at 6 uA.** The final first stage runs at 6 uA with 53 kohm, the same
+voltage at rest. On the extracted core the channel's sigma is 0.41 ns at ss_cold and 0.16 ns at
+ff_hot. The core's sigma row (0.35 ns at every corner) is not met at ss_cold and stays open. The
+layout's inner nodes carry 8 to 14 fF each, against the 2 to 3 fF that the schematic estimate took,
+and they slow the second stage at ss_cold, where t_cmp is 3.3 ns on the extracted core against 1.4 ns
+on the schematic.
+
+**Idle ramp 5 mV up.** The DET switch of 0.15 um held the idle ramp at IR times its on-resistance,
+5 to 8 mV, but the ramp right after a recharge starts from 0 V, so second arrivals ran 0.25 ns long
+at ss_cold. The switch is 0.45 um now, 2 mV.
+
+**Recharge release against the active current.** Releasing the recharge gate within 0.5 ns of the
+anode's return needs the discriminator's output, a live-request gate and a driver that switch at
+every count. With the release logic sized for 0.43 ns at ss_cold, the extracted channel drew 53.1 uA
+at 10 MHz against 40.5 uA before (VDDH 20.4 uA), while the schematic drew 40.8 uA: the wiring of the
+release's nets across two long rows of the front end was most of it. Smaller devices brought the
+tail to 0.76 ns and saved only 2.6 uA. Fix: the front end is drawn in four rows, so the recharge
+driver and its release logic keep short nets, the recharge NMOS is 16 um (0.15 ns to 90% of excess
+bias), and the first stage runs at 6 uA. The active current is 49.5 uA (scratch run), inside 50 uA
+with little to spare.
+
+**Timed release that came late.** A release timed from the request, through a delay chain, was
+meant to cap the tail whatever the discriminator did. The request's slow falling edge at the level
+shifter's output (0.8 ns, heavily loaded) and the chain's own edges put it 0.6 to 1.0 ns after the
+recharge gate rose, later than the discriminator. It was taken out.
+
+**Anode left 8% low after the release.** Ending the recharge 0.4 ns after the anode's return leaves
+the junction some 8% short, and the 1 uA quench device took about 100 ns to finish it, so the rearm
+bench's 95% window never saw the junction pass 95%. Fix: while the discriminator sees the anode down,
+a copy of the quench device 60 times wider (about 20 uA, a fifth of the SPAD's latching current)
+finishes the charge in a few nanoseconds, and turns off as soon as an avalanche lifts the anode.
+
+**Shared tail line kicked the first stage.** With both stages on one line, a second stage switching
+on at Hold kicked the line by about 5 mV. The line's decoupling is 600 fF; separating the lines cost
+matching (attempt 2).
+
+**Tap rings with touching contacts.** Some heights of an n-well ring put the side strips' end
+contacts 0.14 um from the corner strips' contacts (Cnt.b), because the kit's tap PCell centres its
+contact array. Fix: the ring shortens each side strip until its end contacts clear the corner rows
+and draws the full side in Activ underneath.
+
+**Load resistors shorted to the tail line.** The first drawing of the load serpentines placed their
+ring corner, with its via stack, inside a channel, where a track of another net ran over it (LVS).
+Fix: both ends of each chain sit at its foot, level with the second stage's devices, where no track
+runs.
+
+**Benches of the recharge.** The after_rearm deck's rusage line gives wall time, not CPU time, so
+two runs sharing one core each logged 41 s against 19.6 s of user time; its CPU time was taken from
+reruns. In the gate_short record's 3 and 4 ns windows the arrival lies within 2 ns of the closing,
+so the specification's guard leaves it unjudged. The model bench's held arrival first stuck
+half-fired at the SPAD model's arming level; it is now made like the rearm bench's, from a latch
+set by the junction's first pass above 60% less its 0.1 ns delayed copy.
+
+**A firing before ARM left without a recharge.** The opening request was held from the opening until
+ARM. When the SPAD fired in that time, the 3.3 V side released the recharge as the anode came back,
+and a second firing before ARM found the request still set and the release latched, so nothing
+recharged it. Fix: before ARM the opening request follows DET, so each firing gets a request of its
+own, and the reset no longer waits for ARM.
+
+**Opening pulse over the first arrivals.** The opening one-shot held the recharge gate on for 1.6 to
+2.1 ns, to 1.9 to 2.4 ns after the opening edge (the front end alone with 0.68 pF on the anode, ff_hot
+to ss_cold, scratch runs), so the gate_short deck's arrivals 2 ns after the opening fired against the
+recharge switch and outlived the release. Fix: four plain 0.5/0.45 um inverters without their 4 fF
+capacitors give a pulse of 0.2 to 0.4 ns that ends 0.5 to 0.7 ns after the edge; the recharge
+switch brings the anode down in about 0.15 ns. gate_short gave 0 errors at every corner after it.
+
+**Jitter deck stopped at ff_hot.** The CI run of the last submission stopped the jitter deck at
+ff_hot after 30 minutes. The deck holds the timer's hold line awake through a resistor; through 1
+kohm the comparator's gate pulled hold to 0.9 V, and once the DC sweep tripped the comparator the
+recharge request pulled it to mid-rail, where the sweep stopped. Fix: 100 ohm, which holds hold
+within a few mV; the ff_hot run took 26 s (scratch run).
+
+**Re-arm deck stalled at ff_hot.** With the new recharge the rearm deck at ff_hot ran for more than 7
+minutes of CPU time against about a minute at the other corners. Steps of 1e-18 s came in clusters
+0.1 ns apart from 628.04 ns on, after the 95% window's second arrival: the bench's 0.1 ns delay line
+set a breakpoint at each delayed corner, and each cut the step inside the avalanche. Attempt 1:
+every delay line on a 1 V offset, since the copy resting near zero had decayed to denormal values
+(1e-236); the run still stalled. Fix: the second and third arrivals come from capacitor timers (a
+latch, then an RC or a ramp to the edge), whose capacitors let the step control find each edge
+with no breakpoint. The deck then ran at tt and ff_hot in 1.5 minutes on two cores and at ss_cold
+in about a minute, with 0 errors (scratch runs).
