@@ -175,7 +175,8 @@ covers it.
    * - An arrival 2.4 ns after a gate opening was held by the opening recharge and gave its pulse 3.8
        to 5.5 ns later, after a short gate window had closed, so the count was lost.
      - Failure in use
-     - The release of the finding above.
+     - The release of the finding above, and an opening pulse of 0.2 to 0.4 ns in place of 1.6 to
+       2.1 ns.
      - gate_short: windows of 3 to 8 ns, each with an arrival 2.2 to 2.95 ns after its opening, at
        every corner.
    * - The model was compared with the transistors on one isolated event, and the count judge
@@ -206,7 +207,8 @@ covers it.
      - Blocking
      - The analog decks keep the tie cell in the sequencer's place, and the new decks are costed
        before they land.
-     - CPU-minutes of CI from its log, in the design notes.
+     - CPU-minutes of CI from its log, in the design notes: 245 CPU-minutes and 41 minutes on 8
+       cores in the sign-off run of commit a266735, past the aim and still open.
    * - The comparator's tail keeps only 0.17 to 0.24 V at ss_cold, so a steeper ramp from a larger
        RTH puts it in triode.
      - Risk

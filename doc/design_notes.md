@@ -7,8 +7,8 @@ The dead time runs from the avalanche onset to the anode back at 90% of excess b
 t_dead = t_det + t_h + t_cmp + t_logic + t_shift + t_rch
 
 DET (active low, detb) releases the ramp directly, so t_h runs from DET to the ramp's crossing of
-VTH. IR charges CH, six cap_cmim units of 2.55 um, from 0 V, and VTH is ITH across eighteen 48 um
-rppd strips (about 0.45 V at tt). IR and ITH are equal cascoded copies of one PMOS line, so
+VTH. IR charges CH, six cap_cmim units of 2.52 um, from 0 V, and VTH is ITH across eighteen 50.5 um
+rppd strips (0.46 V at tt, 0.35 V at ss_cold, 0.59 V at ff_hot). IR and ITH are equal cascoded copies of one PMOS line, so
 t_h = CH x RTH x ITH / IR follows R times C alone. t_cmp runs from the crossing to the comparator's
 output, t_logic from there through the recharge latch to RCH, t_shift through the RCH shifter to the
 recharge gate, and t_rch from the recharge gate to the anode at 90% of excess bias. The crossing is
@@ -21,53 +21,29 @@ its tt value over every point, and g_fast and g_slow the smallest and largest su
 outside t_h, a CH that keeps 0.3 ns of margin at both ends of 20 to 30 ns exists only if
 r_lo (29.7 - g_slow) >= r_hi (20.3 - g_fast).
 
-The CI run of commit 4e7a10b (`bash .ci/run` on a clean clone, extracted core, the rest of the channel
-from its schematic, every deck started awake) gives these terms at every point, in ns. g is everything
-outside t_h. The ss rows at 70 C and the ff rows at 0 C are the own rows dead_time_ss_hot and
+The sign-off run of commit a266735 (`make test` on this machine, extracted core, the rest of the
+channel from its schematic, every deck started awake) gives these terms at every point, in ns. g is
+everything outside t_h, and the recharge tail is the recharge gate's fall less the anode's return to
+90%. The ss rows at 70 C and the ff rows at 0 C are the own rows dead_time_ss_hot and
 dead_time_ff_cold; the tt rows at 0 and 70 C belong to the stretch row of supply and temperature.
 
-| Corner and point | t_det | t_h | t_cmp | t_logic | t_shift | t_rch | g | t_dead | t_dead - t_arm |
-|---|---|---|---|---|---|---|---|---|---|
-| ff_hot, 0 C, VDDH 3.0 | 0.38 | 17.93 | 1.69 | 0.18 | 0.34 | 0.10 | 2.69 | 20.62 | -0.11 |
-| ff_hot, 0 C, VDDH 3.6 | 0.40 | 17.93 | 1.69 | 0.18 | 0.38 | 0.07 | 2.72 | 20.65 | -0.12 |
-| ff_hot, VDDH 3.0, vex 2.0 | 0.57 | 17.81 | 1.26 | 0.19 | 0.39 | 0.13 | 2.55 | 20.36 | -0.08 |
-| ff_hot, VDDH 3.0, vex 2.5 | 0.44 | 17.81 | 1.26 | 0.19 | 0.39 | 0.14 | 2.42 | 20.24 | -0.08 |
-| ff_hot, VDDH 3.6, vex 2.0 | 0.62 | 17.81 | 1.26 | 0.19 | 0.44 | 0.10 | 2.61 | 20.42 | -0.08 |
-| ff_hot, VDDH 3.6, vex 2.5 | 0.45 | 17.81 | 1.26 | 0.19 | 0.44 | 0.11 | 2.45 | 20.26 | -0.08 |
-| ss_cold, 70 C, VDDH 3.0 | 0.70 | 24.88 | 2.53 | 0.41 | 0.56 | 0.18 | 4.39 | 29.27 | -0.06 |
-| ss_cold, 70 C, VDDH 3.6 | 0.77 | 24.88 | 2.53 | 0.41 | 0.62 | 0.14 | 4.46 | 29.34 | -0.06 |
-| ss_cold, VDDH 3.0, vex 2.0 | 0.60 | 25.00 | 3.20 | 0.42 | 0.51 | 0.13 | 4.85 | 29.86 | -0.10 |
-| ss_cold, VDDH 3.0, vex 2.5 | 0.45 | 25.01 | 3.20 | 0.42 | 0.51 | 0.14 | 4.71 | 29.72 | -0.10 |
-| ss_cold, VDDH 3.6, vex 2.0 | 0.66 | 25.01 | 3.20 | 0.42 | 0.55 | 0.09 | 4.92 | 29.92 | -0.10 |
-| ss_cold, VDDH 3.6, vex 2.5 | 0.47 | 25.01 | 3.20 | 0.42 | 0.55 | 0.10 | 4.74 | 29.75 | -0.10 |
-| tt, 0 C, VDD 1.08, VDDH 3.0 | 0.46 | 21.40 | 2.54 | 0.34 | 0.45 | 0.11 | 3.90 | 25.30 | -0.11 |
-| tt, 0 C, VDD 1.08, VDDH 3.6 | 0.49 | 21.40 | 2.54 | 0.34 | 0.50 | 0.08 | 3.94 | 25.34 | -0.11 |
-| tt, 0 C, VDD 1.32, VDDH 3.0 | 0.47 | 21.25 | 2.09 | 0.23 | 0.36 | 0.11 | 3.25 | 24.50 | -0.11 |
-| tt, 0 C, VDD 1.32, VDDH 3.6 | 0.49 | 21.25 | 2.09 | 0.23 | 0.40 | 0.08 | 3.28 | 24.54 | -0.11 |
-| tt, 70 C, VDD 1.08, VDDH 3.0 | 0.53 | 21.27 | 1.97 | 0.33 | 0.50 | 0.16 | 3.50 | 24.77 | -0.07 |
-| tt, 70 C, VDD 1.08, VDDH 3.6 | 0.56 | 21.27 | 1.97 | 0.33 | 0.56 | 0.12 | 3.55 | 24.82 | -0.07 |
-| tt, 70 C, VDD 1.32, VDDH 3.0 | 0.54 | 21.12 | 1.58 | 0.23 | 0.42 | 0.16 | 2.93 | 24.05 | -0.07 |
-| tt, 70 C, VDD 1.32, VDDH 3.6 | 0.57 | 21.12 | 1.58 | 0.23 | 0.46 | 0.12 | 2.96 | 24.09 | -0.08 |
-| tt, VDDH 3.0, vex 2.0 | 0.57 | 21.25 | 2.06 | 0.27 | 0.41 | 0.12 | 3.44 | 24.69 | -0.09 |
-| tt, VDDH 3.0, vex 2.5 | 0.43 | 21.26 | 2.06 | 0.27 | 0.41 | 0.13 | 3.31 | 24.57 | -0.10 |
-| tt, VDDH 3.6, vex 2.0 | 0.62 | 21.25 | 2.06 | 0.27 | 0.46 | 0.09 | 3.50 | 24.76 | -0.10 |
-| tt, VDDH 3.6, vex 2.5 | 0.45 | 21.26 | 2.06 | 0.27 | 0.46 | 0.10 | 3.34 | 24.59 | -0.10 |
 
-Over every point but the stretch row's, r_lo is 0.8379, r_hi 1.1767, g_fast 2.42 ns and g_slow
-4.92 ns, so r_lo (29.7 - g_slow) = 20.77 ns against r_hi (20.3 - g_fast) = 21.04 ns. The rule with
-0.3 ns of margin is missed by 0.27 ns; without margins it gives 21.02 against 20.68 ns. The dead time
-runs from 20.24 ns (ff_hot, VDDH 3.0 V, vex 2.5 V) to 29.92 ns (ss_cold, VDDH 3.6 V, vex 2.0 V), which
-leaves 0.24 and 0.08 ns. The decks that woke first (CI run of commit df3c462) ran their events before
-the bias had settled at ss_cold and gave 29.80 ns there; started awake, t_h at ss_cold is 0.2 ns
-longer. With f = t_det + t_logic + t_shift + t_rch, the plan's figure 0.8165 f_ss - 1.2048 f_ff is
-0.8165 x 1.719 - 1.2048 x 1.158 = 0.008 ns (the largest f at ss_cold against the smallest at ff_hot,
-over the vex and VDDH points), under the plan's 0.25 ns. t_dead - t_arm stays between -0.06 and
--0.12 ns, inside the plan's 0.15 ns, and the ramp's slope over its first nanoseconds is 0.949 to
-1.009 of its mid-ramp slope (ir_start_ratio).
+Over every point but the stretch row's, r_lo is 0.8375, r_hi 1.1878, g_fast 3.79 ns and g_slow 5.79
+ns, so r_lo (29.7 - g_slow) = 20.02 ns against r_hi (20.3 - g_fast) = 19.61 ns: the rule holds with
+its 0.3 ns margins and 0.42 ns to spare. g_slow - g_fast is 2.0 ns, against the 0.8 ns that the
+architecture's budget for the second version asks at this t_h: the extracted comparator's t_cmp
+spans 2.14 to 3.31 ns, and t_det and t_shift together add another 0.9 ns between the corners. The dead
+time runs from 20.14 ns (ff at 0 C, VDDH 3.0 V) to 28.90 ns (ss at 70 C, VDDH 3.6 V), which leaves
+0.14 and 1.10 ns. CH is not centred on that range: 2% more CH would
+centre it, but it would also move the slow end under mismatch (29.96 ns, channel, 30 samples at
+ss_cold) past 30 ns, so CH stays where the nominal low end and the mismatched slow end both hold.
+t_dead - t_arm stays between -0.08 and +0.04 ns, inside the plan's 0.15 ns, and the ramp's slope over
+its first nanoseconds is 0.885 to 0.913 of its mid-ramp slope (ir_start_ratio; 0.949 to 1.009 in the
+first version). That start is part of t_h and moves with it over the corners.
 
-Under mismatch (30 samples at tt, same run) the dead time runs from 23.59 to 26.61 ns with a sigma of
-0.77 ns. These draws differ from those of earlier runs (23.03 to 25.85 ns, sigma 0.63 ns): the
-deck no longer holds the sequencer's devices, and a run's draws follow its netlist.
+Under mismatch (30 samples a corner, same run) the channel's dead time runs from 23.55 to 24.75 ns at
+tt (sigma 0.29 ns), 27.92 to 29.96 ns at ss_cold (sigma 0.50 ns) and 20.76 to 21.51 ns at ff_hot
+(sigma 0.17 ns). A run's draws follow its netlist, so every netlist change redraws them.
 
 ## The core
 
@@ -103,8 +79,11 @@ its restored output (up, high while the anode is up), and a three-input gate dri
 NAND only while the request is up, the release latch is not set and the anode is still up. The
 release latch is set when the anode is seen down during a request, and only the request's end sets
 it back, so an avalanche that the switch held cannot turn the recharge on again; the latch on the
-1.2 V side then takes DET's level as before. The opening pulse drives the NAND's other input, so the
-gate opening is unchanged. The recharge switch is 16 um, which brings the anode back within about
+1.2 V side then takes DET's level as before. Before ARM the opening request follows DET, so each
+firing in that time gets a recharge of its own. The opening pulse drives the NAND's other input for
+0.2 to 0.4 ns, enough to bring the anode down and over before an arrival 2 ns after the opening; the
+gate opening takes 1.29 to 1.65 ns (0.86 to 1.21 ns in the first version, whose pulse lasted 1.6 to
+2.1 ns and held such an arrival). The recharge switch is 16 um, which brings the anode back within about
 0.15 to 0.25 ns.
 
 Released that early, the junction is still some 8% short of its excess bias. While the discriminator
@@ -119,8 +98,8 @@ node, and while the recharge is on a second pull-up lifts that node as soon as t
 ## Core dead-time bench
 
 The core_deadtime bench simulates spad_core alone, as drawn and extracted. It starts in power-down
-(pdh high) with the gate closed, leaves power-down at 1 ns, opens the gate at 5 ns and sends three
-arrivals at 30, 90 and 150 ns. Starting in power-down gives the operating point a single solution,
+(pdh high) with the gate closed, leaves power-down at 1 ns, opens the gate at 5 ns and sends two
+arrivals, at 30 and 90 ns. Starting in power-down gives the operating point a single solution,
 because the level shifters' latches are otherwise set only through cascodes on vcasc (see the failure
 notes). IR, ITH and ICMP come from copies of the channel's PMOS mirrors, and VQ and VCASC from
 diode-connected copies, all fed from a unit current that goes as absolute temperature over rppd with
@@ -129,30 +108,34 @@ tt, ss_cold, ff_hot, ss at 70 C and ff at 0 C (bias-only runs of the reference a
 runs with a 0.1 ns step limit, because a 0.5 ns limit with the default truncation tolerance moved single
 events by 0.2 ns; against a 50 ps limit with events 100 ns apart, the 0.1 ns limit and events 60 ns
 apart moved the dead time by at most 0.008 ns in 0.42 times the time points (scratch runs at tt). A
-run takes about 25 s of CPU.
+run takes about 25 s of CPU alone and 0.42 minutes in the sign-off run; the third event of the first
+version's deck was dropped to pay for the mismatch samples at ss_cold and ff_hot.
 
-The CI runs of commits 67a501e and 4e7a10b give the same figures, in ns (first event's terms; the three events of each point differ
-by under 0.05 ns; t_logic is zero by construction):
+The sign-off run of commit a266735 gives these figures, in ns (first event's terms; t_logic is zero
+by construction):
 
-| Point | t_det | t_h | t_cmp | t_shift | t_rch | Dead time, three events |
-|---|---|---|---|---|---|---|
-| tt, VDDH 3.0, vex 2.0 | 0.50 | 21.23 | 2.33 | 0.44 | 0.11 | 24.61, 24.58, 24.56 |
-| tt, VDDH 3.0, vex 2.5 | 0.37 | 21.24 | 2.33 | 0.44 | 0.11 | 24.49, 24.46, 24.45 |
-| tt, VDDH 3.6, vex 2.0 | 0.55 | 21.23 | 2.33 | 0.49 | 0.07 | 24.68, 24.64, 24.62 |
-| tt, VDDH 3.6, vex 2.5 | 0.39 | 21.24 | 2.33 | 0.49 | 0.08 | 24.53, 24.49, 24.48 |
-| ss_cold, VDDH 3.0, vex 2.0 | 0.53 | 24.97 | 3.59 | 0.53 | 0.11 | 29.72, 29.69, 29.68 |
-| ss_cold, VDDH 3.0, vex 2.5 | 0.39 | 24.97 | 3.59 | 0.53 | 0.12 | 29.59, 29.56, 29.55 |
-| ss_cold, VDDH 3.6, vex 2.0 | 0.58 | 24.96 | 3.59 | 0.59 | 0.07 | 29.79, 29.76, 29.74 |
-| ss_cold, VDDH 3.6, vex 2.5 | 0.40 | 24.97 | 3.59 | 0.59 | 0.08 | 29.63, 29.59, 29.58 |
-| ff_hot, VDDH 3.0, vex 2.0 | 0.50 | 17.76 | 1.45 | 0.42 | 0.11 | 20.24, 20.20, 20.19 |
-| ff_hot, VDDH 3.0, vex 2.5 | 0.37 | 17.76 | 1.45 | 0.42 | 0.12 | 20.12, 20.09, 20.07 |
-| ff_hot, VDDH 3.6, vex 2.0 | 0.55 | 17.75 | 1.44 | 0.48 | 0.08 | 20.31, 20.27, 20.25 |
-| ff_hot, VDDH 3.6, vex 2.5 | 0.39 | 17.76 | 1.44 | 0.48 | 0.08 | 20.15, 20.11, 20.10 |
+| Point | t_det | t_h | t_cmp | t_shift | t_rch | Recharge tail | Dead time, two events |
+|---|---|---|---|---|---|---|---|
+| tt, VDDH 3.0, vex 2.0 | 0.78 | 19.53 | 2.82 | 0.82 | 0.18 | 0.37 | 24.12, 24.05 |
+| tt, VDDH 3.0, vex 2.5 | 0.55 | 19.53 | 2.83 | 0.82 | 0.19 | 0.41 | 23.92, 23.84 |
+| tt, VDDH 3.6, vex 2.0 | 0.87 | 19.52 | 2.83 | 0.84 | 0.14 | 0.27 | 24.19, 24.12 |
+| tt, VDDH 3.6, vex 2.5 | 0.59 | 19.53 | 2.82 | 0.84 | 0.15 | 0.31 | 23.93, 23.85 |
+| ss_cold, VDDH 3.0, vex 2.0 | 0.81 | 23.05 | 3.80 | 0.94 | 0.18 | 0.44 | 28.78, 28.74 |
+| ss_cold, VDDH 3.0, vex 2.5 | 0.57 | 23.06 | 3.80 | 0.94 | 0.20 | 0.47 | 28.56, 28.52 |
+| ss_cold, VDDH 3.6, vex 2.0 | 0.91 | 23.04 | 3.80 | 0.96 | 0.14 | 0.33 | 28.85, 28.81 |
+| ss_cold, VDDH 3.6, vex 2.5 | 0.61 | 23.05 | 3.80 | 0.96 | 0.15 | 0.37 | 28.57, 28.52 |
+| ff_hot, VDDH 3.0, vex 2.0 | 0.78 | 17.10 | 2.32 | 0.80 | 0.18 | 0.33 | 21.20, 21.08 |
+| ff_hot, VDDH 3.0, vex 2.5 | 0.55 | 17.11 | 2.32 | 0.80 | 0.20 | 0.36 | 20.99, 20.87 |
+| ff_hot, VDDH 3.6, vex 2.0 | 0.88 | 17.10 | 2.32 | 0.82 | 0.14 | 0.21 | 21.27, 21.15 |
+| ff_hot, VDDH 3.6, vex 2.5 | 0.59 | 17.11 | 2.33 | 0.83 | 0.16 | 0.28 | 21.01, 20.88 |
 
-The bench's bias law is not the channel's: t_cmp is 0.2 to 0.4 ns longer and t_h at ff_hot 0.05 ns
-shorter, so its range of 20.07 to 29.79 ns sits a little closer to the low end than the channel's.
-Under mismatch (30 samples at tt) the first events run from 23.07 to 27.36 ns with a sigma of 0.99 ns,
-against the 0.5 ns of core_dead_time_sigma, which stays open (see the failure notes).
+The bench's bias law is not the channel's: t_cmp is 0.2 to 0.5 ns longer and t_h at ff_hot 0.1 ns
+longer, and its range of 20.87 to 28.85 ns sits close to the channel's (20.94 to 28.88 ns over the
+same points). Under mismatch (30 samples a corner, both events) the core's dead time runs from 23.37
+to 24.74 ns at tt (sigma 0.30 ns), 27.83 to 30.08 ns at ss_cold (sigma 0.52 ns) and 20.46 to 21.35 ns
+at ff_hot (sigma 0.19 ns). core_dead_time_sigma (0.5 ns at tt) is met; core_dead_time_sigma_corners
+(0.35 ns) and core_dead_time_mismatch_corners (20 to 30 ns) miss at ss_cold and stay open (failure
+notes, Second version of the hold-off timer).
 
 ## Core layout
 
@@ -190,25 +173,31 @@ and c1 stay inside its two channels, and the first stage faces the ir and ith tr
 
 ### Extracted figures
 
-The extraction of the CI run of commit df3c462 (CH at 2.55 um) gives these
-wiring capacitances, summed over every extracted capacitor on the net:
+The extraction of the sign-off run of commit a266735 (the core configuration's PEX) gives these wiring
+capacitances, summed over every extracted capacitor on the net:
 
-| Figure | Drawn core | Schematic estimate of the first cut |
-|---|---|---|
-| Size | 112.1 x 185.1 um (20,756 um2) | |
-| Wiring capacitance, whole core | 873 fF | |
-| ir, the ramp node | 10.0 fF | 3 fF |
-| ith | 25.1 fF | 3 fF |
-| o1, o2 (comparator load) | 7.1, 8.2 fF | 0, 1 fF |
-| c1 (output stage) | 6.2 fF | |
-| d1, d2 (input pair drains) | 8.0, 14.0 fF | |
-| anode | 24.5 fF | 80 fF |
+| Figure | Drawn core |
+|---|---|
+| Size | 141.4 x 241.1 um (34,098 um2) |
+| Wiring capacitance, whole core | 1224 fF |
+| ir, the ramp node | 9.4 fF |
+| ith | 25.5 fF |
+| da1, da2 (first-stage pair drains) | 13.4, 11.5 fF |
+| q1, q2 (first-stage outputs, on the loads) | 7.7, 10.4 fF |
+| tail (first-stage tail) | 18.7 fF |
+| o1, o2 (second-stage loads) | 11.2, 14.3 fF |
+| p1, c1 (output stage) | 11.6, 11.5 fF |
+| anode | 42.7 fF |
 
-About 5.9 fF of the ramp's 10.0 fF is CH's own top plate, which the extraction counts as TopMetal1
-over Metal5, and the rest is the wiring to the pair and the reset switches. The long Metal4 riser from
-RTH adds most of the 25 fF on ith, which is harmless beside its 1 pF. The comparator's inner nodes
-carry 6 to 14 fF each against at most 1 fF in the schematic, and they add about 2 ns to t_cmp at tt
-(see the failure notes).
+Part of the ramp's 9.4 fF is CH's own top plate, which the extraction counts as TopMetal1 over
+Metal5, and the rest is the wiring to the pair and the reset switches. The long Metal4 riser from RTH
+adds most of the 25 fF on ith, which is harmless beside its 1 pF. The comparator's inner nodes carry
+8 to 19 fF each, more than the few fF each that the drawing aimed at: the loads' two chains right of
+the rows and the cascodes' own wells lengthen these nets. With them t_cmp is 2.1 to 3.3 ns on the
+extracted channel, against 0.84 to 1.40 ns for the same comparator's schematic on the comparator-alone
+bench, and they slow the second stage most at ss_cold, where the core's sigma stays open (failure
+notes). The anode's 42.7 fF (24.5 fF in the first drawing) runs to the recharge switch, the
+finishing pull-down, the gate switch and the discriminator across the front end's four rows.
 
 ### Making a netlist change
 
@@ -260,8 +249,8 @@ dead-time term (counting, rearm, gate_glitch, gate_arrival, wakeup, powerdown) i
 benches/untimed.spice, which sets chgtol 1e-15; deadtime, gate_open, active_current and the
 reference decks keep the rig's 1e-16 (failure notes, Counting with looser step control).
 
-In the CI run of commit 4e7a10b no run of any bench needed ngspice's transient fallback for its
-operating point. The one that did before (deadtime, tt, mismatch sample 9) folded on the reference's
+In the sign-off run of commit a266735 no run of any bench needed ngspice's transient fallback for its
+operating point (no 'Transient op' note in any log of either configuration). The one that did before (deadtime, tt, mismatch sample 9) folded on the reference's
 settling timer, which the awake state's t1 setting removes (failure notes, Operating point of one
 mismatch sample).
 
@@ -295,37 +284,45 @@ hours, and the supply currents come from Gear runs with the rig, which do not ri
 
 ### Run times
 
-From the run folders of the CI run of commit 7a112cb on this machine (8 cores, 8 workers). A run's
-time is from its command file to the last line of its log.
+From the run folders of the sign-off run of commit a266735 on this machine (`make test`, then the
+core configuration; 8 cores, 8 workers). A run's time is from its command file to the last line of
+its log; the model bench's CPU time is its own log line.
 
 | Bench | Runs | Median | Longest | CPU-minutes |
 |---|---|---|---|---|
-| counting | 3 | 10.0 min | 10.6 min | 31 |
-| powerdown | 3 | 4.5 min | 4.5 min | 13 |
-| wakeup | 3 | 4.2 min | 4.2 min | 12 |
-| deadtime | 54 | 0.2 min | 0.3 min | 11 |
-| gate_arrival | 3 | 1.6 min | 1.7 min | 5 |
-| active_current | 1 | 3.2 min | 3.2 min | 3 |
-| gate_glitch | 3 | 1.1 min | 1.1 min | 3 |
-| rearm | 3 | 0.9 min | 0.9 min | 3 |
-| model | 3 | 0.6 min | 0.9 min | 2 |
-| gate_open | 6 | 0.3 min | 0.3 min | 2 |
-| jitter | 3 | 0.3 min | 0.4 min | 1 |
-| flow (layout already built by make) | 1 | 0.1 min | | under 1 |
-| ref_startup, ref_loop, logic | 7 | under 0.1 min | | under 1 |
-| core_deadtime (core configuration) | 42 | 0.2 min | 0.4 min | 10 |
+| counting | 3 | 19.3 min | 19.5 min | 57 |
+| deadtime | 114 | 0.38 min | 0.56 min | 43 |
+| core_deadtime (core configuration) | 102 | 0.42 min | 0.69 min | 46 |
+| model | 3 | 6.2 min | 6.5 min | 18 |
+| powerdown | 3 | 6.3 min | 6.6 min | 19 |
+| wakeup | 3 | 5.3 min | 5.3 min | 15 |
+| gate_arrival | 3 | 2.1 min | 2.2 min | 7 |
+| active_current | 1 | 4.6 min | 4.6 min | 5 |
+| gate_glitch | 3 | 1.4 min | 1.5 min | 4 |
+| rearm | 3 | 1.4 min | 1.5 min | 4 |
+| after_rearm | 3 | 1.3 min | 1.4 min | 4 |
+| gate_short | 3 | 0.9 min | 1.0 min | 3 |
+| jitter | 3 | 0.7 min | 0.8 min | 2 |
+| gate_open | 6 | 0.35 min | 0.37 min | 2 |
+| flow, ref_startup, ref_loop, logic | 8 | under 0.2 min | | under 1 |
 
-The channel's spec check took 773 s, and the whole CI 17 minutes 28 s of wall time, with 97
-CPU-minutes in the simulation runs of both configurations. The machine's speed varies from run to
-run: the CI run of commit dcb362d, with the same decks and settings less the jitter bench, took 26
-minutes 48 s and 150 CPU-minutes (counting 16.4 min a run), and that of commit 4e7a10b 19 minutes 37
-s and 126 CPU-minutes (counting 13.3 min). The model, logic, flow and jitter benches add about 4
-CPU-minutes, and the build's flow about 2 minutes on 2 cores. Both runs meet the aim of 30 minutes
-on 8 cores, and the slower one sits at the aim of 150 CPU-minutes; spread over 2 cores that is about
-75 minutes, inside the 120 minutes in which a CI run lands. A deadtime run meets its 60 s; a counting
-run, at 10 to 17 minutes, still misses its 7 minutes (failure notes, Counting with looser step
-control). The counting runs are a third of the CPU: each evaluates the 216 devices of the channel
-without its sequencer over about 66,000 accepted time points (scratch runs with the same settings).
+The channel's spec check took 1669 s and its faults 310 s; `make test` took 33 minutes 18 s of wall
+time and 194 CPU-minutes, and the core configuration 7 minutes 40 s and 51 CPU-minutes, so the whole
+of CI comes to about 41 minutes and 245 CPU-minutes on 8 cores. That misses both aims, 30 minutes and
+150 CPU-minutes; on 2 cores it would take about 2 hours, at the limit in which a CI run lands.
+
+Two things cost the time. The mismatch rows at ss_cold and ff_hot add 60 channel runs and 60 core
+runs. And every run of the second version costs about twice its first-version figure: a deadtime run
+at tt alone takes 21.6 s of CPU (1109 accepted and 412 rejected time points, 5191 Newton iterations,
+17 s of it in the device load) against about 12 s before, and a counting run 72,214 time points
+against about 66,000. The core now holds 186 transistors and 63 rppd strips with 1224 fF of wiring in
+1006 capacitors, and its comparator, release logic and finishing pull-down switch at every event. In
+the deadtime deck a third of the time points go to the gate opening (344 between 10 and 15 ns), a
+sixth to the avalanche and a third to the trip and recharge; the ramp itself takes the 0.5 ns limit.
+The counting deck at 19 minutes still misses the 7 minutes asked of it. Starting the short decks with
+the gate already open, and a step limit that tightens only around each ramp's crossing in the core
+bench (70% of its time points are 0.1 ns steps at rest), are the next things to try; neither was
+tried here.
 
 ## Wake-up and bias
 
@@ -351,29 +348,31 @@ vdds_droop_wakeup (wakeup, from the rail's rise through READY and the clock stop
 (deadtime, every corner and point, through the gate opening and one event) and vdds_droop_counting.
 Since the deadtime decks start awake, the wake-up's burst is judged in the wakeup deck alone.
 
-In the CI run of commit 4e7a10b the dip is 10.1 to 16.4 mV in the wake-up runs, at most 10.9 mV in the
-deadtime runs (ff_hot, VDDH 3.0 V; 3.8 mV at the least) and 4.5 to 9.3 mV in the counting runs,
-against 30 mV.
+In the sign-off run of commit a266735 the dip is 9.9 to 16.1 mV in the wake-up runs, at most 12.9 mV
+in the deadtime runs (ff_hot, VDDH 3.0 V; 4.7 mV at the least) and 5.7 to 10.3 mV in the counting
+runs, against 30 mV.
 
 ## Supply currents
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Active, VDD plus VDDH, 10 MHz of arrivals, gate open | 40.49 uA (VDD 30.95, VDDH 9.54) | | | 50 uA at tt |
-| Power-down, settled | 0.71 nA | 0.64 nA | 3.18 nA (VDD 1.65, VDDH 1.53) | 100 nA at ff_hot |
-| VDD before READY, sequencer clocked | 39.2 uA | 28.9 uA | 56.7 uA | |
-| VDD after READY, clock gated | 27.9 uA | 19.0 uA | 42.7 uA | |
-| VDDS in power-down | 5.5 uV | 4.6 uV | 1.7 uV | 50 mV |
+| Active, VDD plus VDDH, 10 MHz of arrivals, gate open | 49.45 uA (VDD 30.83, VDDH 18.62) | | | 50 uA at tt |
+| Power-down, settled | 1.10 nA | 1.01 nA | 3.65 nA (VDD 1.68, VDDH 1.97) | 100 nA at ff_hot |
+| VDD before READY, sequencer clocked | 34.2 uA | 25.9 uA | 49.8 uA | |
+| VDD after READY, clock gated | 22.4 uA | 15.4 uA | 35.8 uA | |
+| VDDS in power-down | 8.6 uV | 7.2 uV | 7.4 uV | 50 mV |
 | READY low after PD | 0.62 ns | 0.98 ns | 0.44 ns | 20 ns |
 | Wake-up after a PD cycle | 1.18 us | 1.38 us | 1.06 us | 2 us |
-| Peak of PULSE before READY, after a PD cycle | 0.22 V | 0.19 V | 0.24 V | 0.3 V |
+| Peak of PULSE before READY, after a PD cycle | 0.16 V | 0.13 V | 0.21 V | 0.3 V |
 
-All from the CI run of commit 4e7a10b (active_current, powerdown and wakeup benches; the active
-current now averages ten whole periods, 1 us, and the VDD current before READY is taken 0.75 to
-0.9 us after PD release, after REFOK and before READY at every corner). The currents are averages of
-Gear runs with the whole channel, so they carry none of the trapezoidal ringing of the first cut and
-include the idle sequencer. The Schmitt's wider current limit and the recharge-time boost moved the
-active current from 40.29 uA (a CI run of commit 3b30f4a) to 40.49 uA, where it stays.
+All from the sign-off run of commit a266735 (active_current, powerdown and wakeup benches; the active
+current averages ten whole periods, 1 us, and the VDD current before READY is taken 0.75 to 0.9 us
+after PD release, after REFOK and before READY at every corner). The currents are averages of Gear
+runs with the whole channel and include the idle sequencer. The second version's recharge release
+and finishing pull-down moved the active current from 40.49 uA (CI run of commit dcb362d) to 49.45
+uA, VDDH from 9.54 to 18.62 uA: the release logic switches at every count on wiring across the front
+end, and the first stage runs on 6 uA all the time (failure notes, Recharge release against the
+active current). That leaves 0.55 uA to the limit.
 
 ## Reference-good flag
 
@@ -433,19 +432,21 @@ the same at every corner, so the low-rate errors repeat from corner to corner.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| IR, ITH | 1.976 uA | 1.376 uA | 2.819 uA | |
-| RTH | 223.2 kohm | 244.4 kohm | 202.6 kohm | |
-| CH | 95.3 fF | 102.4 fF | 88.0 fF | |
-| t_cmp | 2.09 ns | 3.22 ns | 1.31 ns | |
-| Model dead time | 24.71 ns | 29.93 ns | 20.35 ns | |
-| Channel dead time, transistors | 24.63 ns | 29.86 ns | 20.26 ns | |
-| Agreement | 0.32% | 0.23% | 0.43% | 5% |
-| Worst corrected error, 1 kHz to 30 MHz | 0.38% | 0.35% | 0.41% | 2% |
-| Corrected error at 30 MHz | -0.25% | -0.06% | -0.37% | |
-| Corrected error at 50 MHz (stretch) | -0.40% | -0.48% | -0.26% | 1% |
+| IR, ITH | 1.949 uA | 1.360 uA | 2.774 uA | |
+| RTH | 234.8 kohm | 257.1 kohm | 213.1 kohm | |
+| CH | 83.4 fF | 90.2 fF | 79.7 fF | |
+| t_cmp | 2.55 ns | 3.16 ns | 2.19 ns | |
+| Model dead time | 24.14 ns | 28.80 ns | 21.03 ns | |
+| Channel dead time, transistors | 24.05 ns | 28.82 ns | 20.94 ns | |
+| Agreement | 0.38% | 0.08% | 0.44% | 5% |
+| Replay: arrivals judged, disagreements | 55, 0 | 56, 0 | 54, 0 | at most 2 |
+| Worst corrected error, 1 kHz to 30 MHz | 0.36% | 0.34% | 0.33% | 2% |
+| Corrected error at 30 MHz | -0.05% | +0.13% | -0.18% | |
+| Corrected error at 50 MHz (stretch) | -0.13% | -0.19% | -0.05% | 1% |
 
-From the CI run of commit dcb362d. The errors at 20 to 50 MHz lean negative because the SPAD re-arms
-about 0.1 ns after the dead time that the correction uses, which reads low by about r x 0.1 ns. The
+From the sign-off run of commit a266735; the replay's transistor run takes 320 s of the 392 s of CPU at tt
+(340 to 390 s a corner). The SPAD re-arms 0.03 ns after the dead time that the correction uses
+(24.09 against 24.05 ns at tt), which reads a 22.7 MHz measured rate low by under 0.1%. The
 design review's comparison of a transistor counting record at 30 MHz with the model has not been
 run.
 
@@ -485,14 +486,15 @@ the band that its decision time sets.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Threshold noise | 474 uV | 414 uV | 540 uV |
-| Ramp noise | 1127 uV | 995 uV | 1275 uV |
-| Comparator noise | 404 uV | 397 uV | 457 uV |
-| Ramp slope | 20.3 mV/ns | 13.1 mV/ns | 32.1 mV/ns |
-| Dead-time jitter, rms | 63 ps | 88 ps | 45 ps |
+| Threshold noise | 480 uV | 419 uV | 545 uV |
+| Ramp noise | 1234 uV | 1088 uV | 1388 uV |
+| Comparator noise | 458 uV | 434 uV | 496 uV |
+| Ramp slope | 24.5 mV/ns | 15.8 mV/ns | 37.4 mV/ns |
+| Dead-time jitter, rms | 57 ps | 79 ps | 42 ps |
 
-From the CI run of commit 7a112cb. The row, dead_time_jitter, is a stretch row with 250 ps, 1% of
-the dead time; without a row the bench was not run at all, as in the CI run of commit dcb362d. IR's
+From the sign-off run of commit a266735. The deck holds the comparator's second stage on and the
+timer's hold line awake through 100 ohm (failure notes, Jitter deck stopped at ff_hot). The row,
+dead_time_jitter, is a stretch row with 250 ps, 1% of the dead time; without a row the bench was not run at all, as in the CI run of commit dcb362d. IR's
 current noise, about six times its shot noise below a few MHz, comes from the mirror chain and
 dominates. The estimate leaves out the discriminator, logic, shifter and recharge, supply noise, the
 SPAD, and noise below 1 kHz, and it adds the threshold and ramp terms as if independent although
@@ -508,23 +510,23 @@ with ref_startup and ref_loop, and the extracted core with core_deadtime at vex 
 
 | Crossing | Core dead time | Reference start-up | Reference loop gain |
 |---|---|---|---|
-| tt | 24.46 to 24.64 ns | 0.50 us | 0.43 |
-| ss, 70 C, 1.08 V, 3.0 V | 28.96 to 29.19 ns | 0.61 us | 0.44 |
-| ss, 70 C, 1.08 V, 3.6 V | 28.99 to 29.27 ns | 0.61 us | 0.44 |
-| ss, 70 C, 1.32 V, 3.0 V | 28.69 to 28.91 ns | 0.56 us | 0.43 |
-| ss, 70 C, 1.32 V, 3.6 V | 28.72 to 28.99 ns | 0.56 us | 0.43 |
-| ff, 0 C, 1.08 V, 3.0 V | 20.67 to 20.81 ns | 0.43 us | 0.43 |
-| ff, 0 C, 1.08 V, 3.6 V | 20.70 to 20.87 ns | 0.42 us | 0.43 |
-| ff, 0 C, 1.32 V, 3.0 V | 20.55 to 20.67 ns | 0.40 us | 0.42 |
-| ff, 0 C, 1.32 V, 3.6 V | 20.57 to 20.73 ns | 0.40 us | 0.42 |
-| tt MOS, passives bcs | 20.73 to 20.91 ns | 0.44 us | 0.43 |
-| ss MOS, passives bcs, 0 C | 21.86 to 22.07 ns | 0.55 us | 0.45 |
-| tt MOS, passives wcs | 28.60 to 28.78 ns | 0.56 us | 0.42 |
-| ff MOS, passives wcs, 70 C | 27.79 to 28.01 ns | 0.49 us | 0.41 |
+| tt | 23.84 to 24.15 ns | 0.50 us | 0.43 |
+| ss, 70 C, 1.08 V, 3.0 V | 28.47 to 28.81 ns | 0.61 us | 0.44 |
+| ss, 70 C, 1.08 V, 3.6 V | 28.47 to 28.90 ns | 0.61 us | 0.44 |
+| ss, 70 C, 1.32 V, 3.0 V | 28.12 to 28.45 ns | 0.56 us | 0.43 |
+| ss, 70 C, 1.32 V, 3.6 V | 28.11 to 28.54 ns | 0.56 us | 0.41 |
+| ff, 0 C, 1.08 V, 3.0 V | 20.19 to 20.45 ns | 0.43 us | 0.43 |
+| ff, 0 C, 1.08 V, 3.6 V | 20.20 to 20.51 ns | 0.42 us | 0.43 |
+| ff, 0 C, 1.32 V, 3.0 V | 20.05 to 20.32 ns | 0.40 us | 0.42 |
+| ff, 0 C, 1.32 V, 3.6 V | 20.07 to 20.38 ns | 0.40 us | 0.42 |
+| tt MOS, passives bcs | 20.39 to 20.73 ns | 0.44 us | 0.43 |
+| ss MOS, passives bcs, 0 C | 21.10 to 21.44 ns | 0.55 us | 0.45 |
+| tt MOS, passives wcs | 27.62 to 27.91 ns | 0.56 us | 0.42 |
+| ff MOS, passives wcs, 70 C | 27.76 to 28.19 ns | 0.49 us | 0.41 |
 
 Every crossing stays inside its rows: the core's dead time inside 20 to 30 ns, the start-up under
 1.2 us and the loop gain under 0.9, so no block stopped working and none needed an own row. The
-figures come from `make crossed` in the working tree of commit df7e7ff, with the core bench's three
-events 60 ns apart (both configurations ended SIGNOFF PASS, 1 min 47 s on 8 cores); the run of commit
-df3c462, on the older core bench, gave every range within 0.03 ns of these. The channel's long
-benches (wake-up, counting) were not run at the crossings.
+closest is ff at 0 C with VDD 1.32 V and VDDH 3.0 V, 0.05 ns above 20 ns. The figures come from
+`make crossed`'s two configurations run on the working tree of commit a266735 with the core bench's
+two events (both ended SIGNOFF PASS, 1 min 49 s on 8 cores). The channel's long benches (wake-up,
+counting) were not run at the crossings, nor were mismatch samples.

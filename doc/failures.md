@@ -398,6 +398,10 @@ ff_hot. The core's sigma row (0.35 ns at every corner) is not met at ss_cold and
 layout's inner nodes carry 8 to 14 fF each, against the 2 to 3 fF that the schematic estimate took,
 and they slow the second stage at ss_cold, where t_cmp is 3.3 ns on the extracted core against 1.4 ns
 on the schematic.
+The sign-off run of commit a266735 (the opening and release fixes below, which redraw the samples)
+gives a core sigma of 0.30 ns at tt, 0.52 ns at ss_cold and 0.19 ns at ff_hot, and a channel sigma of
+0.29, 0.50 and 0.17 ns; one core sample at ss_cold reaches 30.08 ns. Both core rows at the process
+extremes stay open.
 
 **Idle ramp 5 mV up.** The DET switch of 0.15 um held the idle ramp at IR times its on-resistance,
 5 to 8 mV, but the ramp right after a recharge starts from 0 V, so second arrivals ran 0.25 ns long
@@ -473,3 +477,14 @@ every delay line on a 1 V offset, since the copy resting near zero had decayed t
 latch, then an RC or a ramp to the edge), whose capacitors let the step control find each edge
 with no breakpoint. The deck then ran at tt and ff_hot in 1.5 minutes on two cores and at ss_cold
 in about a minute, with 0 errors (scratch runs).
+
+**CI past its CPU aim.** The sign-off run of commit a266735 took 245 CPU-minutes and about 41
+minutes on 8 cores against 150 and 30. The 120 mismatch runs at ss_cold and ff_hot account for about
+45 of them, and every run of the second version costs about twice its first-version figure (a
+deadtime run 21.6 s alone against about 12 s, a counting run 19 minutes against 10). Tried on the
+core bench at tt, whose time points are 70% steps of 0.1 ns at rest: the rig's Gear with trtol 3 and
+a 0.5 ns limit took 36.8 s, Gear with the default trtol 31.8 s and trapezoidal with trtol 3 29.6 s,
+against 25.7 s for the bench's own trapezoidal run at 0.1 ns, each within 0.03 ns of its dead times
+(scratch runs). The larger steps cost more in the events than they save at rest, so the bench stays
+as it is. Not yet tried: starting the short decks with the gate open, which the deadtime deck cannot
+do while it also judges the rail's dip through the opening.
