@@ -207,8 +207,8 @@ covers it.
      - Blocking
      - The analog decks keep the tie cell in the sequencer's place, and the new decks are costed
        before they land.
-     - CPU-minutes of CI from its log, in the design notes: 245 CPU-minutes and 41 minutes on 8
-       cores in the sign-off run of commit a266735, past the aim and still open.
+     - CPU-minutes of CI from its log, in the design notes: 256 CPU-minutes and 44 minutes on 8
+       cores in the CI run of commit 08308d4, past the aim and still open.
    * - The comparator's tail keeps only 0.17 to 0.24 V at ss_cold, so a steeper ramp from a larger
        RTH puts it in triode.
      - Risk

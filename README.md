@@ -80,8 +80,8 @@ and the design notes give every term at every point.
 | Sequencer route violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | 0; 17.342, 0.250, 17.611, 0.076 ns | stock OpenROAD flow |
 | Core layout | DRC, LVS | clean, matched; 141.4 x 241.1 um | core |
 
-In that run every row of the channel is met; its verdict was SIGNOFF FAIL only because three pending
-rows had nothing left under them, and they have been removed since. The core stays open on two
+In that run every row of the channel is met. The CI run of commit 08308d4 (`bash .ci/run` on a clean
+clone) gave the same figures and ends with SIGNOFF PASS for the channel and SIGNOFF OPEN for the core. The core stays open on two
 pending rows at ss_cold, its sigma under mismatch and one sample past 30 ns, after three recorded
 comparator attempts (failure notes). All four planted faults, two in circuits, one in the layout and
 one in the sequencer, are caught.
@@ -110,8 +110,9 @@ their own bench, both outside CI (see the design notes and failure notes).
 A dead-time deck runs for about 25 s, a model run for about 6 minutes, a wake-up deck for about 5
 minutes and a counting deck for about 19 minutes. In the sign-off run of commit a266735 `make test`
 took 33 minutes and 194 CPU-minutes on 8 cores and the core configuration another 8 minutes and 51
-CPU-minutes, past the project's aims of 30 minutes and 150 CPU-minutes; on a 2-core machine a CI run
-would take about two hours. The design notes give the run time of each bench and where it goes.
+CPU-minutes; the CI run of commit 08308d4 took 44 minutes and 256 CPU-minutes. Both are past the
+project's aims of 30 minutes and 150 CPU-minutes, and on a 2-core machine a CI run would take over
+two hours. The design notes give the run time of each bench and where it goes.
 
 ## Files
 

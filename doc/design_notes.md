@@ -16,7 +16,7 @@ extrapolated from the ramp 60 mV and 30 mV below VTH, because under mismatch the
 before the ramp reaches VTH.
 
 The kit's corners move rppd and cap_cmim by 10% each in the same direction, and rppd has +170 ppm/K,
-so t_h spans about 0.82 to 1.18 of typical. With r_lo and r_hi the lowest and highest ratio of t_h to
+so t_h spans about 0.84 to 1.19 of typical. With r_lo and r_hi the lowest and highest ratio of t_h to
 its tt value over every point, and g_fast and g_slow the smallest and largest sum of everything
 outside t_h, a CH that keeps 0.3 ns of margin at both ends of 20 to 30 ns exists only if
 r_lo (29.7 - g_slow) >= r_hi (20.3 - g_fast).
@@ -257,8 +257,8 @@ mismatch sample).
 ### Against a reference
 
 A reference run is the same deadtime deck with Gear at reltol 1e-4, the default charge and truncation
-tolerances and a 10 ps step limit. At one point of each corner, on the core as drawn and extracted,
-the awake deck with three events (0.1, 0.2 and 0.3 us; scratch runs through `signoff sim` with the
+tolerances and a 10 ps step limit. At one point of each corner, on the first version's core as drawn
+and extracted (not repeated for the second version), the awake deck with three events (0.1, 0.2 and 0.3 us; scratch runs through `signoff sim` with the
 rig, and the same run folders rerun by hand with the reference settings) gives:
 
 | Point | Rig | Reference | Rig minus reference | VDDS dip, rig and reference |
@@ -307,9 +307,11 @@ its log; the model bench's CPU time is its own log line.
 | flow, ref_startup, ref_loop, logic | 8 | under 0.2 min | | under 1 |
 
 The channel's spec check took 1669 s and its faults 310 s; `make test` took 33 minutes 18 s of wall
-time and 194 CPU-minutes, and the core configuration 7 minutes 40 s and 51 CPU-minutes, so the whole
-of CI comes to about 41 minutes and 245 CPU-minutes on 8 cores. That misses both aims, 30 minutes and
-150 CPU-minutes; on 2 cores it would take about 2 hours, at the limit in which a CI run lands.
+time and 194 CPU-minutes, and the core configuration 7 minutes 40 s and 51 CPU-minutes. The CI run
+of commit 08308d4 (`bash .ci/run` on a clean clone with an empty HOME, the same figures to the last
+digit) took 44 minutes 1 s and 256 CPU-minutes, with every bench within 20% of the times above.
+That misses both aims, 30 minutes and 150 CPU-minutes; on 2 cores it would take over 2 hours, past
+the 120 minutes in which a CI run lands.
 
 Two things cost the time. The mismatch rows at ss_cold and ff_hot add 60 channel runs and 60 core
 runs. And every run of the second version costs about twice its first-version figure: a deadtime run

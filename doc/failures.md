@@ -479,7 +479,8 @@ with no breakpoint. The deck then ran at tt and ff_hot in 1.5 minutes on two cor
 in about a minute, with 0 errors (scratch runs).
 
 **CI past its CPU aim.** The sign-off run of commit a266735 took 245 CPU-minutes and about 41
-minutes on 8 cores against 150 and 30. The 120 mismatch runs at ss_cold and ff_hot account for about
+minutes on 8 cores against 150 and 30, and the CI run of commit 08308d4 256 CPU-minutes and 44
+minutes. The 120 mismatch runs at ss_cold and ff_hot account for about
 45 of them, and every run of the second version costs about twice its first-version figure (a
 deadtime run 21.6 s alone against about 12 s, a counting run 19 minutes against 10). Tried on the
 core bench at tt, whose time points are 70% steps of 0.1 ns at rest: the rig's Gear with trtol 3 and
