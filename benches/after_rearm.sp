@@ -3,22 +3,12 @@ Second arrivals just after the dead-time end, started awake
 .include channel_ready.spice
 .include awake.spice
 
+.include arrival_timers.spice
+
 * Second arrival a set delay after the anode is back
 * The window opens once the first arrival has lifted the anode, so the first crossing of 10% of
-* excess bias inside it is the dead-time end. The delay lines take rel 0.99 for the reason given in
-* the rearm deck, they carry the signal on its 1 V offset, and done allows one arrival a window.
-.subckt after_back anode window arrival params: delay=1n
-bback back 0 v = 1 + 0.5 * (1 + tanh(max(-20, min(20, (0.1 * {vex} - v(anode)) / 0.01)))) * v(window) * (1 - v(done))
-tback back 0 backed 0 z0=50 td={delay} rel=0.99
-rback backed 0 50
-bbacked backcopy 0 v = v(backed)
-tcopy backcopy 0 copied 0 z0=50 td=0.1n rel=0.99
-rcopy copied 0 50
-barrival arrival 0 v = max(0, v(backed) - v(copied))
-bdone 0 done i = 1m * (min(1, max(2 * (v(copied) - 1), v(done) * v(window))) - v(done))
-cdone done 0 10f
-rdone done 0 1g
-.ends after_back
+* excess bias inside it is the dead-time end, and each window has one arrival.
+bbelow below 0 v = 0.5 * (1 + tanh(max(-20, min(20, (0.1 * {vex} - v(anode)) / 0.01))))
 
 * Gate open at 20 ns, first arrivals at 60, 160 and 260 ns
 vgate gate_src 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -30,9 +20,9 @@ vrelease release 0 0
 vwindow1 window1 0 pwl(0 0 65n 0 65.1n 1 120n 1 120.1n 0)
 vwindow2 window2 0 pwl(0 0 165n 0 165.1n 1 220n 1 220.1n 0)
 vwindow3 window3 0 pwl(0 0 265n 0 265.1n 1 320n 1 320.1n 0)
-xafter1 anode window1 second1 after_back delay=0.5n
-xafter2 anode window2 second2 after_back delay=1n
-xafter3 anode window3 second3 after_back delay=3n
+xafter1 below window1 second1 delayed_arrival delay=0.5n
+xafter2 below window2 second2 delayed_arrival delay=1n
+xafter3 below window3 second3 delayed_arrival delay=3n
 
 * All arrivals
 barrival arrival 0 v = v(first) + v(second1) + v(second2) + v(second3)

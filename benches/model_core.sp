@@ -43,21 +43,15 @@ cpad anode 0 80f
 vfirst first 0 pwl(0 0 29.95n 0 30n 1 30.1n 1 30.15n 0)
 
 * A second arrival as the recharge re-arms the SPAD
-* Between 40 and 64 ns the junction's first pass above 60% of excess bias sets a latch, go, and the
-* arrival is go less its 0.1 ns delayed copy, so it fires in full while the recharge gate is still on
-* and the recharge switch holds it. The first event's anode is back after 48 ns at every corner, and
-* the held event re-arms after 67 ns. An arrival held high instead left the SPAD model half fired at
-* its arming threshold. A delay line marks its delayed corners only with rel below 1 (rearm.sp).
+* Between 40 and 64 ns the junction's first pass above 60% of excess bias starts a latched 0.1 ns
+* arrival (arrival_timers.spice), so it fires in full while the recharge gate is still on and the
+* recharge switch holds it. The first event's anode is back after 48 ns at every corner, and the held
+* event re-arms after 67 ns. An arrival held high instead left the SPAD model half fired at its
+* arming threshold.
+.include arrival_timers.spice
 vwindow window 0 pwl(0 0 40n 0 40.1n 1 64n 1 64.1n 0)
 bpass pass 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(xspad.excess) - 0.6 * {vex}) / 0.01)))) * v(window)
-bgo 0 go i = 1m * (v(window) * max(v(pass), 0.5 * (1 + tanh(max(-20, min(20, (v(go) - 0.3) / 0.05))))) - v(go))
-cgo go 0 10f
-rgo go 0 1g
-* 1 V offset on the line, for the reason given in the rearm deck
-bgocopy gocopy 0 v = 1 + v(go)
-tgo gocopy 0 gone 0 z0=50 td=0.1n rel=0.99
-rgone gone 0 50
-bsecond second 0 v = max(0, v(go) + 1 - v(gone))
+xsecond pass window second latched_arrival
 barrival arrival 0 v = v(first) + v(second)
 vrelease release 0 0
 

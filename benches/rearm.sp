@@ -4,10 +4,7 @@ Re-arm during the recharge, started awake
 .include channel_ready.spice
 .include awake.spice
 
-* Timers
-* The second and third arrivals come from capacitor timers, not delay lines: a delay line sets a
-* breakpoint at each delayed corner, and at ff_hot their corners every 0.1 ns through an avalanche
-* cut the time step to 1e-18 s until the run stalled.
+.include arrival_timers.spice
 
 * Gate open at 0.1 us, first arrivals at 0.2, 0.4 and 0.6 us
 vgate gate_src 0 pwl(0 0 0.1u 0 0.1001u {vdd})
@@ -24,17 +21,10 @@ bopen open 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(level) - 0.1) / 0.01))))
 bpass pass 0 v = 0.5 * (1 + tanh(max(-20, min(20, (v(xspad.excess) - v(level) * {vex}) / 0.01)))) * v(open)
 
 * One second arrival a window
-* The avalanche that the arrival starts pulls the junction back under the level, so an arrival taken
-* straight from the crossing settled half-way (0.49 V) and never fired the SPAD in the 75 and 95%
-* windows. The crossing therefore sets a latch, go, that holds until the window closes. A timer gt
-* follows go with a 0.144 ns time constant, and the arrival is go until gt reaches half of it (0.1 ns).
-bgo 0 go i = 1m * (v(open) * max(v(pass), 0.5 * (1 + tanh(max(-20, min(20, (v(go) - 0.3) / 0.05))))) - v(go))
-cgo go 0 10f
-rgo go 0 1g
-bgt 0 gt i = 1m * (v(go) - v(gt))
-cgt gt 0 144f
-rgt gt 0 1g
-bsecond second 0 v = v(go) * 0.5 * (1 - tanh(max(-20, min(20, (v(gt) - 0.5) / 0.02))))
+* The arrival that an avalanche starts pulls the junction back under the level, so the arrival is
+* latched from the first crossing (arrival_timers.spice); taken straight from the crossing it settled
+* half-way (0.49 V) and never fired the SPAD in the 75 and 95% windows.
+xsecond pass open second latched_arrival
 
 * Third arrivals 3 ns after the dead-time end of the hold-off that the second one started
 * Each late window opens 35 ns after its first arrival, once the second arrival has fired (20 to
@@ -42,23 +32,8 @@ bsecond second 0 v = v(go) * 0.5 * (1 - tanh(max(-20, min(20, (v(gt) - 0.5) / 0.
 * third follows the anode back.
 vlate late 0 pwl(0 0 0.235u 0 0.2351u 1 0.29u 1 0.2901u 0 0.435u 0 0.4351u 1 0.49u 1 0.4901u 0
 + 0.635u 0 0.6351u 1 0.69u 1 0.6901u 0)
-* The anode back under 10% of excess bias sets a latch, back, that holds until the late window
-* closes. A ramp tb then rises 1 V in 3 ns and stops at 2 V; its crossing of 1 V sets a second
-* latch, g3, and the arrival is g3 until its timer gt3 reaches half of it (0.1 ns). The latches'
-* capacitors make the step control find each edge, which a bare ramp would not.
-bback 0 back i = 1m * (v(late) * max(0.5 * (1 + tanh(max(-20, min(20, (0.1 * {vex} - v(anode)) / 0.01)))), 0.5 * (1 + tanh(max(-20, min(20, (v(back) - 0.3) / 0.05))))) - v(back))
-cback back 0 10f
-rback back 0 1g
-btb 0 tb i = 3.333u * v(back) * 0.5 * (1 - tanh(max(-20, min(20, (v(tb) - 2) / 0.05)))) - 1m * (1 - v(late)) * v(tb)
-ctb tb 0 10f
-rtb tb 0 1g
-bg3 0 g3 i = 1m * (v(late) * 0.5 * (1 + tanh(max(-20, min(20, (v(tb) - 1) / 0.01)))) - v(g3))
-cg3 g3 0 10f
-rg3 g3 0 1g
-bgt3 0 gt3 i = 1m * (v(g3) - v(gt3))
-cgt3 gt3 0 144f
-rgt3 gt3 0 1g
-bthird third 0 v = v(g3) * 0.5 * (1 - tanh(max(-20, min(20, (v(gt3) - 0.5) / 0.02))))
+bbelow below 0 v = 0.5 * (1 + tanh(max(-20, min(20, (0.1 * {vex} - v(anode)) / 0.01))))
+xthird below late third delayed_arrival delay=3n
 
 * All arrivals
 barrival arrival 0 v = v(first) + v(second) + v(third)

@@ -446,8 +446,8 @@ runs.
 two runs sharing one core each logged 41 s against 19.6 s of user time; its CPU time was taken from
 reruns. In the gate_short record's 3 and 4 ns windows the arrival lies within 2 ns of the closing,
 so the specification's guard leaves it unjudged. The model bench's held arrival first stuck
-half-fired at the SPAD model's arming level; it is now made like the rearm bench's, from a latch
-set by the junction's first pass above 60% less its 0.1 ns delayed copy.
+half-fired at the SPAD model's arming level; it is now a 0.1 ns arrival latched from the junction's
+first pass above 60%, like the rearm bench's.
 
 **A firing before ARM left without a recharge.** The opening request was held from the opening until
 ARM. When the SPAD fired in that time, the 3.3 V side released the recharge as the anode came back,
@@ -476,7 +476,12 @@ every delay line on a 1 V offset, since the copy resting near zero had decayed t
 (1e-236); the run still stalled. Fix: the second and third arrivals come from capacitor timers (a
 latch, then an RC or a ramp to the edge), whose capacitors let the step control find each edge
 with no breakpoint. The deck then ran at tt and ff_hot in 1.5 minutes on two cores and at ss_cold
-in about a minute, with 0 errors (scratch runs).
+in about a minute, with 0 errors (scratch runs). The after_rearm and model_core decks kept their
+delay lines with the 1 V offset of attempt 1, which had not fixed anything; all three decks now take the same two
+timers from benches/arrival_timers.spice. Against the sign-off run of commit a266735 (scratch runs at
+tt, ss_cold and ff_hot) the rearm arrivals moved by at most 0.01 ns, the after_rearm arrivals come
+15 ps later after the anode's return (0.515 to 3.006 ns), its dead times moved by at most 0.016 ns
+(20.662 to 29.205 ns), and the model rows by at most 0.0004%.
 
 **CI past its CPU aim.** The sign-off run of commit a266735 took 245 CPU-minutes and about 41
 minutes on 8 cores against 150 and 30, and the CI run of commit 08308d4 256 CPU-minutes and 44
