@@ -481,7 +481,8 @@ delay lines with the 1 V offset of attempt 1, which had not fixed anything; all 
 timers from benches/arrival_timers.spice. Against the sign-off run of commit a266735 (scratch runs at
 tt, ss_cold and ff_hot) the rearm arrivals moved by at most 0.01 ns, the after_rearm arrivals come
 15 ps later after the anode's return (0.515 to 3.006 ns), its dead times moved by at most 0.016 ns
-(20.662 to 29.205 ns), and the model rows by at most 0.0004%.
+(20.662 to 29.205 ns), and the model rows by at most 0.004% (the CI run of commit d7ecfa6 gave the
+same figures).
 
 **CI past its CPU aim.** The sign-off run of commit a266735 took 245 CPU-minutes and about 41
 minutes on 8 cores against 150 and 30, and the CI run of commit 08308d4 256 CPU-minutes and 44
