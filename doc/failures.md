@@ -495,3 +495,10 @@ against 25.7 s for the bench's own trapezoidal run at 0.1 ns, each within 0.03 n
 (scratch runs). The larger steps cost more in the events than they save at rest, so the bench stays
 as it is. Not yet tried: starting the short decks with the gate open, which the deadtime deck cannot
 do while it also judges the rail's dip through the opening.
+
+**Layout fault build raced in /tmp.** The CI run of commit 35780a4 failed the core's faults: the
+layout_crossed_inputs build stopped with FileNotFoundError on /tmp/NoFillerStack_code_pre.py. The
+kit's PCell library writes each preprocessed PCell to a fixed name in the temporary folder, imports
+it and deletes it, and the two planted faults build their layouts at once, both in /tmp (the
+Makefile sets TMPDIR). Three earlier CI runs passed by timing alone. Fix: each KLayout run in the
+Makefile takes a temporary folder of its own.
