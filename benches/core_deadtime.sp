@@ -38,7 +38,7 @@ cwth ith 0 3f
 * Comparator tail line, sunk from the core's own diode
 bnline vdds vbn i = 2.2u * v(unit)
 xnline vbn vbn 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xncmp icmp vbn 0 0 sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xncmp icmp vbn 0 0 sg13_lv_nmos w=4.6u l=2u ng=2 as=1.56p ad=1.56p ps=9.88u pd=9.88u
 cwcmp icmp 0 3f
 
 * Quench gate and cascode gate, diode-connected as in the channel

@@ -2,19 +2,20 @@
 
 .subckt bias vdds vddh vss vbp ir ith icmp vcasc vq pdh
 
-* NMOS bias, 2 uA
-xp1 vbn vbp vdds vdds sg13_lv_pmos w=3u l=3u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ twice the reference unit with no more gate on vbp, slews vbn in 0.15 us
-xn1 vbn vbn vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* NMOS bias, 1 uA
+xp1 vbn vbp vdds vdds sg13_lv_pmos w=1.5u l=3u as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ one reference unit
+xn1 vbn vbn vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Local PMOS line, 3.5 uA
+* Local PMOS line, 1.75 uA
 * The mirrors hang on their own line, because their gate capacitance on vbp slowed the reference loop
-* enough that its start-up overshot.
-xn2 vbm vbn vss vss sg13_lv_nmos w=10u l=2u ng=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ slews vbm in 0.3 us
-xp2 vbm vbm vdds vdds sg13_lv_pmos w=5.4u l=3u as=1.84p ad=1.84p ps=11.48u pd=11.48u  $ sets ir to 2 uA at tt, short so that its own gate adds little to vbm
+* enough that its start-up overshot. IR and ITH share the line, so their ratio holds while it settles
+* after a wake-up, and the lines run on half their first-version currents.
+xn2 vbm vbn vss vss sg13_lv_nmos w=5u l=2u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xp2 vbm vbm vdds vdds sg13_lv_pmos w=2.7u l=3u as=0.92p ad=0.92p ps=6.08u pd=6.08u  $ sets ir to 2 uA at tt, short so that its own gate adds little to vbm
 
-* Cascode bias, 1 uA
-xn3 vpc vbn vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ slews vpc in 0.2 us
-xp3 vpc vpc vdds vdds sg13_lv_pmos w=0.6u l=6u as=0.2p ad=0.2p ps=1.88u pd=1.88u  $ low density, leaves 0.25 to 0.35 V across the mirror devices
+* Cascode bias, 0.5 uA
+xn3 vpc vbn vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp3 vpc vpc vdds vdds sg13_lv_pmos w=0.3u l=6u as=0.1p ad=0.1p ps=1.28u pd=1.28u  $ low density, leaves 0.25 to 0.35 V across the mirror devices
 
 * Ramp current
 xp4 pir vbm vdds vdds sg13_lv_pmos w=9u l=9u as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ 81 um2 each, a ratio sigma near 0.25%
@@ -25,8 +26,10 @@ xp6 pth vbm vdds vdds sg13_lv_pmos w=9u l=9u as=3.06p ad=3.06p ps=18.68u pd=18.6
 xp7 ith vpc pth vdds sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * Comparator tail line
-* The timer's comparator mirrors its tails from its own diode, which this device sinks from.
-xn12 icmp vbn vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ half of xn1, about 1.1 uA
+* The timer's comparator mirrors its tails from its own diode, which this device sinks from. The line
+* carries 1.15 times its first-version current: the stiffer tails shorten the comparator's delay and
+* its spread at ss_cold, and load the ramp a little more at ff with 0 C, which lengthens the fast end.
+xn12 icmp vbn vss vss sg13_lv_nmos w=4.6u l=2u ng=2 as=1.56p ad=1.56p ps=9.88u pd=9.88u  $ 1.15 times xn1, about 1.25 uA
 
 * Crossing to the 3.3 V domain
 xn4 nx vbn vss vss sg13_lv_nmos w=1.6u l=2u as=0.54p ad=0.54p ps=3.88u pd=3.88u  $ 0.5 uA

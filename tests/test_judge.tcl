@@ -101,11 +101,15 @@ expect_figures "dead time ends at the anode before a later firing" \
 expect_figures "dead time ends at a firing before the anode recovers" \
     [file join $cases judge_end_firing.record.txt] [file join $cases judge_end_firing.dat] {1 3 2 1 0 0}
 expect_figures "pulses before READY, without a firing and stuck high" \
-    [file join $cases judge_ready.record.txt] [file join $cases judge_ready.dat] {3 4 4 0 0 1} {
+    [file join $cases judge_ready.record.txt] [file join $cases judge_ready.dat] {4 4 4 0 0 1} {
+    {error at 20.000 ns: photon arrival expected to give no pulse gave 1 pulses}
     {error at 21.000 ns: pulse before READY}
     {error at 60.000 ns: pulse with no firing}
     {error at 201.000 ns: pulse longer than 50.0 ns}
 }
+expect_figures "arrivals before READY give no pulse, one within 2 ns of its rise is not judged" \
+    [file join $cases judge_wake.record.txt] [file join $cases judge_wake.dat] {1 4 3 1 0 0} \
+    {{error at 150.000 ns: photon arrival expected to count gave 0 pulses}}
 expect_figures "firing goes to the later of two arrivals in its window" \
     [file join $cases judge_window.record.txt] [file join $cases judge_window.dat] {1 1 2 0 0 0} \
     {{error at 99.800 ns: dark arrival expected to count gave 0 pulses}}

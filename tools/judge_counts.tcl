@@ -477,6 +477,12 @@ set gate_times {}
 foreach edge $gate_edges {
     lappend gate_times [lindex $edge 0]
 }
+
+# READY's rise opens the channel as a gate edge does
+# An arrival before READY is expected to give no pulse, and one within the guard of its rise is not judged.
+if {$ready_time > [lindex $times 0]} {
+    lappend gate_times $ready_time
+}
 set judged 0
 set not_judged 0
 set afterpulses 0
@@ -500,7 +506,7 @@ foreach arrival $arrivals {
             break
         }
     }
-    set expected [expr {!$dead && [gate_open_at $gate_initial $gate_edges $a]}]
+    set expected [expr {!$dead && $a >= $ready_time && [gate_open_at $gate_initial $gate_edges $a]}]
     set count [llength $pulse_list]
     if {$expected && $count != 1} {
         add_error $a "$kind arrival expected to count gave $count pulses"
