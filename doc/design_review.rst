@@ -5,9 +5,9 @@ The plan was reviewed before any circuit work, by readers who had no part in wri
 given only the requirements and the plan. They worked concrete cases through it by calculation and
 reported only faults they could show. A second reading of the plan added the two rows on the gate,
 and readings of the plan after the first cut and of the first cut itself added the rows after them. The
-reading of the first version and of the plan for its second version added the last nine. The table
-keeps each failing case, its severity, the fix built into the first-cut schematic, and the run that
-covers it.
+reading of the first version and of the plan for its second version added the nine after them, and a
+check of the first events after READY the last. The table keeps each failing case, its severity, the
+fix built into the first-cut schematic, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +214,8 @@ covers it.
      - Risk
      - RTH stays at about its first value, and the tail's margin is measured.
      - The comparator-alone bench: 0.087 V above saturation at the crossing at ss_cold.
+   * - First events after READY ran up to 0.9 ns short, VTH lagging its 1 pF filter; ff at 0 C kept
+       0.08 ns.
+     - Failure in use
+     - 250 fF filter; tail line 1.15 times; bias lines halved.
+     - dead_time_after_ready rows; mismatch at ff, 0 C.

@@ -27,9 +27,9 @@ xp7 ith vpc pth vdds sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68
 
 * Comparator tail line
 * The timer's comparator mirrors its tails from its own diode, which this device sinks from. The line
-* carries 1.15 times its first-version current: the stiffer tails shorten the comparator's delay and
-* its spread at ss_cold, and load the ramp a little more at ff with 0 C, which lengthens the fast end.
-xn12 icmp vbn vss vss sg13_lv_nmos w=4.6u l=2u ng=2 as=1.56p ad=1.56p ps=9.88u pd=9.88u  $ 1.15 times xn1, about 1.25 uA
+* carries about 1.25 times its first-version current: the stiffer tails shorten the comparator's delay
+* and its spread at ss_cold, and load the ramp a little more at ff with 0 C, which lengthens the fast end.
+xn12 icmp vbn vss vss sg13_lv_nmos w=4.6u l=2u ng=2 as=1.56p ad=1.56p ps=9.88u pd=9.88u  $ 1.15 times xn1, about 1.7 uA at tt
 
 * Crossing to the 3.3 V domain
 xn4 nx vbn vss vss sg13_lv_nmos w=1.6u l=2u as=0.54p ad=0.54p ps=3.88u pd=3.88u  $ 0.5 uA

@@ -56,7 +56,7 @@ xth18 t17 vss vss rppd w=1u l=49.9u b=0
 xcth ith vss cap_cmim w=13u l=13u                                                       $ 250 fF against the comparator's kick-back, 60 ns with RTH, so VTH keeps up with the bias at wake-up
 
 * Tail line
-* The bias block sinks about 1.25 uA from this diode, and both stages mirror their tails from it.
+* The bias block sinks about 1.7 uA from this diode, and both stages mirror their tails from it.
 xtd icmp icmp vdds vdds sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xctd vdds icmp cap_cmim w=20u l=20u                                                     $ 600 fF holds the line as the second tail switches
 
@@ -65,7 +65,7 @@ xctd vdds icmp cap_cmim w=20u l=20u                                             
 * the input device's gate. The ramp device stays small, because its gate capacitance adds to CH and
 * changes with the pair's offset near the crossing. The rppd loads scale with RTH, so the stage's lag
 * follows R times C.
-xta tail icmp vdds vdds sg13_lv_pmos w=5.5u l=1u as=1.87p ad=1.87p ps=12.68u pd=12.68u   $ 7 uA at tt
+xta tail icmp vdds vdds sg13_lv_pmos w=5.5u l=1u as=1.87p ad=1.87p ps=12.68u pd=12.68u   $ about 9 uA at tt
 xpa1 da1 ir tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ 2 um2, 1.6 mV of offset
 xpa2 da2 ith tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xca1 q1 vss da1 da1 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ holds the pair's drains, no Miller charge on the ramp; own well, so no body effect lifts its source
@@ -87,7 +87,7 @@ xrb6 qk vss vss rppd w=0.5u l=17.3u b=0
 * A regenerative load that is small and fast, whose offset the first stage divides by its gain. The
 * threshold side is 2.7 times the other, which puts the fold near the first stage's crossing.
 xhb holdb hold vdds vss sg13g2_inv_1
-xtc pc icmp vdds vdds sg13_lv_pmos w=14.5u l=1u as=4.93p ad=4.93p ps=29.68u pd=29.68u   $ 18 uA while holding
+xtc pc icmp vdds vdds sg13_lv_pmos w=14.5u l=1u as=4.93p ad=4.93p ps=29.68u pd=29.68u   $ about 23 uA while holding
 xsc tailc holdb pc vdds sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp1 o1 q2 tailc tailc sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcp2 o2 q1 tailc tailc sg13_lv_pmos w=2.7u l=0.25u as=0.92p ad=0.92p ps=6.08u pd=6.08u

@@ -46,9 +46,12 @@ def plot_dead_time(rows, out):
         ("dead_time_supply_temperature", "tt\nVDD, temp."),
         ("dead_time_mismatch", "tt, mismatch\n30 samples"),
         ("dead_time_mismatch_corners", "ss, ff, mismatch\n30 samples each"),
+        ("dead_time_mismatch_ff_cold", "ff 0 C, mismatch\n30 samples"),
         ("dead_time_after_rearm", "second arrival\n0.5, 1, 3 ns"),
+        ("dead_time_after_ready", "after READY\nten counts"),
+        ("dead_time_after_ready_ff_cold", "ff 0 C"),
     ]
-    figure, axes = plt.subplots(figsize=(8.0, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(9.6, 3.6), dpi=100)
     position = 0
     ticks = []
     for name, label in groups:

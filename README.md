@@ -40,8 +40,8 @@ timer. `spad_channel` adds the supply switch, the reference, the bias and the sy
 
 ## Results
 
-Every figure comes from the sign-off run of commit a266735 (`make test`, then the core
-configuration, on this machine). The channel's benches simulate spad_core as drawn and extracted,
+Every figure comes from the sign-off run of commit 65f8fad (`make test`, which runs the channel and
+core configurations, on this machine). The channel's benches simulate spad_core as drawn and extracted,
 and the supply switch, reference, bias and the synthesised sequencer from their schematics; the
 decks that hold READY high throughout put a kit tie-high cell in the sequencer's place (design notes,
 The rig). The datasheet (doc/datasheet.md) gives the full figures with their conditions and sources,
@@ -49,41 +49,42 @@ and the design notes give every term at every point.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Dead time, every corner, vex 2.0 and 2.5 V, VDDH 3.0 and 3.6 V | 20 to 30 ns | 20.94 to 28.88 ns | channel, extracted core |
-| Dead time, ss at 70 C and ff at 0 C | 20 to 30 ns | 28.82 to 28.90 ns, 20.14 to 20.15 ns | channel, extracted core |
-| Dead time under mismatch, 30 samples at tt | 20 to 30 ns | 23.55 to 24.75 ns | channel, extracted core |
-| Dead time under mismatch, 30 samples at ss_cold and ff_hot | 20 to 30 ns | 27.92 to 29.96 ns, 20.76 to 21.51 ns | channel, extracted core |
-| Dead time over supply and temperature at tt (stretch) | 22.5 to 27.5 ns | 23.82 to 24.48 ns | channel, extracted core |
-| Dead time of a second arrival 0.5, 1 and 3 ns after the dead-time end | 20 to 30 ns | 20.66 to 29.22 ns | channel, extracted core |
-| Recharge tail, every corner and point | at most 0.5 ns | 0.20 to 0.46 ns | channel, extracted core |
-| Dead time of the core alone | 20 to 30 ns | 20.87 to 28.85 ns | core bench, extracted |
-| Dead time of the core alone under mismatch, ss_cold and ff_hot | 20 to 30 ns | 20.46 to 30.08 ns, **open** | core bench, extracted |
-| Sigma of the core's dead time under mismatch, tt | at most 0.5 ns | 0.30 ns | core bench, extracted |
-| Sigma of the core's dead time under mismatch, every corner | at most 0.35 ns | 0.19 to 0.52 ns, **open** at ss_cold | core bench, extracted |
+| Dead time, every corner, vex 2.0 and 2.5 V, VDDH 3.0 and 3.6 V | 20 to 30 ns | 21.54 to 28.69 ns | channel, extracted core |
+| Dead time, ss at 70 C and ff at 0 C | 20 to 30 ns | 28.79 to 28.87 ns, 20.48 ns | channel, extracted core |
+| Dead time under mismatch, 30 samples at tt | 20 to 30 ns | 23.79 to 24.90 ns | channel, extracted core |
+| Dead time under mismatch, 30 samples at ss_cold and ff_hot | 20 to 30 ns | 27.84 to 29.67 ns, 21.40 to 22.12 ns | channel, extracted core |
+| Dead time under mismatch, 30 samples at ff with 0 C | 20 to 30 ns | 20.30 to 21.13 ns | channel, extracted core |
+| Dead time of every arrival in the first microsecond after READY, every corner and ff at 0 C | 20 to 30 ns | 20.41 to 28.57 ns | channel, from power-down |
+| Dead time over supply and temperature at tt (stretch) | 22.5 to 27.5 ns | 23.86 to 24.87 ns | channel, extracted core |
+| Dead time of a second arrival 0.5, 1 and 3 ns after the dead-time end | 20 to 30 ns | 20.88 to 28.92 ns | channel, extracted core |
+| Recharge tail, every corner and point | at most 0.5 ns | 0.19 to 0.46 ns | channel, extracted core |
+| Dead time of the core alone | 20 to 30 ns | 21.32 to 28.67 ns | core bench, extracted |
+| Dead time of the core alone under mismatch, ss_cold and ff_hot | 20 to 30 ns | 20.86 to 29.79 ns | core bench, extracted |
+| Sigma of the core's dead time under mismatch, tt | at most 0.5 ns | 0.28 ns | core bench, extracted |
+| Sigma of the core's dead time under mismatch, every corner | at most 0.35 ns | 0.19 to 0.49 ns, **open** at ss_cold | core bench, extracted |
 | Count errors, 200 arrivals at 20 MHz with gate closings, tt | 0 | 0 | channel, extracted core |
 | Count errors, same, every corner | 0 | 0 | channel, extracted core |
 | Count errors, re-arm, short gate closings, arrivals after opening, gate windows of 3 to 8 ns | 0 | 0, 0, 0, 0 | channel, extracted core |
-| Gate opening, gate pin to 90% of excess bias | at most 2 ns | 1.29 to 1.65 ns | channel, extracted core |
-| Wake-up, PD release to READY | at most 2 us | 1.05 to 1.37 us | channel |
-| Active current, 10 MHz, gate open, tt | at most 50 uA | 49.45 uA | channel |
-| Power-down current, ff_hot | at most 100 nA | 3.65 nA | channel |
-| Reference start-up | at most 1.2 us | 0.38 to 0.69 us | switch and reference |
+| Gate opening, gate pin to 90% of excess bias | at most 2 ns | 1.28 to 1.65 ns | channel, extracted core |
+| Wake-up, PD release to READY | at most 2 us | 1.03 to 1.33 us | channel |
+| Active current, 10 MHz, gate open, tt | at most 50 uA | 49.39 uA | channel |
+| Power-down current, ff_hot | at most 100 nA | 3.59 nA | channel |
+| Reference start-up | at most 1.2 us | 0.36 to 0.67 us | switch and reference |
 | Reference loop gain | at most 0.9 | 0.43 to 0.44 | switch and reference |
-| Switched-rail dip | at most 30 mV | 16.1 mV | channel |
-| Dead-time jitter, estimate (stretch) | at most 250 ps | 42 to 79 ps | channel, .noise |
+| Switched-rail dip | at most 30 mV | 16.0 mV | channel |
+| Dead-time jitter, estimate (stretch) | at most 250 ps | 45 to 82 ps | channel, .noise |
 | Count-rate linearity after correction, 1 kHz to 30 MHz | at most 2% | 0.36% | model |
 | Fewest counts at a linearity point | at least 40,000 | 200,000 | model |
-| Linearity at 50 MHz (stretch) | at most 1% | 0.19% | model |
-| Model against transistors, dead time | at most 5% | 0.08 to 0.44% | model bench |
+| Linearity at 50 MHz (stretch) | at most 1% | 0.14% | model |
+| Model against transistors, dead time | at most 5% | 0.09 to 0.76% | model bench |
 | Model against transistors, arrivals of a 60-photon replay that differ | at most 2 | 0 | model bench |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, RTL and netlist |
 | Sequencer route violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | 0; 17.342, 0.250, 17.611, 0.076 ns | stock OpenROAD flow |
-| Core layout | DRC, LVS | clean, matched; 141.4 x 241.1 um | core |
+| Core layout | DRC, LVS | clean, matched; 141.4 x 230.6 um | core |
 
-In that run every row of the channel is met. The CI run of commit 08308d4 (`bash .ci/run` on a clean
-clone) gave the same figures and ends with SIGNOFF PASS for the channel and SIGNOFF OPEN for the core. The core stays open on two
-pending rows at ss_cold, its sigma under mismatch and one sample past 30 ns, after three recorded
-comparator attempts (failure notes). All four planted faults, two in circuits, one in the layout and
+In that run every row of the channel is met, and it ends with SIGNOFF PASS for the channel and
+SIGNOFF OPEN for the core. The core stays open on one pending row at ss_cold, its sigma under
+mismatch, after three recorded comparator attempts (failure notes). All four planted faults, two in circuits, one in the layout and
 one in the sequencer, are caught.
 
 ## Use
@@ -107,10 +108,10 @@ To work on one bench at one corner, run `signoff sim signoff/channel.toml BENCH 
 temperature and passive ranges, and `make candidates` runs the hold-off comparator's candidates on
 their own bench, both outside CI (see the design notes and failure notes).
 
-A dead-time deck runs for about 25 s, a model run for about 6 minutes, a wake-up deck for about 5
-minutes and a counting deck for about 19 minutes. In the sign-off run of commit a266735 `make test`
-took 33 minutes and 194 CPU-minutes on 8 cores and the core configuration another 8 minutes and 51
-CPU-minutes; the CI run of commit 08308d4 took 44 minutes and 256 CPU-minutes. Both are past the
+A dead-time deck runs for about 15 s, a model run for about 4 minutes, a wake-up deck for about 11
+minutes and a counting deck for about 13 minutes. In the sign-off run of commit 65f8fad `make test`
+took 38 minutes and 215 CPU-minutes on 8 cores; the CI run of commit 08308d4 took 44 minutes and 256
+CPU-minutes. Both are past the
 project's aims of 30 minutes and 150 CPU-minutes, and on a 2-core machine a CI run would take over
 two hours. The design notes give the run time of each bench and where it goes.
 

@@ -26,7 +26,8 @@ power-down, and PULSE gives one pulse a count.
 Hold PD high between laser bursts. When you release PD, the switched rail comes up, the reference
 starts from 0 V and raises its reference-good flag, and the sequencer counts 32 CLK cycles and then
 raises READY and stops its own clock. Until READY the recharge stays off and the gate closed, so no
-count can come out. With READY high, GATE high recharges the anode to the excess bias within 2 ns.
+count can come out. From READY on, every count gets the settled dead time: the threshold follows the
+bias lines as they settle, and the first counts after READY come within 0.08 ns of the later ones. With READY high, GATE high recharges the anode to the excess bias within 2 ns.
 An avalanche then pulls the anode up, the discriminator detects it, PULSE rises, and the hold-off
 timer's ramp starts. When the ramp crosses its threshold, PULSE falls and the anode is recharged.
 The recharge lets go within 0.5 ns of the anode's return, so an arrival right after a dead time
@@ -44,7 +45,8 @@ Over 1.08 to 1.32 V on VDD, 3.0 to 3.6 V on VDDH, 0 to 70 C and 2.0 to 2.5 V of 
 typical, slow (ss, 1.08 V, 0 C, resistors and capacitors at their high end) and fast (ff, 1.32 V, 70
 C, passives low) corners, unless a condition says otherwise. Typical is tt at 1.2 V, 3.3 V, 27 C and
 2.25 V, and Typ is the mean of the tt points where a figure is taken at several. The figures come
-from the sign-off run of commit a266735 (`make test` and the core configuration on this machine). In
+from the sign-off run of commit 65f8fad (`make test`, with the channel and core configurations, on
+this machine). In
 the Source column, extracted means the whole channel on transistors with the core as drawn and
 extracted and the other blocks from their schematics, schematic means the supply switch and reference
 alone from their schematics, and model means the real-number model with its parameters from block
@@ -52,65 +54,71 @@ runs at the same corner.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Dead time | every corner, excess bias 2.0 and 2.5 V, VDDH 3.0 and 3.6 V | 20.94 ns | 24.10 ns | 28.88 ns | 20 to 30 ns | extracted |
-| Dead time | ss at 70 C, ff at 0 C | 20.14 ns | | 28.90 ns | 20 to 30 ns | extracted |
-| Dead time | 30 mismatch samples at tt | 23.55 ns | | 24.75 ns | 20 to 30 ns | extracted |
-| Dead time | 30 mismatch samples at ss_cold and at ff_hot | 20.76 ns | | 29.96 ns | 20 to 30 ns | extracted |
-| Dead time | tt over VDD, VDDH and 0 to 70 C | 23.82 ns | | 24.48 ns | 22.5 to 27.5 ns (stretch) | extracted |
-| Dead time of a second arrival | 0.5, 1 and 3 ns after the first's dead-time end, every corner | 20.66 ns | 24.02 ns | 29.22 ns | 20 to 30 ns | extracted |
-| Recharge tail | recharge gate off after the anode is back at 90%, every corner and point | 0.20 ns | 0.33 ns | 0.46 ns | 0.5 ns | extracted |
-| Dead time, core alone | every corner and point, two events | 20.87 ns | | 28.85 ns | 20 to 30 ns | extracted core, bench bias |
-| Dead time, core alone | 30 mismatch samples at ss_cold and at ff_hot | 20.46 ns | | 30.08 ns | 20 to 30 ns, **not met** | extracted core, bench bias |
-| Dead-time sigma, core alone | 30 mismatch samples at tt | | 0.30 ns | | 0.5 ns | extracted core, bench bias |
-| Dead-time sigma, core alone | 30 mismatch samples at ss_cold and at ff_hot | 0.19 ns | | 0.52 ns | 0.35 ns, **not met** | extracted core, bench bias |
-| Dead-time jitter, rms | estimate from .noise | 42 ps | 57 ps | 79 ps | | extracted, estimate |
+| Dead time | every corner, excess bias 2.0 and 2.5 V, VDDH 3.0 and 3.6 V | 21.54 ns | 24.19 ns | 28.69 ns | 20 to 30 ns | extracted |
+| Dead time | ss at 70 C, ff at 0 C | 20.48 ns | | 28.87 ns | 20 to 30 ns | extracted |
+| Dead time | 30 mismatch samples at tt | 23.79 ns | | 24.90 ns | 20 to 30 ns | extracted |
+| Dead time | 30 mismatch samples at ss_cold and at ff_hot | 21.40 ns | | 29.67 ns | 20 to 30 ns | extracted |
+| Dead time | 30 mismatch samples at ff with 0 C | 20.30 ns | | 21.13 ns | 20 to 30 ns | extracted |
+| Dead time after READY | each of the ten arrivals of the first microsecond after READY, gate open through the wake-up, every corner and ff at 0 C | 20.41 ns | 24.08 ns | 28.57 ns | 20 to 30 ns | extracted |
+| Dead time | tt over VDD, VDDH and 0 to 70 C | 23.86 ns | | 24.87 ns | 22.5 to 27.5 ns (stretch) | extracted |
+| Dead time of a second arrival | 0.5, 1 and 3 ns after the first's dead-time end, every corner | 20.88 ns | 23.94 ns | 28.92 ns | 20 to 30 ns | extracted |
+| Recharge tail | recharge gate off after the anode is back at 90%, every corner and point | 0.19 ns | 0.33 ns | 0.46 ns | 0.5 ns | extracted |
+| Dead time, core alone | every corner and point, two events | 21.32 ns | | 28.67 ns | 20 to 30 ns | extracted core, bench bias |
+| Dead time, core alone | 30 mismatch samples at ss_cold and at ff_hot | 20.86 ns | | 29.79 ns | 20 to 30 ns | extracted core, bench bias |
+| Dead-time sigma, core alone | 30 mismatch samples at tt | | 0.28 ns | | 0.5 ns | extracted core, bench bias |
+| Dead-time sigma, core alone | 30 mismatch samples at ss_cold and at ff_hot | 0.19 ns | | 0.49 ns | 0.35 ns, **not met** | extracted core, bench bias |
+| Dead-time jitter, rms | estimate from .noise | 45 ps | 59 ps | 82 ps | | extracted, estimate |
 | Re-arm after the dead time | SPAD above half its excess bias, after the anode is back | -0.04 ns | 0.03 ns | 0.08 ns | | extracted |
-| Gate opening | GATE pin to anode at 90% of excess bias | 1.29 ns | 1.37 ns | 1.65 ns | 2 ns | extracted |
+| Gate opening | GATE pin to anode at 90% of excess bias | 1.28 ns | 1.37 ns | 1.65 ns | 2 ns | extracted |
 | Count errors | 200 arrivals at 20 MHz with gate closings; re-arm, gate and short-window records | | 0 | 0 | 0 | extracted |
 | Count-rate error after correction | 1 kHz to 30 MHz | | | 0.36% | 2% | model |
-| Count-rate error after correction | 50 MHz | | | 0.19% | 1% (stretch) | model |
-| Model against transistors | dead time | | 0.38% | 0.44% | 5% | model, extracted |
+| Count-rate error after correction | 50 MHz | | | 0.14% | 1% (stretch) | model |
+| Model against transistors | dead time | | 0.76% | 0.76% | 5% | model, extracted |
 | Model against transistors | arrivals of a 60-photon replay that differ | | 0 | 0 | 2 | model, extracted |
-| Wake-up | PD release to READY, reference from 0 V | 1.05 us | 1.17 us | 1.37 us | 2 us | extracted |
-| Reference start-up | to reference-good, switch and reference | 0.38 us | 0.50 us | 0.69 us | 1.2 us | schematic |
+| Wake-up | PD release to READY, reference from 0 V | 1.03 us | 1.15 us | 1.33 us | 2 us | extracted |
+| Reference start-up | to reference-good, switch and reference | 0.36 us | 0.48 us | 0.67 us | 1.2 us | schematic |
 | Reference loop gain | at its operating point | 0.43 | 0.43 | 0.44 | 0.9 | schematic |
 | READY after PD | PD rising to READY low | 0.44 ns | 0.62 ns | 0.98 ns | 20 ns | extracted |
-| Active current | VDD plus VDDH, 10 MHz of arrivals, gate open, tt | | 49.45 uA | | 50 uA | extracted |
-| Power-down current | VDD plus VDDH, ff at 70 C | | | 3.65 nA | 100 nA | extracted |
-| Switched rail dip | below VDD, wake-up, events and counting | | | 16.1 mV | 30 mV | extracted |
+| Active current | VDD plus VDDH, 10 MHz of arrivals, gate open, tt | | 49.39 uA | | 50 uA | extracted |
+| Power-down current | VDD plus VDDH, ff at 70 C | | | 3.59 nA | 100 nA | extracted |
+| Switched rail dip | below VDD, wake-up, events and counting | | | 16.0 mV | 30 mV | extracted |
 | Sequencer setup slack | slow and fast library corners, 5% derate | 17.342 ns | | | 0 | routed sequencer |
 | Sequencer hold slack | slow and fast library corners, 5% derate | 0.076 ns | | | 0 | routed sequencer |
 
-Two figures are not met, both of the core alone at ss_cold: its sigma under mismatch is 0.52 ns
-against 0.35 ns, and one of its 30 samples there reaches 30.08 ns. In the whole channel every row is
-met, with 30 mismatch samples a corner inside 20 to 30 ns (sigma 0.29 ns at tt, 0.50 ns at ss_cold
-and 0.17 ns at ff_hot), but the slowest sample at ss_cold (29.96 ns) keeps only 0.04 ns. The active
-current keeps 0.55 uA to its limit. The design notes give every dead-time term at every point.
+One figure is not met: the sigma of the core alone under mismatch at ss_cold is 0.49 ns against
+0.35 ns, although its 30 samples there stay inside 20 to 30 ns. In the whole channel every row is
+met, with 30 mismatch samples a corner inside 20 to 30 ns (sigma 0.25 ns at tt, 0.45 ns at ss_cold,
+0.17 ns at ff_hot and 0.19 ns at ff with 0 C). The fastest sample, at ff with 0 C, keeps 0.30 ns
+above 20 ns (0.21 ns with the SPAD model alone on ANODE), and the slowest, at ss_cold, 0.33 ns below
+30 ns. The active current keeps 0.61 uA to its limit. The design notes give every dead-time term at
+every point.
 
-| Dead time under mismatch, 30 samples | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Channel, range | 23.55 to 24.75 ns | 27.92 to 29.96 ns | 20.76 to 21.51 ns |
-| Channel, sigma | 0.29 ns | 0.50 ns | 0.17 ns |
-| Core alone, range (both events) | 23.37 to 24.74 ns | 27.83 to 30.08 ns | 20.46 to 21.35 ns |
-| Core alone, sigma | 0.30 ns | 0.52 ns | 0.19 ns |
+| Dead time under mismatch, 30 samples | tt | ss_cold | ff_hot | ff at 0 C |
+|---|---|---|---|---|
+| Channel, range | 23.79 to 24.90 ns | 27.84 to 29.67 ns | 21.40 to 22.12 ns | 20.30 to 21.13 ns |
+| Channel, sigma | 0.25 ns | 0.45 ns | 0.17 ns | 0.19 ns |
+| Core alone, range (both events) | 23.39 to 24.71 ns | 27.65 to 29.79 ns | 20.86 to 21.83 ns | |
+| Core alone, sigma | 0.28 ns | 0.49 ns | 0.19 ns | |
 
 ## Dead time
 
 ![Dead time at every corner and point](dead_time.png)
 
 Both plots are drawn by tools/plot_results.py (`make plots`) from the run folder of the sign-off run
-of commit a266735: the dead time from its spec/values.csv, with the 30 mismatch samples at each
-corner and the second arrivals, the count rate from the model bench's sweep at each corner.
+of commit 65f8fad: the dead time from its spec/values.csv, with the 30 mismatch samples at each
+corner and at ff with 0 C, the second arrivals and the counts after READY (repeated values drawn once), the count rate from the model bench's sweep at each corner.
 
 The ramp time is CH x RTH x ITH / IR, and IR and ITH are equal copies of one current, so it follows
 R times C. The kit moves rppd and cap_cmim by 10% each, which with rppd's +170 ppm/K spans the ramp
-time over 0.84 to 1.19 of typical, and the detection, comparator, logic and recharge add 3.8 to 5.8
-ns. The
-dead time keeps 0.14 ns above 20 ns at ff with 0 C and VDDH 3.0 V, and 1.10 ns below 30 ns at ss
-with 70 C and VDDH 3.6 V. Under mismatch the slow corner spreads most (sigma 0.50 ns in the channel),
-which uses that room: its slowest sample comes to 29.96 ns. A second arrival soon after a dead time
-gets a full dead time of its own (20.66 to 29.22 ns), because the recharge ends within 0.5 ns of the
-anode's return.
+time over 0.85 to 1.18 of typical, and the detection, comparator, logic and recharge add 3.6 to 5.5
+ns. The dead time keeps 0.48 ns above 20 ns at ff with 0 C, and 1.13 ns below 30 ns at ss with 70 C
+and VDDH 3.6 V. Under mismatch the slow corner spreads most (sigma 0.45 ns in the channel), and the
+ends under mismatch keep 0.30 ns at ff with 0 C and 0.33 ns at ss_cold. A second arrival soon after a
+dead time gets a full dead time of its own (20.88 to 28.92 ns), because the recharge ends within 0.5
+ns of the anode's return. The first counts after READY get the settled dead time too: with an
+arrival every 100 ns from the release of PD, the ten counts of the first microsecond after READY come
+within 0.04 ns of the settled dead time, except the first three at ss_cold, which come up to 0.08 ns
+short.
 
 ## Count-rate linearity
 
@@ -119,19 +127,19 @@ anode's return.
 The model counts each rate point with 200,000 counts up to 10 MHz and 1,000,000 from 20 MHz, and the
 correction removes the dead time, the afterpulses (1% a firing) and the 100 Hz of dark counts. The
 error bars are one sigma of the counting statistics. The corrected rate stays within 0.36% of the
-input from 1 kHz to 30 MHz and within 0.19% at 50 MHz, at every corner, against 2% and 1%.
+input from 1 kHz to 30 MHz and within 0.14% at 50 MHz, at every corner, against 2% and 1%.
 
 | Input rate | Measured, tt | Error, tt | Error, ss_cold | Error, ff_hot | Sigma |
 |---|---|---|---|---|---|
 | 1 kHz | 1.109 kHz | -0.24% | -0.25% | -0.24% | 0.25% |
 | 10 kHz | 10.24 kHz | +0.36% | +0.34% | +0.33% | 0.23% |
-| 100 kHz | 100.8 kHz | -0.05% | +0.04% | -0.06% | 0.22% |
-| 1 MHz | 0.984 MHz | -0.24% | +0.00% | -0.26% | 0.22% |
-| 3 MHz | 2.821 MHz | -0.06% | +0.10% | -0.24% | 0.22% |
-| 10 MHz | 8.106 MHz | -0.03% | +0.23% | -0.17% | 0.22% |
-| 20 MHz | 13.53 MHz | -0.25% | -0.09% | -0.16% | 0.10% |
-| 30 MHz | 17.45 MHz | -0.05% | +0.13% | -0.18% | 0.10% |
-| 50 MHz | 22.69 MHz | -0.13% | -0.19% | -0.05% | 0.10% |
+| 100 kHz | 100.8 kHz | -0.06% | +0.02% | -0.06% | 0.22% |
+| 1 MHz | 0.984 MHz | -0.21% | +0.01% | -0.27% | 0.22% |
+| 3 MHz | 2.819 MHz | -0.06% | +0.05% | -0.14% | 0.22% |
+| 10 MHz | 8.094 MHz | -0.02% | +0.18% | -0.13% | 0.22% |
+| 20 MHz | 13.49 MHz | -0.28% | -0.10% | -0.19% | 0.10% |
+| 30 MHz | 17.39 MHz | -0.07% | +0.12% | -0.14% | 0.10% |
+| 50 MHz | 22.60 MHz | -0.06% | -0.14% | -0.11% | 0.10% |
 
 At 1 kHz the measured rate is 11% high from the dark counts and afterpulses. Each point uses the same
 seed at every corner, so the low-rate errors repeat. The SPAD takes arrivals again about 0.03 ns after
@@ -141,22 +149,23 @@ the end of the dead time that the correction uses, which reads the highest rates
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| PD release to READY | 1.17 us | 1.37 us | 1.05 us | 2 us |
-| Same, after a power-down cycle | 1.18 us | 1.38 us | 1.06 us | 2 us |
-| Switched rail in power-down | 8.6 uV | 7.2 uV | 7.4 uV | 50 mV |
+| PD release to READY | 1.15 us | 1.33 us | 1.03 us | 2 us |
+| Same, after a power-down cycle | 1.16 us | 1.36 us | 1.04 us | 2 us |
+| Switched rail in power-down | 7.8 uV | 7.0 uV | 7.1 uV | 50 mV |
 | Highest PULSE level before READY, after a power-down cycle | 0.16 V | 0.13 V | 0.21 V | 0.3 V |
-| Current in power-down | 1.10 nA | 1.01 nA | 3.65 nA | 100 nA at ff_hot |
+| Current in power-down | 1.06 nA | 0.98 nA | 3.59 nA | 100 nA at ff_hot |
 
-No PULSE edge comes before READY at any corner, with the gate held open through the wake-up. The
-sequencer stops its clock once READY is high, so VDD draws 22.4 uA after READY against 34.2 uA while
-it counts (tt). CLK may run on or stop after READY.
+No PULSE edge comes before READY at any corner, with the gate held open and an arrival every 100 ns
+through the wake-up, and each arrival after READY gives one pulse. The sequencer stops its clock once
+READY is high, so VDD draws 21.0 uA between counts after READY against 33.1 uA while it counts (tt).
+CLK may run on or stop after READY.
 
 ## Dead-time jitter
 
 ngspice's devices make no noise in a transient, so this is an estimate from .noise at the operating
 point: the threshold's noise, the charge noise of the ramp current over the ramp time with the
-reset's kT/C, and the comparator's input noise, each over the ramp's slope. It comes to 57 ps rms at
-tt, 79 ps at ss_cold and 42 ps at ff_hot (sign-off run of commit a266735), most of it from the ramp
+reset's kT/C, and the comparator's input noise, each over the ramp's slope. It comes to 59 ps rms at
+tt, 82 ps at ss_cold and 45 ps at ff_hot (sign-off run of commit 65f8fad), most of it from the ramp
 current's mirror noise. It leaves out the discriminator, the logic, the recharge and the supplies, so take it as a lower bound on the
 event-to-event spread.
 
@@ -165,6 +174,6 @@ event-to-event spread.
 ![Core layout](spad_core_layout.png)
 
 The core (anode front end, both level shifters, the discriminator and the hold-off timer) is drawn
-in 141.4 x 241.1 um, DRC clean and LVS matched, and every channel figure above uses its extracted
+in 141.4 x 230.6 um, DRC clean and LVS matched, and every channel figure above uses its extracted
 netlist. The supply switch, reference, bias and sequencer are not drawn yet. The sequencer routes
 with no violation in a 60 x 60 um core of kit cells.

@@ -7,7 +7,7 @@ The dead time runs from the avalanche onset to the anode back at 90% of excess b
 t_dead = t_det + t_h + t_cmp + t_logic + t_shift + t_rch
 
 DET (active low, detb) releases the ramp directly, so t_h runs from DET to the ramp's crossing of
-VTH. IR charges CH, six cap_cmim units of 2.52 um, from 0 V, and VTH is ITH across eighteen 50.5 um
+VTH. IR charges CH, six cap_cmim units of 2.52 um, from 0 V, and VTH is ITH across eighteen 49.9 um
 rppd strips (0.46 V at tt, 0.35 V at ss_cold, 0.59 V at ff_hot). IR and ITH are equal cascoded copies of one PMOS line, so
 t_h = CH x RTH x ITH / IR follows R times C alone. t_cmp runs from the crossing to the comparator's
 output, t_logic from there through the recharge latch to RCH, t_shift through the RCH shifter to the
@@ -21,29 +21,60 @@ its tt value over every point, and g_fast and g_slow the smallest and largest su
 outside t_h, a CH that keeps 0.3 ns of margin at both ends of 20 to 30 ns exists only if
 r_lo (29.7 - g_slow) >= r_hi (20.3 - g_fast).
 
-The sign-off run of commit a266735 (`make test` on this machine, extracted core, the rest of the
+The sign-off run of commit 65f8fad (`make test` on this machine, extracted core, the rest of the
 channel from its schematic, every deck started awake) gives these terms at every point, in ns. g is
 everything outside t_h, and the recharge tail is the recharge gate's fall less the anode's return to
 90%. The ss rows at 70 C and the ff rows at 0 C are the own rows dead_time_ss_hot and
-dead_time_ff_cold; the tt rows at 0 and 70 C belong to the stretch row of supply and temperature.
+dead_time_ff_cold; the tt rows at 0 and 70 C belong to the stretch row of supply and temperature (its
+other four points lie inside the range of these).
 
+| Point | t_det | t_logic | t_h | t_cmp | t_shift | t_rch | g | Recharge tail | Dead time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, VDDH 3.0, vex 2.0 | 0.85 | 0.25 | 19.85 | 2.34 | 0.79 | 0.20 | 4.43 | 0.36 | 24.28 |
+| tt, VDDH 3.0, vex 2.5 | 0.62 | 0.25 | 19.86 | 2.33 | 0.79 | 0.22 | 4.22 | 0.40 | 24.07 |
+| tt, VDDH 3.6, vex 2.0 | 0.95 | 0.25 | 19.85 | 2.33 | 0.79 | 0.16 | 4.49 | 0.26 | 24.34 |
+| tt, VDDH 3.6, vex 2.5 | 0.66 | 0.25 | 19.86 | 2.33 | 0.79 | 0.17 | 4.21 | 0.30 | 24.07 |
+| ss_cold, VDDH 3.0, vex 2.0 | 0.89 | 0.40 | 23.24 | 2.98 | 0.91 | 0.21 | 5.39 | 0.43 | 28.62 |
+| ss_cold, VDDH 3.0, vex 2.5 | 0.64 | 0.40 | 23.24 | 2.98 | 0.91 | 0.23 | 5.16 | 0.46 | 28.40 |
+| ss_cold, VDDH 3.6, vex 2.0 | 0.99 | 0.40 | 23.24 | 2.97 | 0.92 | 0.16 | 5.45 | 0.32 | 28.69 |
+| ss_cold, VDDH 3.6, vex 2.5 | 0.68 | 0.40 | 23.24 | 2.97 | 0.92 | 0.18 | 5.15 | 0.36 | 28.39 |
+| ff_hot, VDDH 3.0, vex 2.0 | 0.86 | 0.18 | 17.68 | 2.07 | 0.77 | 0.21 | 4.08 | 0.32 | 21.76 |
+| ff_hot, VDDH 3.0, vex 2.5 | 0.62 | 0.18 | 17.68 | 2.07 | 0.77 | 0.23 | 3.87 | 0.36 | 21.55 |
+| ff_hot, VDDH 3.6, vex 2.0 | 0.96 | 0.18 | 17.68 | 2.07 | 0.77 | 0.16 | 4.14 | 0.19 | 21.82 |
+| ff_hot, VDDH 3.6, vex 2.5 | 0.66 | 0.18 | 17.68 | 2.07 | 0.77 | 0.18 | 3.86 | 0.27 | 21.54 |
+| ss, 70 C, VDDH 3.0 | 1.05 | 0.40 | 23.42 | 2.60 | 1.04 | 0.28 | 5.37 | 0.44 | 28.79 |
+| ss, 70 C, VDDH 3.6 | 1.18 | 0.40 | 23.42 | 2.60 | 1.05 | 0.22 | 5.45 | 0.31 | 28.87 |
+| ff, 0 C, VDDH 3.0 | 0.54 | 0.17 | 16.87 | 2.09 | 0.65 | 0.16 | 3.61 | 0.34 | 20.48 |
+| ff, 0 C, VDDH 3.6 | 0.57 | 0.17 | 16.87 | 2.09 | 0.66 | 0.13 | 3.61 | 0.26 | 20.48 |
+| tt, 0 C, VDD 1.08, VDDH 3.0 | 0.66 | 0.32 | 19.68 | 2.53 | 0.80 | 0.19 | 4.50 | 0.38 | 24.18 |
+| tt, 0 C, VDD 1.32, VDDH 3.6 | 0.73 | 0.21 | 19.74 | 2.35 | 0.71 | 0.14 | 4.14 | 0.29 | 23.88 |
+| tt, 70 C, VDD 1.08, VDDH 3.0 | 0.77 | 0.32 | 20.20 | 2.25 | 0.93 | 0.26 | 4.52 | 0.39 | 24.72 |
+| tt, 70 C, VDD 1.32, VDDH 3.6 | 0.85 | 0.22 | 20.54 | 2.24 | 0.83 | 0.20 | 4.33 | 0.28 | 24.87 |
 
-Over every point but the stretch row's, r_lo is 0.8375, r_hi 1.1878, g_fast 3.79 ns and g_slow 5.79
-ns, so r_lo (29.7 - g_slow) = 20.02 ns against r_hi (20.3 - g_fast) = 19.61 ns: the rule holds with
-its 0.3 ns margins and 0.42 ns to spare. g_slow - g_fast is 2.0 ns, against the 0.8 ns that the
+Over every point but the stretch row's, r_lo is 0.8495, r_hi 1.1796, g_fast 3.61 ns and g_slow 5.45
+ns, so r_lo (29.7 - g_slow) = 20.60 ns against r_hi (20.3 - g_fast) = 19.68 ns: the rule holds with
+its 0.3 ns margins and 0.92 ns to spare. g_slow - g_fast is 1.84 ns, against the 0.8 ns that the
 architecture's budget for the second version asks at this t_h: the extracted comparator's t_cmp
-spans 2.14 to 3.31 ns, and t_det and t_shift together add another 0.9 ns between the corners. The dead
-time runs from 20.14 ns (ff at 0 C, VDDH 3.0 V) to 28.90 ns (ss at 70 C, VDDH 3.6 V), which leaves
-0.14 and 1.10 ns. CH is not centred on that range: 2% more CH would
-centre it, but it would also move the slow end under mismatch (29.96 ns, channel, 30 samples at
-ss_cold) past 30 ns, so CH stays where the nominal low end and the mismatched slow end both hold.
+spans 2.07 to 2.98 ns, and t_det and t_shift together add another 1.0 ns between the corners. The dead
+time runs from 20.48 ns (ff at 0 C) to 28.87 ns (ss at 70 C, VDDH 3.6 V), which leaves 0.48 and 1.13
+ns. RTH is not centred on that range, but on the two ends under mismatch, 20.30 ns at ff with 0 C and
+29.67 ns at ss_cold (below), which keep 0.30 and 0.33 ns.
 t_dead - t_arm stays between -0.08 and +0.04 ns, inside the plan's 0.15 ns, and the ramp's slope over
-its first nanoseconds is 0.885 to 0.913 of its mid-ramp slope (ir_start_ratio; 0.949 to 1.009 in the
+its first nanoseconds is 0.885 to 1.035 of its mid-ramp slope (ir_start_ratio; 0.949 to 1.009 in the
 first version). That start is part of t_h and moves with it over the corners.
 
-Under mismatch (30 samples a corner, same run) the channel's dead time runs from 23.55 to 24.75 ns at
-tt (sigma 0.29 ns), 27.92 to 29.96 ns at ss_cold (sigma 0.50 ns) and 20.76 to 21.51 ns at ff_hot
-(sigma 0.17 ns). A run's draws follow its netlist, so every netlist change redraws them.
+The comparator's tail current moves both ends. A larger tail shortens t_cmp and its spread at ss_cold,
+and at ff it loads the ramp more through the input pair, which lengthens t_h there (t_h at ff_hot
+17.68 ns against 17.22 ns with the first-version tail line, scratch runs). The tail line therefore
+carries about 1.25 times its first-version current, and the bias lines half theirs to pay for it
+(failure notes, Dead time after READY and at ff with 0 C).
+
+Under mismatch (30 samples a corner, same run) the channel's dead time runs from 23.79 to 24.90 ns at
+tt (sigma 0.25 ns), 27.84 to 29.67 ns at ss_cold (sigma 0.45 ns), 21.40 to 22.12 ns at ff_hot
+(sigma 0.17 ns) and 20.30 to 21.13 ns at ff with 0 C (sigma 0.19 ns). With the SPAD model alone on
+ANODE the 30 samples at ff with 0 C give 20.21 to 21.05 ns and the nominal point 20.39 ns (scratch
+runs of the same netlist without the 80 fF of the rig). A run's draws follow its netlist, so every
+netlist change redraws them.
 
 ## The core
 
@@ -53,7 +84,7 @@ a latch: it is DET high, armed and no recharge pending, and PULSE is that state.
 
 ### Comparator
 
-The comparator has two stages. The first always runs, on 6 uA at tt: a PMOS pair of 4 by 0.5 um in
+The comparator has two stages. The first always runs, on about 9 uA at tt: a PMOS pair of 4 by 0.5 um in
 one well on its tail, PMOS cascodes with their gates at VSS in wells on their own sources, and 53
 kohm rppd loads, so its gain is about 5 and its lag follows R. A first stage whose tail switched on
 at DET kicked the ramp by some 0.2 V through the input device's gate, which is why it never switches.
@@ -64,10 +95,10 @@ to 0.9 ns shorter at ff_hot (failure notes). The ramp device stays small, becaus
 capacitance adds to CH and its share changes with the pair's offset near the crossing.
 
 The second stage is the first version's regenerative comparator on the first stage's outputs, with
-load devices of 0.6 and 0.9 by 0.26 um, and its tail of 16 uA runs only during Hold. Its input pair is
+load devices of 0.6 and 0.9 by 0.26 um, and its tail of about 23 uA runs only during Hold. Its input pair is
 2.7 times wider on the side that the first stage's threshold output drives, which puts the fold near
 the first stage's crossing. While it is off its output is held idle. Both tails mirror one PMOS
-diode in the timer, from which the bias block sinks about 1 uA, decoupled by 600 fF. The output
+diode in the timer, from which the bias block sinks about 1.7 uA, decoupled by 600 fF. The output
 stage sets the recharge latch whose strong output drives the RCH shifter, and the second stage falls
 idle within 0.25 to 0.6 ns of the trip, as Hold ends.
 
@@ -82,7 +113,7 @@ it back, so an avalanche that the switch held cannot turn the recharge on again;
 1.2 V side then takes DET's level as before. Before ARM the opening request follows DET, so each
 firing in that time gets a recharge of its own. The opening pulse drives the NAND's other input for
 0.2 to 0.4 ns, enough to bring the anode down and over before an arrival 2 ns after the opening; the
-gate opening takes 1.29 to 1.65 ns (0.86 to 1.21 ns in the first version, whose pulse lasted 1.6 to
+gate opening takes 1.28 to 1.65 ns (0.86 to 1.21 ns in the first version, whose pulse lasted 1.6 to
 2.1 ns and held such an arrival). The recharge switch is 16 um, which brings the anode back within about
 0.15 to 0.25 ns.
 
@@ -111,31 +142,32 @@ apart moved the dead time by at most 0.008 ns in 0.42 times the time points (scr
 run takes about 25 s of CPU alone and 0.42 minutes in the sign-off run; the third event of the first
 version's deck was dropped to pay for the mismatch samples at ss_cold and ff_hot.
 
-The sign-off run of commit a266735 gives these figures, in ns (first event's terms; t_logic is zero
+The sign-off run of commit 65f8fad gives these figures, in ns (first event's terms; t_logic is zero
 by construction):
 
 | Point | t_det | t_h | t_cmp | t_shift | t_rch | Recharge tail | Dead time, two events |
 |---|---|---|---|---|---|---|---|
-| tt, VDDH 3.0, vex 2.0 | 0.78 | 19.53 | 2.82 | 0.82 | 0.18 | 0.37 | 24.12, 24.05 |
-| tt, VDDH 3.0, vex 2.5 | 0.55 | 19.53 | 2.83 | 0.82 | 0.19 | 0.41 | 23.92, 23.84 |
-| tt, VDDH 3.6, vex 2.0 | 0.87 | 19.52 | 2.83 | 0.84 | 0.14 | 0.27 | 24.19, 24.12 |
-| tt, VDDH 3.6, vex 2.5 | 0.59 | 19.53 | 2.82 | 0.84 | 0.15 | 0.31 | 23.93, 23.85 |
-| ss_cold, VDDH 3.0, vex 2.0 | 0.81 | 23.05 | 3.80 | 0.94 | 0.18 | 0.44 | 28.78, 28.74 |
-| ss_cold, VDDH 3.0, vex 2.5 | 0.57 | 23.06 | 3.80 | 0.94 | 0.20 | 0.47 | 28.56, 28.52 |
-| ss_cold, VDDH 3.6, vex 2.0 | 0.91 | 23.04 | 3.80 | 0.96 | 0.14 | 0.33 | 28.85, 28.81 |
-| ss_cold, VDDH 3.6, vex 2.5 | 0.61 | 23.05 | 3.80 | 0.96 | 0.15 | 0.37 | 28.57, 28.52 |
-| ff_hot, VDDH 3.0, vex 2.0 | 0.78 | 17.10 | 2.32 | 0.80 | 0.18 | 0.33 | 21.20, 21.08 |
-| ff_hot, VDDH 3.0, vex 2.5 | 0.55 | 17.11 | 2.32 | 0.80 | 0.20 | 0.36 | 20.99, 20.87 |
-| ff_hot, VDDH 3.6, vex 2.0 | 0.88 | 17.10 | 2.32 | 0.82 | 0.14 | 0.21 | 21.27, 21.15 |
-| ff_hot, VDDH 3.6, vex 2.5 | 0.59 | 17.11 | 2.33 | 0.83 | 0.16 | 0.28 | 21.01, 20.88 |
+| tt, VDDH 3.0, vex 2.0 | 0.78 | 19.78 | 2.64 | 0.82 | 0.18 | 0.37 | 24.19, 24.08 |
+| tt, VDDH 3.0, vex 2.5 | 0.55 | 19.79 | 2.64 | 0.82 | 0.19 | 0.40 | 23.99, 23.88 |
+| tt, VDDH 3.6, vex 2.0 | 0.87 | 19.77 | 2.64 | 0.84 | 0.14 | 0.27 | 24.26, 24.15 |
+| tt, VDDH 3.6, vex 2.5 | 0.59 | 19.78 | 2.64 | 0.84 | 0.15 | 0.31 | 23.99, 23.88 |
+| ss_cold, VDDH 3.0, vex 2.0 | 0.81 | 23.16 | 3.51 | 0.94 | 0.18 | 0.44 | 28.60, 28.53 |
+| ss_cold, VDDH 3.0, vex 2.5 | 0.57 | 23.17 | 3.51 | 0.94 | 0.20 | 0.47 | 28.38, 28.31 |
+| ss_cold, VDDH 3.6, vex 2.0 | 0.91 | 23.15 | 3.51 | 0.96 | 0.14 | 0.33 | 28.67, 28.60 |
+| ss_cold, VDDH 3.6, vex 2.5 | 0.61 | 23.16 | 3.51 | 0.96 | 0.15 | 0.37 | 28.39, 28.31 |
+| ff_hot, VDDH 3.0, vex 2.0 | 0.78 | 17.64 | 2.27 | 0.80 | 0.19 | 0.33 | 21.67, 21.53 |
+| ff_hot, VDDH 3.0, vex 2.5 | 0.55 | 17.65 | 2.27 | 0.80 | 0.20 | 0.36 | 21.47, 21.32 |
+| ff_hot, VDDH 3.6, vex 2.0 | 0.88 | 17.64 | 2.26 | 0.83 | 0.14 | 0.21 | 21.75, 21.60 |
+| ff_hot, VDDH 3.6, vex 2.5 | 0.59 | 17.64 | 2.27 | 0.82 | 0.16 | 0.28 | 21.48, 21.33 |
 
-The bench's bias law is not the channel's: t_cmp is 0.2 to 0.5 ns longer and t_h at ff_hot 0.1 ns
-longer, and its range of 20.87 to 28.85 ns sits close to the channel's (20.94 to 28.88 ns over the
-same points). Under mismatch (30 samples a corner, both events) the core's dead time runs from 23.37
-to 24.74 ns at tt (sigma 0.30 ns), 27.83 to 30.08 ns at ss_cold (sigma 0.52 ns) and 20.46 to 21.35 ns
-at ff_hot (sigma 0.19 ns). core_dead_time_sigma (0.5 ns at tt) is met; core_dead_time_sigma_corners
-(0.35 ns) and core_dead_time_mismatch_corners (20 to 30 ns) miss at ss_cold and stay open (failure
-notes, Second version of the hold-off timer).
+The bench's bias law is not the channel's: its comparator tail line follows the channel's sizes, but
+its ideal line currents give it about 0.75 of the channel's tail current at tt, so t_cmp is 0.2 to 0.55
+ns longer, and its range of 21.32 to 28.67 ns sits close to the channel's (21.54 to 28.69 ns over the
+same points). Under mismatch (30 samples a corner, both events) the core's dead time runs from 23.39
+to 24.71 ns at tt (sigma 0.28 ns), 27.65 to 29.79 ns at ss_cold (sigma 0.49 ns) and 20.86 to 21.83 ns
+at ff_hot (sigma 0.19 ns). core_dead_time_sigma (0.5 ns at tt) and core_dead_time_mismatch_corners
+(20 to 30 ns) are met; core_dead_time_sigma_corners (0.35 ns) misses at ss_cold and stays open
+(failure notes, Second version of the hold-off timer).
 
 ## Core layout
 
@@ -173,16 +205,16 @@ and c1 stay inside its two channels, and the first stage faces the ir and ith tr
 
 ### Extracted figures
 
-The extraction of the sign-off run of commit a266735 (the core configuration's PEX) gives these wiring
+The extraction of the sign-off run of commit 65f8fad (the core configuration's PEX) gives these wiring
 capacitances, summed over every extracted capacitor on the net:
 
 | Figure | Drawn core |
 |---|---|
-| Size | 141.4 x 241.1 um (34,098 um2) |
-| Wiring capacitance, whole core | 1224 fF |
+| Size | 141.4 x 230.6 um (32,610 um2) |
+| Wiring capacitance, whole core | 1216 fF |
 | ir, the ramp node | 9.4 fF |
-| ith | 25.5 fF |
-| da1, da2 (first-stage pair drains) | 13.4, 11.5 fF |
+| ith | 22.3 fF |
+| da1, da2 (first-stage pair drains) | 13.3, 11.5 fF |
 | q1, q2 (first-stage outputs, on the loads) | 7.7, 10.4 fF |
 | tail (first-stage tail) | 18.7 fF |
 | o1, o2 (second-stage loads) | 11.2, 14.3 fF |
@@ -191,9 +223,9 @@ capacitances, summed over every extracted capacitor on the net:
 
 Part of the ramp's 9.4 fF is CH's own top plate, which the extraction counts as TopMetal1 over
 Metal5, and the rest is the wiring to the pair and the reset switches. The long Metal4 riser from RTH
-adds most of the 25 fF on ith, which is harmless beside its 1 pF. The comparator's inner nodes carry
+adds most of the 22 fF on ith, which becomes part of its 250 fF filter. The comparator's inner nodes carry
 8 to 19 fF each, more than the few fF each that the drawing aimed at: the loads' two chains right of
-the rows and the cascodes' own wells lengthen these nets. With them t_cmp is 2.1 to 3.3 ns on the
+the rows and the cascodes' own wells lengthen these nets. With them t_cmp is 2.1 to 3.0 ns on the
 extracted channel, against 0.84 to 1.40 ns for the same comparator's schematic on the comparator-alone
 bench, and they slow the second stage most at ss_cold, where the core's sigma stays open (failure
 notes). The anode's 42.7 fF (24.5 fF in the first drawing) runs to the recharge switch, the
@@ -245,14 +277,19 @@ cell on VDDS in the sequencer's place, since the idle sequencer's 356 devices co
 time step (failure notes, The idle sequencer in every step). The wakeup, powerdown, gate_open and
 active_current decks take the whole channel (benches/channel.spice), so the sequencer's wake-up,
 reset, clock gate and supply current are judged on transistors there. The decks that time no
-dead-time term (counting, rearm, gate_glitch, gate_arrival, wakeup, powerdown) include
-benches/untimed.spice, which sets chgtol 1e-15; deadtime, gate_open, active_current and the
-reference decks keep the rig's 1e-16 (failure notes, Counting with looser step control).
+dead-time term (counting, rearm, gate_glitch, gate_arrival, powerdown) include
+benches/untimed.spice, which sets chgtol 1e-15; deadtime, wakeup, gate_open, active_current and the
+reference decks keep the rig's 1e-16 (failure notes, Counting with looser step control). The wakeup
+deck is the one deck that times dead times after a wake-up.
 
-In the sign-off run of commit a266735 no run of any bench needed ngspice's transient fallback for its
-operating point (no 'Transient op' note in any log of either configuration). The one that did before (deadtime, tt, mismatch sample 9) folded on the reference's
-settling timer, which the awake state's t1 setting removes (failure notes, Operating point of one
-mismatch sample).
+In the sign-off run of commit 65f8fad one run needed ngspice's transient fallback for its operating
+point: the jitter deck at ss_cold, at both of its operating points (the 'Transient op' note appears in
+no other log of either configuration). It appeared with the comparator's larger tail line, and its
+estimate comes within 1% of runs of the same deck with the first-version tail line, whose operating
+point converged (81.8 against 81.9 ps, scratch runs); the node whose continuation fails was not found
+(failure notes, Jitter deck's operating point at ss_cold). The one before (deadtime, tt, mismatch
+sample 9) folded on the reference's settling timer, which the awake state's t1 setting removes
+(failure notes, Operating point of one mismatch sample).
 
 ### Against a reference
 
@@ -284,58 +321,73 @@ hours, and the supply currents come from Gear runs with the rig, which do not ri
 
 ### Run times
 
-From the run folders of the sign-off run of commit a266735 on this machine (`make test`, then the
-core configuration; 8 cores, 8 workers). A run's time is from its command file to the last line of
-its log; the model bench's CPU time is its own log line.
+From the run folders of the sign-off run of commit 65f8fad on this machine (`make test`, which runs
+the channel and then the core configuration; 8 cores, 8 workers). A run's time is from its command
+file to the last line of its log; the model bench's CPU time is its own log line.
 
 | Bench | Runs | Median | Longest | CPU-minutes |
 |---|---|---|---|---|
-| counting | 3 | 19.3 min | 19.5 min | 57 |
-| deadtime | 114 | 0.38 min | 0.56 min | 43 |
-| core_deadtime (core configuration) | 102 | 0.42 min | 0.69 min | 46 |
-| model | 3 | 6.2 min | 6.5 min | 18 |
-| powerdown | 3 | 6.3 min | 6.6 min | 19 |
-| wakeup | 3 | 5.3 min | 5.3 min | 15 |
-| gate_arrival | 3 | 2.1 min | 2.2 min | 7 |
-| active_current | 1 | 4.6 min | 4.6 min | 5 |
-| gate_glitch | 3 | 1.4 min | 1.5 min | 4 |
-| rearm | 3 | 1.4 min | 1.5 min | 4 |
-| after_rearm | 3 | 1.3 min | 1.4 min | 4 |
-| gate_short | 3 | 0.9 min | 1.0 min | 3 |
-| jitter | 3 | 0.7 min | 0.8 min | 2 |
-| gate_open | 6 | 0.35 min | 0.37 min | 2 |
+| wakeup | 4 | 10.9 min | 11.5 min | 43 |
+| counting | 3 | 13.3 min | 13.8 min | 40 |
+| deadtime | 144 | 0.23 min | 0.35 min | 35 |
+| core_deadtime (core configuration) | 102 | 0.26 min | 0.48 min | 30 |
+| powerdown | 3 | 4.5 min | 4.7 min | 14 |
+| model | 3 | 4.0 min | 4.4 min | 12 |
+| gate_arrival | 3 | 1.7 min | 1.7 min | 5 |
+| active_current | 1 | 3.9 min | 3.9 min | 4 |
+| gate_glitch | 3 | 1.2 min | 1.2 min | 4 |
+| rearm | 3 | 1.1 min | 1.1 min | 3 |
+| after_rearm | 3 | 0.9 min | 1.0 min | 3 |
+| gate_short | 3 | 0.7 min | 0.7 min | 2 |
+| jitter | 3 | 0.3 min | 1.2 min | 2 |
+| gate_open | 6 | 0.27 min | 0.32 min | 2 |
 | flow, ref_startup, ref_loop, logic | 8 | under 0.2 min | | under 1 |
 
-The channel's spec check took 1669 s and its faults 310 s; `make test` took 33 minutes 18 s of wall
-time and 194 CPU-minutes, and the core configuration 7 minutes 40 s and 51 CPU-minutes. The CI run
-of commit 08308d4 (`bash .ci/run` on a clean clone with an empty HOME, the same figures to the last
-digit) took 44 minutes 1 s and 256 CPU-minutes, with every bench within 20% of the times above.
-That misses both aims, 30 minutes and 150 CPU-minutes; on 2 cores it would take over 2 hours, past
-the 120 minutes in which a CI run lands.
+The channel's spec check took 1697 s and its faults 213 s, the core's spec check 239 s and its faults
+60 s; `make test` took 38 minutes 27 s of wall time and 215 CPU-minutes. The machine ran this
+sign-off faster than the one of commit a266735 (a deadtime run 0.23 against 0.38 min, a counting run
+13.3 against 19.3 min), so the times of the two runs compare only bench against bench. The wakeup
+deck now runs to 2.5 us with the rig's charge tolerance and times ten events after READY, which
+doubled its run and added the run at ff with 0 C; the mismatch row at ff with 0 C adds 30 deadtime
+runs. The CI run of commit 08308d4 took 44 minutes 1 s and 256 CPU-minutes. Both miss the aims, 30
+minutes and 150 CPU-minutes; on 2 cores a CI run would take about 2 hours, past the 120 minutes in
+which a CI run lands.
 
-Two things cost the time. The mismatch rows at ss_cold and ff_hot add 60 channel runs and 60 core
-runs. And every run of the second version costs about twice its first-version figure: a deadtime run
+Three things cost the time. The mismatch rows at ss_cold, ff_hot and ff with 0 C add 90 channel runs
+and 60 core runs, and the wakeup deck clocks the sequencer through 2.5 us at four points. And every run of the second version costs about twice its first-version figure: a deadtime run
 at tt alone takes 21.6 s of CPU (1109 accepted and 412 rejected time points, 5191 Newton iterations,
 17 s of it in the device load) against about 12 s before, and a counting run 72,214 time points
-against about 66,000. The core now holds 186 transistors and 63 rppd strips with 1224 fF of wiring in
-1006 capacitors, and its comparator, release logic and finishing pull-down switch at every event. In
+against about 66,000. The core now holds 186 transistors and 63 rppd strips with 1216 fF of wiring in
+985 capacitors, and its comparator, release logic and finishing pull-down switch at every event. In
 the deadtime deck a third of the time points go to the gate opening (344 between 10 and 15 ns), a
 sixth to the avalanche and a third to the trip and recharge; the ramp itself takes the 0.5 ns limit.
-The counting deck at 19 minutes still misses the 7 minutes asked of it. Starting the short decks with
+The counting deck at 13 to 19 minutes still misses the 7 minutes asked of it. Starting the short decks with
 the gate already open, and a step limit that tightens only around each ramp's crossing in the core
 bench (70% of its time points are 0.1 ns steps at rest), are the next things to try; neither was
 tried here.
 
 ## Wake-up and bias
 
-The bias lines carry four times their first-cut current (vbn 2.2 uA, vbm 3.6 uA, vpc 1.1 uA at tt),
-because 1 uA slewed their gate capacitance (about 1.5 pF on vbm) too slowly for IR to settle with the
-reference. IR now settles to 0.2% of its final value 1.15 us after PD release at tt, against 1.33 us
-before, and follows the reference's unit current, which itself settles to 0.2% at 1.12 us (tt),
-1.40 us (ss_cold) and 0.91 us (ff_hot). VTH follows through its 1 pF filter and settles to 0.2% at
-1.46, 1.72 and 1.32 us (ref_startup deck with the ramp held at 0 V and RTH's filter as its load,
-scratch runs). Dead-time events 0.5 us after READY would therefore be settled to 0.2%; the dead-time
-decks now start from the awake operating point, where they are settled in full (The rig).
+The bias lines carry twice their first-cut current, half of what the first and second versions gave
+them (2.2 uA on vbn, 3.6 uA on vbm and 1.1 uA on vpc at tt then). IR and ITH are copies on the
+same two lines, so their ratio holds while the lines settle, and VTH follows ITH through RTH and a
+250 fF filter, 60 ns at tt. A 1 pF filter (0.19 to 0.28 us) left VTH 2.3% low at READY and the first
+events of a burst up to 0.94 ns short (failure notes, Dead time after READY and at ff with 0 C).
+
+The wakeup deck releases PD with the gate open and sends an arrival every 100 ns, and times the ten
+firings of the first microsecond after READY. The sign-off run of commit 65f8fad gives:
+
+| Corner | READY after PD release | First firing after READY | First dead time | Tenth dead time |
+|---|---|---|---|---|
+| tt | 1.15 us | 99.6 ns | 24.10 ns | 24.08 ns |
+| ss_cold | 1.33 us | 19.3 ns | 28.50 ns | 28.57 ns |
+| ff_hot | 1.03 us | 19.7 ns | 21.52 ns | 21.48 ns |
+| ff at 0 C | 1.07 us | 79.7 ns | 20.45 ns | 20.41 ns |
+
+Every firing after READY comes within 0.04 ns of the settled dead time, except at ss_cold, where the
+first three come 0.04 to 0.08 ns short, because READY comes there while the reference and the halved
+bias lines are still settling. The settled dead time at 10 MHz lies 0.06 to 0.07 ns below the deadtime
+deck's isolated event at ff (20.41 against 20.48 ns at 0 C), whose gate opened 50 ns before it.
 
 REFOK releases the asynchronous reset of the sequencer's two synchroniser flops only, and their output
 releases the counter and READY flops on a clock edge. With REFOK releasing all eight flops, every run
@@ -346,35 +398,37 @@ with a step limit of 1 ns stopped at the REFOK edge.
 VDDS carries 2 pF of cap_cmim and about 16 pF of thin-oxide MOS capacitance, and the switch is a 60 um
 hv NMOS whose gate sees VDDH. The bias lines draw a burst while the reference starts, which pulled VDDS
 38 mV low at ff_hot with VDDH 3.0 V through a 20 um switch. Three rows hold the dip below VDD to 30 mV:
-vdds_droop_wakeup (wakeup, from the rail's rise through READY and the clock stop), vdds_droop
+vdds_droop_wakeup (wakeup, from the rail's rise through READY, the clock stop and the first counts), vdds_droop
 (deadtime, every corner and point, through the gate opening and one event) and vdds_droop_counting.
 Since the deadtime decks start awake, the wake-up's burst is judged in the wakeup deck alone.
 
-In the sign-off run of commit a266735 the dip is 9.9 to 16.1 mV in the wake-up runs, at most 12.9 mV
-in the deadtime runs (ff_hot, VDDH 3.0 V; 4.7 mV at the least) and 5.7 to 10.3 mV in the counting
+In the sign-off run of commit 65f8fad the dip is 9.9 to 16.0 mV in the wake-up runs, at most 12.9 mV
+in the deadtime runs (ff_hot, VDDH 3.0 V; 4.8 mV at the least) and 5.8 to 10.1 mV in the counting
 runs, against 30 mV.
 
 ## Supply currents
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Active, VDD plus VDDH, 10 MHz of arrivals, gate open | 49.45 uA (VDD 30.83, VDDH 18.62) | | | 50 uA at tt |
-| Power-down, settled | 1.10 nA | 1.01 nA | 3.65 nA (VDD 1.68, VDDH 1.97) | 100 nA at ff_hot |
-| VDD before READY, sequencer clocked | 34.2 uA | 25.9 uA | 49.8 uA | |
-| VDD after READY, clock gated | 22.4 uA | 15.4 uA | 35.8 uA | |
-| VDDS in power-down | 8.6 uV | 7.2 uV | 7.4 uV | 50 mV |
+| Active, VDD plus VDDH, 10 MHz count rate, gate open, clock stopped | 49.39 uA (VDD 30.66, VDDH 18.73) | | | 50 uA at tt |
+| Power-down, settled | 1.06 nA | 0.98 nA | 3.59 nA (VDD 1.68, VDDH 1.92) | 100 nA at ff_hot |
+| VDD before READY, sequencer clocked | 33.1 uA | 25.2 uA | 48.0 uA | |
+| VDD after READY, clock gated, between counts | 21.0 uA | 14.5 uA | 33.7 uA | |
+| VDDS in power-down | 7.8 uV | 7.0 uV | 7.1 uV | 50 mV |
 | READY low after PD | 0.62 ns | 0.98 ns | 0.44 ns | 20 ns |
-| Wake-up after a PD cycle | 1.18 us | 1.38 us | 1.06 us | 2 us |
+| Wake-up after a PD cycle | 1.16 us | 1.36 us | 1.04 us | 2 us |
 | Peak of PULSE before READY, after a PD cycle | 0.16 V | 0.13 V | 0.21 V | 0.3 V |
 
-All from the sign-off run of commit a266735 (active_current, powerdown and wakeup benches; the active
-current averages ten whole periods, 1 us, and the VDD current before READY is taken 0.75 to 0.9 us
-after PD release, after REFOK and before READY at every corner). The currents are averages of Gear
+All from the sign-off run of commit 65f8fad (active_current, powerdown and wakeup benches; the active
+current averages ten whole periods, 1 us, with an arrival every 100 ns; the VDD current before READY
+is taken 0.75 to 0.9 us after PD release, after REFOK and before READY at every corner, and the one
+after READY over three clock periods from 1.585 us after PD release, between two counts). The currents are averages of Gear
 runs with the whole channel and include the idle sequencer. The second version's recharge release
 and finishing pull-down moved the active current from 40.49 uA (CI run of commit dcb362d) to 49.45
 uA, VDDH from 9.54 to 18.62 uA: the release logic switches at every count on wiring across the front
-end, and the first stage runs on 6 uA all the time (failure notes, Recharge release against the
-active current). That leaves 0.55 uA to the limit.
+end, and the first stage runs all the time (failure notes, Recharge release against the active
+current). The comparator's larger tail line and the halved bias lines then gave 49.39 uA, 0.61 uA
+under the limit.
 
 ## Reference-good flag
 
@@ -434,21 +488,22 @@ the same at every corner, so the low-rate errors repeat from corner to corner.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| IR, ITH | 1.949 uA | 1.360 uA | 2.774 uA | |
-| RTH | 234.8 kohm | 257.1 kohm | 213.1 kohm | |
-| CH | 83.4 fF | 90.2 fF | 79.7 fF | |
-| t_cmp | 2.55 ns | 3.16 ns | 2.19 ns | |
-| Model dead time | 24.14 ns | 28.80 ns | 21.03 ns | |
-| Channel dead time, transistors | 24.05 ns | 28.82 ns | 20.94 ns | |
-| Agreement | 0.38% | 0.08% | 0.44% | 5% |
+| IR, ITH | 1.966 uA | 1.370 uA | 2.804 uA | |
+| RTH | 232.0 kohm | 254.0 kohm | 210.5 kohm | |
+| CH | 86.2 fF | 92.0 fF | 84.0 fF | |
+| t_cmp | 2.33 ns | 2.85 ns | 2.11 ns | |
+| Model dead time | 24.33 ns | 28.65 ns | 21.64 ns | |
+| Channel dead time, transistors | 24.15 ns | 28.62 ns | 21.54 ns | |
+| Agreement | 0.76% | 0.09% | 0.45% | 5% |
 | Replay: arrivals judged, disagreements | 55, 0 | 56, 0 | 54, 0 | at most 2 |
 | Worst corrected error, 1 kHz to 30 MHz | 0.36% | 0.34% | 0.33% | 2% |
-| Corrected error at 30 MHz | -0.05% | +0.13% | -0.18% | |
-| Corrected error at 50 MHz (stretch) | -0.13% | -0.19% | -0.05% | 1% |
+| Corrected error at 30 MHz | -0.07% | +0.12% | -0.14% | |
+| Corrected error at 50 MHz (stretch) | -0.06% | -0.14% | -0.11% | 1% |
 
-From the sign-off run of commit a266735; the replay's transistor run takes 320 s of the 392 s of CPU at tt
-(340 to 390 s a corner). The SPAD re-arms 0.03 ns after the dead time that the correction uses
-(24.09 against 24.05 ns at tt), which reads a 22.7 MHz measured rate low by under 0.1%. The
+From the sign-off run of commit 65f8fad; the model bench takes 218 to 262 s of CPU a corner. The
+model's CH carries the threshold's lift while the ramp runs, since it is the charge to the crossing
+over the static VTH. The SPAD re-arms 0.03 ns after the dead time that the correction uses (24.18
+against 24.15 ns at tt), which reads a 22.7 MHz measured rate low by under 0.1%. The
 design review's comparison of a transistor counting record at 30 MHz with the model has not been
 run.
 
@@ -482,19 +537,21 @@ wires are not at their largest RC nor the fast corner's at their least. A clean 
 
 ngspice's devices are silent in transient, so benches/jitter.sp estimates the dead time's spread
 from .noise at the awake operating point, as the sum of three terms over the ramp's slope: the
-threshold's noise (RTH and ITH through the 1 pF filter, 1 kHz to 1 GHz), the charge noise that IR
+threshold's noise (RTH and ITH through the 250 fF filter, 1 kHz to 1 GHz), the charge noise that IR
 puts on CH over the ramp time together with the reset's kT/CH, and the comparator's input noise over
 the band that its decision time sets.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Threshold noise | 480 uV | 419 uV | 545 uV |
-| Ramp noise | 1234 uV | 1088 uV | 1388 uV |
-| Comparator noise | 458 uV | 434 uV | 496 uV |
-| Ramp slope | 24.5 mV/ns | 15.8 mV/ns | 37.4 mV/ns |
-| Dead-time jitter, rms | 57 ps | 79 ps | 42 ps |
+| Threshold noise | 711 uV | 627 uV | 794 uV |
+| Ramp noise | 1200 uV | 1058 uV | 1330 uV |
+| Comparator noise | 431 uV | 410 uV | 460 uV |
+| Ramp slope | 24.6 mV/ns | 15.9 mV/ns | 35.9 mV/ns |
+| Dead-time jitter, rms | 59 ps | 82 ps | 45 ps |
 
-From the sign-off run of commit a266735. The deck holds the comparator's second stage on and the
+From the sign-off run of commit 65f8fad; its operating points at ss_cold came from ngspice's
+transient fallback (The rig). The smaller threshold filter raised the threshold's noise by about half
+and the jitter by 2 to 3 ps. The deck holds the comparator's second stage on and the
 timer's hold line awake through 100 ohm (failure notes, Jitter deck stopped at ff_hot). The row,
 dead_time_jitter, is a stretch row with 250 ps, 1% of the dead time; without a row the bench was not run at all, as in the CI run of commit dcb362d. IR's
 current noise, about six times its shot noise below a few MHz, comes from the mirror chain and
@@ -512,23 +569,23 @@ with ref_startup and ref_loop, and the extracted core with core_deadtime at vex 
 
 | Crossing | Core dead time | Reference start-up | Reference loop gain |
 |---|---|---|---|
-| tt | 23.84 to 24.15 ns | 0.50 us | 0.43 |
-| ss, 70 C, 1.08 V, 3.0 V | 28.47 to 28.81 ns | 0.61 us | 0.44 |
-| ss, 70 C, 1.08 V, 3.6 V | 28.47 to 28.90 ns | 0.61 us | 0.44 |
-| ss, 70 C, 1.32 V, 3.0 V | 28.12 to 28.45 ns | 0.56 us | 0.43 |
-| ss, 70 C, 1.32 V, 3.6 V | 28.11 to 28.54 ns | 0.56 us | 0.41 |
-| ff, 0 C, 1.08 V, 3.0 V | 20.19 to 20.45 ns | 0.43 us | 0.43 |
-| ff, 0 C, 1.08 V, 3.6 V | 20.20 to 20.51 ns | 0.42 us | 0.43 |
-| ff, 0 C, 1.32 V, 3.0 V | 20.05 to 20.32 ns | 0.40 us | 0.42 |
-| ff, 0 C, 1.32 V, 3.6 V | 20.07 to 20.38 ns | 0.40 us | 0.42 |
-| tt MOS, passives bcs | 20.39 to 20.73 ns | 0.44 us | 0.43 |
-| ss MOS, passives bcs, 0 C | 21.10 to 21.44 ns | 0.55 us | 0.45 |
-| tt MOS, passives wcs | 27.62 to 27.91 ns | 0.56 us | 0.42 |
-| ff MOS, passives wcs, 70 C | 27.76 to 28.19 ns | 0.49 us | 0.41 |
+| tt | 23.87 to 24.22 ns | 0.48 us | 0.43 |
+| ss, 70 C, 1.08 V, 3.0 V | 28.35 to 28.72 ns | 0.59 us | 0.44 |
+| ss, 70 C, 1.08 V, 3.6 V | 28.36 to 28.82 ns | 0.58 us | 0.44 |
+| ss, 70 C, 1.32 V, 3.0 V | 28.08 to 28.47 ns | 0.54 us | 0.43 |
+| ss, 70 C, 1.32 V, 3.6 V | 28.08 to 28.56 ns | 0.54 us | 0.43 |
+| ff, 0 C, 1.08 V, 3.0 V | 20.31 to 20.59 ns | 0.41 us | 0.43 |
+| ff, 0 C, 1.08 V, 3.6 V | 20.32 to 20.65 ns | 0.41 us | 0.43 |
+| ff, 0 C, 1.32 V, 3.0 V | 20.34 to 20.64 ns | 0.39 us | 0.42 |
+| ff, 0 C, 1.32 V, 3.6 V | 20.35 to 20.70 ns | 0.39 us | 0.42 |
+| tt MOS, passives bcs | 20.53 to 20.89 ns | 0.42 us | 0.43 |
+| ss MOS, passives bcs, 0 C | 21.00 to 21.31 ns | 0.53 us | 0.45 |
+| tt MOS, passives wcs | 27.55 to 27.89 ns | 0.54 us | 0.42 |
+| ff MOS, passives wcs, 70 C | 28.18 to 28.68 ns | 0.47 us | 0.41 |
 
 Every crossing stays inside its rows: the core's dead time inside 20 to 30 ns, the start-up under
 1.2 us and the loop gain under 0.9, so no block stopped working and none needed an own row. The
-closest is ff at 0 C with VDD 1.32 V and VDDH 3.0 V, 0.05 ns above 20 ns. The figures come from
-`make crossed`'s two configurations run on the working tree of commit a266735 with the core bench's
-two events (both ended SIGNOFF PASS, 1 min 49 s on 8 cores). The channel's long benches (wake-up,
+closest is ff at 0 C with VDD 1.08 V and VDDH 3.0 V, 0.31 ns above 20 ns. The figures come from
+`make crossed`'s two configurations run on the tree of commit 65f8fad with the core bench's two
+events (both ended SIGNOFF PASS). The channel's long benches (wake-up,
 counting) were not run at the crossings, nor were mismatch samples.

@@ -502,3 +502,51 @@ kit's PCell library writes each preprocessed PCell to a fixed name in the tempor
 it and deletes it, and the two planted faults build their layouts at once, both in /tmp (the
 Makefile sets TMPDIR). Three earlier CI runs passed by timing alone. Fix: each KLayout run in the
 Makefile takes a temporary folder of its own.
+
+## Dead time after READY and at ff with 0 C
+
+**First events after READY short by up to 0.94 ns.** The dead-time decks start from the awake
+operating point, where every bias line and VTH have settled, so none of them saw a wake-up. The
+wakeup deck with an arrival every 100 ns through the wake-up (gate open) gave these first and settled
+dead times on the circuit of commit 61f3263: tt 23.34 against 23.97 ns, ss_cold 27.79 against 28.73
+ns, ff_hot 20.58 against 20.87 ns and ff at 0 C 19.79 against 20.08 ns, the first event 80 to 100 ns
+after READY (scratch runs). Cause: VTH followed ITH through RTH and its 1 pF filter, a time constant
+of 0.19 to 0.28 us, and READY came 0.3 to 0.4 us before VTH was within 0.2% of its final value. At ff
+with 0 C the settled dead time itself kept only 0.08 ns above 20 ns, and under mismatch one sample of
+30 came to 19.86 ns (below). Fix: a 250 fF filter (60 ns at tt). The first events then came within
+0.04 ns of the settled ones at tt and ff with 0 C, and 0.04 ns short at ss_cold (scratch runs, 0.25 pF
+in the extracted netlist); 0.5 pF left tt 0.075 ns short. The comparator's input pair lifts the
+smaller filter further while the ramp runs, which lengthened the ramp by 0.24 to 0.27 ns at every
+corner, so RTH was recentred from 50.5 to 49.9 um strips. CH was left at its 2.52 um units, because
+units of 2.49 to 2.51 um broke MIM.e and TM1.b in the array's TopMetal1 frame, which is drawn for 2.52
+um and above.
+
+**Attempt 1 at mismatch at ff with 0 C: the filter alone.** With the new filter and RTH, 30 samples at
+ff with 0 C gave 19.86 to 20.79 ns (sigma 0.21 ns, one sample below 20 ns), while the slowest of 30 at
+ss_cold reached 29.96 ns, so no recentring could meet both (channel deadtime, scratch run of the
+working tree).
+
+**Attempt 2: a stiffer comparator tail from the bias block.** The comparator's tail line at 1.2 times
+its current moved both ends inward: 20.27 ns at the least at ff with 0 C, 29.64 ns at the most at
+ss_cold (sigma 0.45 against 0.51 ns there), because the comparator's delay and its spread shrink at
+ss_cold and the larger tail loads the ramp more at ff with 0 C. The active current rose to 52.50 uA
+against 50 uA (scratch runs), so it was not kept as it was.
+
+**Attempt 3: one stage at a time.** The first stage's tail at 1.2 times gave 20.00 ns at ff with 0 C
+but 30.22 ns at ss_cold and 50.81 uA; the second stage's at 1.4 times shortened both ends by 0.3 to
+0.7 ns (19.55 ns at ff with 0 C, 29.29 ns at ss_cold) and drew 51.28 uA (channel, scratch runs; both
+redraw the core's samples).
+
+**Fix: the tail line at 1.15 times, paid for by the bias lines.** The bias block's three lines (vbn,
+vbm, vpc) now run on half their first-version currents, which saves about 2.3 uA. With the tail line at
+1.2 times this gave 50.21 uA, and at 1.15 times 49.39 uA, with 20.30 to 21.13 ns under mismatch at ff
+with 0 C and at most 29.67 ns at ss_cold (scratch runs). The slower lines leave the first event after
+READY 0.08 ns short at ss_cold; the others stay within 0.04 ns of the settled dead time.
+
+**Jitter deck's operating point at ss_cold.** With the tail line at its new current the jitter deck's
+two operating points at ss_cold failed gmin and source stepping and came from ngspice's transient
+fallback (sign-off run of commit 65f8fad); with the first-version tail line they converged. The
+estimate agrees within 1% (81.8 against 81.9 ps) and the fallback's solution differs from the
+converged one only in nodes off the noise path (the discriminator's inner nodes and the reference's
+start-up pull-up), so the estimate stands. The node whose continuation fails was not found. The jitter
+row is a stretch row and gates nothing.
