@@ -9,18 +9,32 @@ module wake_sequencer (
 
     logic       reset_n;
     logic       gated_clk;
+    logic       stop;
+    logic       stop_reset_n;
     logic [1:0] sync;
     logic [4:0] count;
 
     assign reset_n = refok & ~pd;
 
     // Stop the clock once ready
-    // The gate's latch is transparent while clk is low, so the edge that sets
-    // ready passes whole and every later edge is blocked.
-    sg13g2_lgcp_1 clock_gate (
-        .GCLK (gated_clk),
-        .CLK  (clk),
-        .GATE (~ready)
+    // After READY only the gates' first inputs see clk, and no node inside them moves.
+    // stop rises on the fall after the READY edge, while clk is low, so the gate never cuts a pulse.
+    sg13g2_and2_1 clock_gate (
+        .X (gated_clk),
+        .A (clk),
+        .B (~stop)
+    );
+
+    always_ff @(negedge gated_clk or negedge stop_reset_n)
+        if (!stop_reset_n) stop <= 1'b0;
+        else               stop <= ready;
+
+    // Restart only with clk low
+    // In reset stop clears on the next low half of clk, so no gated edge comes off a clk edge.
+    sg13g2_or2_1 stop_release (
+        .X (stop_reset_n),
+        .A (clk),
+        .B (sync[1])
     );
 
     // Synchronise refok
