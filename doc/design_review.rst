@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before any circuit work, by readers who had no part in writing it and who were
 given only the requirements and the plan. They worked concrete cases through it by calculation and
 reported only faults they could show. A second reading of the plan added the two rows on the gate,
-and readings of the plan after the first cut and of the first cut itself added the rows after them. The
-reading of the first version and of the plan for its second version added the nine after them, and a
-check of the first events after READY the last. The table keeps each failing case, its severity, the
-fix built into the first-cut schematic, and the run that covers it.
+and readings of the plan after the first cut and of the first cut itself added the rows after them.
+The reading of the first version and of the plan for its second version added the nine after them, a
+check of the first events after READY the next, and a run with CLK running after READY the last. The
+table keeps each failing case, its severity, the fix built into the first-cut schematic, and the run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -207,8 +208,9 @@ fix built into the first-cut schematic, and the run that covers it.
      - Blocking
      - The analog decks keep the tie cell in the sequencer's place, and the new decks are costed
        before they land.
-     - CPU-minutes of CI from its log, in the design notes: 256 CPU-minutes and 44 minutes on 8
-       cores in the CI run of commit 08308d4, past the aim and still open.
+     - CPU-minutes of CI from its log, in the design notes: 140 CPU-minutes and 25 minutes on 8
+       cores in the CI run of commit 9930fec, within the aims on this machine; 51 minutes for the
+       CI that landed commit 7375c7d.
    * - The comparator's tail keeps only 0.17 to 0.24 V at ss_cold, so a steeper ramp from a larger
        RTH puts it in triode.
      - Risk
@@ -219,3 +221,8 @@ fix built into the first-cut schematic, and the run that covers it.
      - Failure in use
      - 250 fF filter; tail line 1.15 times; bias lines halved.
      - dead_time_after_ready rows; mismatch at ff, 0 C.
+   * - With CLK running after READY the kit's clock gate still switched inside, 0.57 uA at tt,
+       leaving 0.05 uA to the active-current limit.
+     - Failure in use
+     - An and2 with a stop flop on the gated clock's fall.
+     - active_current_clock_running.

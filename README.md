@@ -40,8 +40,8 @@ timer. `spad_channel` adds the supply switch, the reference, the bias and the sy
 
 ## Results
 
-Every figure comes from the sign-off run of commit 65f8fad (`make test`, which runs the channel and
-core configurations, on this machine). The channel's benches simulate spad_core as drawn and extracted,
+Every figure comes from the CI run of commit 9930fec (`.ci/run`, whose `make test` runs the channel
+and core configurations, on this machine). The channel's benches simulate spad_core as drawn and extracted,
 and the supply switch, reference, bias and the synthesised sequencer from their schematics; the
 decks that hold READY high throughout put a kit tie-high cell in the sequencer's place (design notes,
 The rig). The datasheet (doc/datasheet.md) gives the full figures with their conditions and sources,
@@ -67,11 +67,12 @@ and the design notes give every term at every point.
 | Count errors, re-arm, short gate closings, arrivals after opening, gate windows of 3 to 8 ns | 0 | 0, 0, 0, 0 | channel, extracted core |
 | Gate opening, gate pin to 90% of excess bias | at most 2 ns | 1.28 to 1.65 ns | channel, extracted core |
 | Wake-up, PD release to READY | at most 2 us | 1.03 to 1.33 us | channel |
-| Active current, 10 MHz, gate open, tt | at most 50 uA | 49.39 uA | channel |
-| Power-down current, ff_hot | at most 100 nA | 3.59 nA | channel |
+| Active current, 10 MHz count rate, gate open, tt, CLK stopped after READY | at most 50 uA | 49.39 uA | channel |
+| Active current, same, CLK running on at 50 MHz | at most 50 uA | 49.38 uA | channel |
+| Power-down current, ff_hot | at most 100 nA | 3.54 nA | channel |
 | Reference start-up | at most 1.2 us | 0.36 to 0.67 us | switch and reference |
 | Reference loop gain | at most 0.9 | 0.43 to 0.44 | switch and reference |
-| Switched-rail dip | at most 30 mV | 16.0 mV | channel |
+| Switched-rail dip | at most 30 mV | 16.4 mV | channel |
 | Dead-time jitter, estimate (stretch) | at most 250 ps | 45 to 82 ps | channel, .noise |
 | Count-rate linearity after correction, 1 kHz to 30 MHz | at most 2% | 0.36% | model |
 | Fewest counts at a linearity point | at least 40,000 | 200,000 | model |
@@ -79,7 +80,7 @@ and the design notes give every term at every point.
 | Model against transistors, dead time | at most 5% | 0.09 to 0.76% | model bench |
 | Model against transistors, arrivals of a 60-photon replay that differ | at most 2 | 0 | model bench |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, RTL and netlist |
-| Sequencer route violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | 0; 17.342, 0.250, 17.611, 0.076 ns | stock OpenROAD flow |
+| Sequencer route violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | 0; 8.921, 0.253, 9.435, 0.077 ns | stock OpenROAD flow |
 | Core layout | DRC, LVS | clean, matched; 141.4 x 230.6 um | core |
 
 In that run every row of the channel is met, and it ends with SIGNOFF PASS for the channel and

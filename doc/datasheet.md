@@ -45,8 +45,8 @@ Over 1.08 to 1.32 V on VDD, 3.0 to 3.6 V on VDDH, 0 to 70 C and 2.0 to 2.5 V of 
 typical, slow (ss, 1.08 V, 0 C, resistors and capacitors at their high end) and fast (ff, 1.32 V, 70
 C, passives low) corners, unless a condition says otherwise. Typical is tt at 1.2 V, 3.3 V, 27 C and
 2.25 V, and Typ is the mean of the tt points where a figure is taken at several. The figures come
-from the sign-off run of commit 65f8fad (`make test`, with the channel and core configurations, on
-this machine). In
+from the CI run of commit 9930fec (`.ci/run`, whose `make test` runs the channel and core
+configurations, on this machine). In
 the Source column, extracted means the whole channel on transistors with the core as drawn and
 extracted and the other blocks from their schematics, schematic means the supply switch and reference
 alone from their schematics, and model means the real-number model with its parameters from block
@@ -78,19 +78,20 @@ runs at the same corner.
 | Wake-up | PD release to READY, reference from 0 V | 1.03 us | 1.15 us | 1.33 us | 2 us | extracted |
 | Reference start-up | to reference-good, switch and reference | 0.36 us | 0.48 us | 0.67 us | 1.2 us | schematic |
 | Reference loop gain | at its operating point | 0.43 | 0.43 | 0.44 | 0.9 | schematic |
-| READY after PD | PD rising to READY low | 0.44 ns | 0.62 ns | 0.98 ns | 20 ns | extracted |
-| Active current | VDD plus VDDH, 10 MHz of arrivals, gate open, tt | | 49.39 uA | | 50 uA | extracted |
-| Power-down current | VDD plus VDDH, ff at 70 C | | | 3.59 nA | 100 nA | extracted |
-| Switched rail dip | below VDD, wake-up, events and counting | | | 16.0 mV | 30 mV | extracted |
-| Sequencer setup slack | slow and fast library corners, 5% derate | 17.342 ns | | | 0 | routed sequencer |
-| Sequencer hold slack | slow and fast library corners, 5% derate | 0.076 ns | | | 0 | routed sequencer |
+| READY after PD | PD rising to READY low | 0.45 ns | 0.63 ns | 1.00 ns | 20 ns | extracted |
+| Active current | VDD plus VDDH, tt, 10 MHz count rate (one arrival every 100 ns), gate open, PULSE and READY each into one sg13g2_inv_1, CLK stopped after READY | | 49.39 uA | | 50 uA | extracted |
+| Active current | same, CLK running on at 50 MHz after READY | | 49.38 uA | | 50 uA | extracted |
+| Power-down current | VDD plus VDDH, ff at 70 C | | | 3.54 nA | 100 nA | extracted |
+| Switched rail dip | below VDD, wake-up, events and counting | | | 16.4 mV | 30 mV | extracted |
+| Sequencer setup slack | slow and fast library corners, 5% derate | 8.921 ns | | | 0 | routed sequencer |
+| Sequencer hold slack | slow and fast library corners, 5% derate | 0.077 ns | | | 0 | routed sequencer |
 
 One figure is not met: the sigma of the core alone under mismatch at ss_cold is 0.49 ns against
 0.35 ns, although its 30 samples there stay inside 20 to 30 ns. In the whole channel every row is
 met, with 30 mismatch samples a corner inside 20 to 30 ns (sigma 0.25 ns at tt, 0.45 ns at ss_cold,
 0.17 ns at ff_hot and 0.19 ns at ff with 0 C). The fastest sample, at ff with 0 C, keeps 0.30 ns
 above 20 ns (0.21 ns with the SPAD model alone on ANODE), and the slowest, at ss_cold, 0.33 ns below
-30 ns. The active current keeps 0.61 uA to its limit. The design notes give every dead-time term at
+30 ns. The active current keeps 0.61 uA to its limit, with CLK stopped or running. The design notes give every dead-time term at
 every point.
 
 | Dead time under mismatch, 30 samples | tt | ss_cold | ff_hot | ff at 0 C |
@@ -151,14 +152,15 @@ the end of the dead time that the correction uses, which reads the highest rates
 |---|---|---|---|---|
 | PD release to READY | 1.15 us | 1.33 us | 1.03 us | 2 us |
 | Same, after a power-down cycle | 1.16 us | 1.36 us | 1.04 us | 2 us |
-| Switched rail in power-down | 7.8 uV | 7.0 uV | 7.1 uV | 50 mV |
+| Switched rail in power-down | 8.0 uV | 7.2 uV | 7.1 uV | 50 mV |
 | Highest PULSE level before READY, after a power-down cycle | 0.16 V | 0.13 V | 0.21 V | 0.3 V |
-| Current in power-down | 1.06 nA | 0.98 nA | 3.59 nA | 100 nA at ff_hot |
+| Current in power-down | 1.06 nA | 0.98 nA | 3.54 nA | 100 nA at ff_hot |
 
 No PULSE edge comes before READY at any corner, with the gate held open and an arrival every 100 ns
 through the wake-up, and each arrival after READY gives one pulse. The sequencer stops its clock once
-READY is high, so VDD draws 21.0 uA between counts after READY against 33.1 uA while it counts (tt).
-CLK may run on or stop after READY.
+READY is high, so VDD draws 20.5 uA between counts after READY against 33.8 uA while it counts (tt).
+CLK may run on or stop after READY: after READY it reaches only the first inputs of two gates, whose
+inner nodes stay put, so a running CLK costs no supply current.
 
 ## Dead-time jitter
 

@@ -266,8 +266,8 @@ Every deck but wakeup starts awake (benches/awake.spice): PD is low and the cloc
 start, so the operating point is the channel after READY, with the reference, bias lines and rails at
 their DC levels. The latches of that state are set by .ic, since the operating point always goes
 through gmin stepping (failure notes, Awake operating point): the two level shifters and the
-reference's t1 in benches/awake_state.spice, and the sequencer's eight slave latches in
-benches/awake_sequencer.spice. A
+reference's t1 in benches/awake_state.spice, and the slave latches of the sequencer's eight flops and the
+master latch of its stop flop, clocked through an inverter, in benches/awake_sequencer.spice. A
 deck whose operating point came out asleep never opens the gate, so its measures fail. The gate opens
 10 to 200 ns after the start, where a wake-up took 1.4 us of clock edges and 6 minutes of CPU a deck.
 
@@ -349,9 +349,12 @@ sign-off faster than the one of commit a266735 (a deadtime run 0.23 against 0.38
 13.3 against 19.3 min), so the times of the two runs compare only bench against bench. The wakeup
 deck now runs to 2.5 us with the rig's charge tolerance and times ten events after READY, which
 doubled its run and added the run at ff with 0 C; the mismatch row at ff with 0 C adds 30 deadtime
-runs. The CI run of commit 08308d4 took 44 minutes 1 s and 256 CPU-minutes. Both miss the aims, 30
-minutes and 150 CPU-minutes; on 2 cores a CI run would take about 2 hours, past the 120 minutes in
-which a CI run lands.
+runs. The CI run of commit 08308d4 took 44 minutes 1 s and 256 CPU-minutes, past the aims of 30
+minutes and 150 CPU-minutes. The CI run of commit 9930fec took 25 minutes 26 s and 140 CPU-minutes,
+within both on this machine, whose runs are faster again (the channel's spec check 1122 s against
+1697 s), while the CI that landed commit 7375c7d took 51 minutes; on 2 cores it would take at least
+70 minutes. Its active_current deck, which now runs a
+second window with CLK running, took 5.1 min.
 
 Three things cost the time. The mismatch rows at ss_cold, ff_hot and ff with 0 C add 90 channel runs
 and 60 core runs, and the wakeup deck clocks the sequencer through 2.5 us at four points. And every run of the second version costs about twice its first-version figure: a deadtime run
@@ -390,7 +393,8 @@ bias lines are still settling. The settled dead time at 10 MHz lies 0.06 to 0.07
 deck's isolated event at ff (20.41 against 20.48 ns at 0 C), whose gate opened 50 ns before it.
 
 REFOK releases the asynchronous reset of the sequencer's two synchroniser flops only, and their output
-releases the counter and READY flops on a clock edge. With REFOK releasing all eight flops, every run
+releases the counter and READY flops on a clock edge, and the stop flop while clk is low. With REFOK
+releasing every flop, every run
 with a step limit of 1 ns stopped at the REFOK edge.
 
 ## Switched rail
@@ -402,7 +406,7 @@ vdds_droop_wakeup (wakeup, from the rail's rise through READY, the clock stop an
 (deadtime, every corner and point, through the gate opening and one event) and vdds_droop_counting.
 Since the deadtime decks start awake, the wake-up's burst is judged in the wakeup deck alone.
 
-In the sign-off run of commit 65f8fad the dip is 9.9 to 16.0 mV in the wake-up runs, at most 12.9 mV
+In the CI run of commit 9930fec the dip is 10.1 to 16.4 mV in the wake-up runs, at most 12.9 mV
 in the deadtime runs (ff_hot, VDDH 3.0 V; 4.8 mV at the least) and 5.8 to 10.1 mV in the counting
 runs, against 30 mV.
 
@@ -411,24 +415,26 @@ runs, against 30 mV.
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | Active, VDD plus VDDH, 10 MHz count rate, gate open, clock stopped | 49.39 uA (VDD 30.66, VDDH 18.73) | | | 50 uA at tt |
-| Power-down, settled | 1.06 nA | 0.98 nA | 3.59 nA (VDD 1.68, VDDH 1.92) | 100 nA at ff_hot |
-| VDD before READY, sequencer clocked | 33.1 uA | 25.2 uA | 48.0 uA | |
-| VDD after READY, clock gated, between counts | 21.0 uA | 14.5 uA | 33.7 uA | |
-| VDDS in power-down | 7.8 uV | 7.0 uV | 7.1 uV | 50 mV |
-| READY low after PD | 0.62 ns | 0.98 ns | 0.44 ns | 20 ns |
+| Same, CLK running at 50 MHz after READY | 49.38 uA (VDD 30.65, VDDH 18.73) | | | 50 uA at tt |
+| Power-down, settled | 1.06 nA | 0.98 nA | 3.54 nA (VDD 1.62, VDDH 1.92) | 100 nA at ff_hot |
+| VDD before READY, sequencer clocked | 33.8 uA | 25.8 uA | 49.0 uA | |
+| VDD after READY, clock gated, between counts | 20.5 uA | 13.9 uA | 33.1 uA | |
+| VDDS in power-down | 8.0 uV | 7.2 uV | 7.1 uV | 50 mV |
+| READY low after PD | 0.63 ns | 1.00 ns | 0.45 ns | 20 ns |
 | Wake-up after a PD cycle | 1.16 us | 1.36 us | 1.04 us | 2 us |
 | Peak of PULSE before READY, after a PD cycle | 0.16 V | 0.13 V | 0.21 V | 0.3 V |
 
-All from the sign-off run of commit 65f8fad (active_current, powerdown and wakeup benches; the active
-current averages ten whole periods, 1 us, with an arrival every 100 ns; the VDD current before READY
-is taken 0.75 to 0.9 us after PD release, after REFOK and before READY at every corner, and the one
-after READY over three clock periods from 1.585 us after PD release, between two counts). The currents are averages of Gear
-runs with the whole channel and include the idle sequencer. The second version's recharge release
-and finishing pull-down moved the active current from 40.49 uA (CI run of commit dcb362d) to 49.45
-uA, VDDH from 9.54 to 18.62 uA: the release logic switches at every count on wiring across the front
-end, and the first stage runs all the time (failure notes, Recharge release against the active
-current). The comparator's larger tail line and the halved bias lines then gave 49.39 uA, 0.61 uA
-under the limit.
+All from the CI run of commit 9930fec (active_current, powerdown and wakeup benches; the active
+current averages ten whole periods, 1 us, with an arrival every 100 ns, first with the clock stopped
+and then with CLK running; the VDD current before READY is taken 0.75 to 0.9 us after PD release,
+after REFOK and before READY at every corner, and the one after READY over three clock periods from
+1.585 us after PD release, between two counts). The currents are averages of Gear runs with the
+whole channel and include the idle sequencer. The second version's recharge release and finishing
+pull-down moved the active current from 40.49 uA (CI run of commit dcb362d) to 49.45 uA, VDDH from
+9.54 to 18.62 uA: the release logic switches at every count on wiring across the front end, and the
+first stage runs all the time (failure notes, Recharge release against the active current). The
+comparator's larger tail line and the halved bias lines then gave 49.39 uA, 0.61 uA under the limit,
+and a CLK running on after READY adds nothing (Sequencer).
 
 ## Reference-good flag
 
@@ -509,6 +515,16 @@ run.
 
 ## Sequencer
 
+The sequencer stops its own clock after READY, and a CLK that runs on costs no current. An and2 gate
+passes clk while a stop flop is low. stop takes READY on the fall of the gated clock, so it rises
+while clk is low, the gate never cuts a pulse short, and from then on the gated clock and every flop
+clock stay low. In reset an or2 of clk and the second synchroniser stage clears stop only while clk
+is low, so the clock comes back on a whole clk pulse. After READY clk reaches only the first inputs
+of the and2 and the or2, and no node inside either moves: the active_current deck reads 49.383 uA
+with CLK running at 50 MHz against 49.391 uA with it stopped (CI run of commit 9930fec). The
+kit's latch clock gate, used first, switched two inner inverters at every edge, 0.57 uA (failure
+notes, Clock running after READY).
+
 The sequencer's bench (tb/wake_sequencer_tb.sv) runs in Icarus on the RTL and on the synthesised
 netlist, with the channel model as READY's load at 20 MHz of photons. It checks READY on the 34th
 CLK edge after release (two synchroniser edges and 32 counts), REFOK falling and PD rising at every
@@ -525,11 +541,13 @@ with one corner loaded at a time and a 5% derate on cells and nets.
 
 | Figure | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) | Limit |
 |---|---|---|---|
-| Setup slack | 17.342 ns | 17.611 ns | 0 |
-| Hold slack | 0.250 ns | 0.076 ns | 0 |
+| Setup slack | 8.921 ns | 9.435 ns | 0 |
+| Hold slack | 0.253 ns | 0.077 ns | 0 |
 | Route violations | 0 | | 0 |
 
-From the CI run of commit dcb362d. Both corners use the flow's one extraction, so the slow corner's
+From the CI run of commit 9930fec. The worst setup path is the half period from
+READY to the stop flop. The flow builds its clock tree on gated_clk alone, with no dummy loads, so
+no buffer switches with CLK after READY. Both corners use the flow's one extraction, so the slow corner's
 wires are not at their largest RC nor the fast corner's at their least. A clean flow took 1 min
 42 s on 2 cores (scratch run).
 

@@ -550,3 +550,20 @@ estimate agrees within 1% (81.8 against 81.9 ps) and the fallback's solution dif
 converged one only in nodes off the noise path (the discriminator's inner nodes and the reference's
 start-up pull-up), so the estimate stands. The node whose continuation fails was not found. The jitter
 row is a stretch row and gates nothing.
+
+## Clock running after READY
+
+**Clock gate switching inside.** The datasheet lets CLK run on after READY, but the active-current
+deck held it at 0. The kit's latch clock gate (sg13g2_lgcp_1) kept its output low after READY, yet
+its two inner clock inverters switched at every CLK edge. A whole-channel measurement after a real
+wake-up, with buffer-cell drivers on the pins (not repeated here), read 50.41 uA at tt with CLK
+running at 50 MHz against 49.66 uA with it stopped. The active-current deck, given a second window
+with CLK running, read 49.955 against 49.390 uA on that gate (signoff sim at tt of commit 9930fec's
+deck on the sequencer of commit 7375c7d): 0.57 uA for the clock, just under the limit with the rig's
+1 kohm pin sources. Fix: an and2 of clk and the inverse of a stop flop, which takes READY on the
+fall of the gated clock, and an or2 of clk and the second synchroniser stage that clears stop in
+reset only while clk is low. After READY clk reaches only the first inputs of the two gates, and no
+node inside them moves: 49.383 uA running against 49.391 uA stopped (same deck at tt, commit
+9930fec). The stock flow first buffered clk into an H-tree to both gates and hung dummy loads on the
+trees, which would switch with CLK and left two drivers without parasitics; it now builds its tree
+on gated_clk alone, with no dummy loads.
