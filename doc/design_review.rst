@@ -6,9 +6,9 @@ given only the requirements and the plan. They worked concrete cases through it 
 reported only faults they could show. A second reading of the plan added the two rows on the gate,
 and readings of the plan after the first cut and of the first cut itself added the rows after them.
 The reading of the first version and of the plan for its second version added the nine after them, a
-check of the first events after READY the next, and a run with CLK running after READY the last. The
-table keeps each failing case, its severity, the fix built into the first-cut schematic, and the run
-that covers it.
+check of the first events after READY the next, a run with CLK running after READY the next, and a
+reading of the datasheet's conditions the last. The table keeps each failing case, its severity, the
+fix built into the first-cut schematic, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +226,8 @@ that covers it.
      - Failure in use
      - An and2 with a stop flop on the gated clock's fall.
      - active_current_clock_running.
+   * - The datasheet did not say which anode return ends the dead time, what loads ANODE, or that
+       PD must stay high while the supplies ramp.
+     - Risk
+     - Sentences under Operation, Electrical characteristics and Dead time.
+     - Datasheet text.

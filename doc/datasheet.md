@@ -23,6 +23,8 @@ power-down, and PULSE gives one pulse a count.
 
 ## Operation
 
+Hold PD high until VDD and VDDH are within their ranges. READY is valid only after that.
+
 Hold PD high between laser bursts. When you release PD, the switched rail comes up, the reference
 starts from 0 V and raises its reference-good flag, and the sequencer counts 32 CLK cycles and then
 raises READY and stops its own clock. Until READY the recharge stays off and the gate closed, so no
@@ -50,7 +52,11 @@ configurations, on this machine). In
 the Source column, extracted means the whole channel on transistors with the core as drawn and
 extracted and the other blocks from their schematics, schematic means the supply switch and reference
 alone from their schematics, and model means the real-number model with its parameters from block
-runs at the same corner.
+runs at the same corner. In the channel benches ANODE carries the SPAD model of the specification
+and 80 fF of pad and lead; the core-alone bench has the SPAD model alone. More capacitance there
+lengthens the gate opening and the dead time: with 1 pF in place of the 80 fF, the gate opening at
+ss_cold grows from 1.65 to 2.05 ns and the dead time at ss with 70 C from 28.87 to 30.06 ns, both
+past their limits (scratch runs of the netlist of commit 9930fec).
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -102,6 +108,10 @@ every point.
 | Core alone, sigma | 0.28 ns | 0.49 ns | 0.19 ns | |
 
 ## Dead time
+
+The dead time ends at the anode's first return to 90% of excess bias. The anode then rises back
+above that level for some nanoseconds while a weak pull-down finishes the recharge, so the SPAD
+can fire again but sits below 90% of its excess bias in that time.
 
 ![Dead time at every corner and point](dead_time.png)
 
