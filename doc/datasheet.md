@@ -29,12 +29,13 @@ Hold PD high between laser bursts. When you release PD, the switched rail comes 
 starts from 0 V and raises its reference-good flag, and the sequencer counts 32 CLK cycles and then
 raises READY and stops its own clock. Until READY the recharge stays off and the gate closed, so no
 count can come out. From READY on, every count gets the settled dead time: the threshold follows the
-bias lines as they settle, and the first counts after READY come within 0.08 ns of the later ones. With READY high, GATE high recharges the anode to the excess bias within 2 ns.
-An avalanche then pulls the anode up, the discriminator detects it, PULSE rises, and the hold-off
-timer's ramp starts. When the ramp crosses its threshold, PULSE falls and the anode is recharged.
-The recharge lets go within 0.5 ns of the anode's return, so an arrival right after a dead time
-fires and gets a full dead time of its own.
-Arrivals during the dead time are lost and do not extend it, so you correct a measured rate r with
+bias lines as they settle, and the first counts after READY come within 0.08 ns of the later ones.
+With READY high, GATE high recharges the anode to the excess bias within 2 ns. An avalanche then
+pulls the anode up, the discriminator detects it, PULSE rises, and the hold-off timer's ramp starts.
+When the ramp crosses its threshold, PULSE falls and the anode is recharged. The recharge lets go
+within 0.5 ns of the anode's return, so an arrival right after a dead time fires and gets a full
+dead time of its own. Arrivals during the dead time are lost and do not extend it, so you correct a
+measured rate r with
 
 n = r / (1 - r t_dead)
 
@@ -48,15 +49,15 @@ typical, slow (ss, 1.08 V, 0 C, resistors and capacitors at their high end) and 
 C, passives low) corners, unless a condition says otherwise. Typical is tt at 1.2 V, 3.3 V, 27 C and
 2.25 V, and Typ is the mean of the tt points where a figure is taken at several. The figures come
 from the CI run of commit 9930fec (`.ci/run`, whose `make test` runs the channel and core
-configurations, on this machine). In
-the Source column, extracted means the whole channel on transistors with the core as drawn and
-extracted and the other blocks from their schematics, schematic means the supply switch and reference
-alone from their schematics, and model means the real-number model with its parameters from block
-runs at the same corner. In the channel benches ANODE carries the SPAD model of the specification
-and 80 fF of pad and lead; the core-alone bench has the SPAD model alone. More capacitance there
-lengthens the gate opening and the dead time: with 1 pF in place of the 80 fF, the gate opening at
-ss_cold grows from 1.65 to 2.05 ns and the dead time at ss with 70 C from 28.87 to 30.06 ns, both
-past their limits (scratch runs of the netlist of commit 9930fec).
+configurations, on this machine). In the Source column, extracted means the whole channel on
+transistors with the core as drawn and extracted and the other blocks from their schematics,
+schematic means the supply switch and reference alone from their schematics, and model means the
+real-number model with its parameters from block runs at the same corner. In the channel benches
+ANODE carries the SPAD model of the specification and 80 fF of pad and lead; the core-alone bench
+has the SPAD model alone. More capacitance there lengthens the gate opening and the dead time: with
+1 pF in place of the 80 fF, the gate opening at ss_cold grows from 1.65 to 2.05 ns and the dead time
+at ss with 70 C from 28.87 to 30.06 ns, both past their limits (scratch runs of the netlist of
+commit 9930fec).
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -97,8 +98,8 @@ One figure is not met: the sigma of the core alone under mismatch at ss_cold is 
 met, with 30 mismatch samples a corner inside 20 to 30 ns (sigma 0.25 ns at tt, 0.45 ns at ss_cold,
 0.17 ns at ff_hot and 0.19 ns at ff with 0 C). The fastest sample, at ff with 0 C, keeps 0.30 ns
 above 20 ns (0.21 ns with the SPAD model alone on ANODE), and the slowest, at ss_cold, 0.33 ns below
-30 ns. The active current keeps 0.61 uA to its limit, with CLK stopped or running. The design notes give every dead-time term at
-every point.
+30 ns. The active current keeps 0.61 uA to its limit, with CLK stopped or running. The design notes
+give every dead-time term at every point.
 
 | Dead time under mismatch, 30 samples | tt | ss_cold | ff_hot | ff at 0 C |
 |---|---|---|---|---|
