@@ -6,9 +6,10 @@ given only the requirements and the plan. They worked concrete cases through it 
 reported only faults they could show. A second reading of the plan added the two rows on the gate,
 and readings of the plan after the first cut and of the first cut itself added the rows after them.
 The reading of the first version and of the plan for its second version added the nine after them, a
-check of the first events after READY the next, a run with CLK running after READY the next, and a
-reading of the datasheet's conditions the last. The table keeps each failing case, its severity, the
-fix built into the first-cut schematic, and the run that covers it.
+check of the first events after READY the next, a run with CLK running after READY the next, a
+reading of the datasheet's conditions the next, and a burst of avalanches at the re-arm the last.
+The table keeps each failing case, its severity, the fix built into the first-cut schematic, and the
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +232,8 @@ fix built into the first-cut schematic, and the run that covers it.
      - Risk
      - Sentences under Operation, Electrical characteristics and Dead time.
      - Datasheet text.
+   * - Avalanches fired at the re-arm reached 19.56 ns at ff, 0 C, under mismatch, and 30.32 ns at
+       ss_cold.
+     - Failure in use
+     - Recharge switch released as DET falls; fast end still open.
+     - dead_time_rearm_mismatch, pending.

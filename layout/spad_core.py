@@ -930,7 +930,7 @@ def holdoff_timer(core, netlist, name, nets, x, y, spare=None):
     # Stack the kit gates, the logic row, the second stage and the first stage
     # The second stage's pair, loads and output stage share one row, so that o1, o2 and c1 stay inside
     # its two channels, and the first stage faces the ramp and threshold tracks above it.
-    cells = CellRow(block.gates("xen xenb xa1 xa2 xab xrt xri xreb xpn xpb xhb"), net("vdds"), net("vss"))
+    cells = CellRow(block.gates("xen xenb xa1 xa2 xab xrt xri xreb xpn xpb xhb xzg"), net("vdds"), net("vss"))
     logic = Row([Group(block.row("xsn xon1 xon2 xon3 xkn xdn xnoa xnob xnda xnra"), net("vss")),
                  Group(block.row("xrp2 xrp3 xrp4 xkp xdp xpoa xpob xpda xpra"), net("vdds"), well=True)],
                 spacing=2.0)

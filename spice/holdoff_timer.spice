@@ -28,9 +28,12 @@ xch6 ir vss cap_cmim w=2.52u l=2.52u
 * Ramp reset
 * The ramp runs while DET is high, the channel is armed and no recharge is pending, so DET itself
 * releases it and no gate stands between the discriminator and the ramp. The DET switch is the
-* smallest device, because its turn-off charge lands on the ramp.
+* smallest device, because its turn-off charge lands on the ramp. The recharge switch holds the ramp
+* only until DET falls, so it has let go before an avalanche fired at the re-arm raises DET again,
+* and every ramp starts from the DET switch's level.
 xzd ir detb vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.15p ad=0.15p ps=1.58u pd=1.58u   $ small for little charge injection, yet wide enough that IR holds the idle ramp within 2 mV of 0 V
-xzr ir rch vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ empties CH within the recharge
+xzg zrg rchb detb vdds vss sg13g2_nor2_1                                                $ recharge pending and DET high
+xzr ir zrg vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ empties CH within the recharge
 xza ir armb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * Threshold resistor on ith
@@ -70,7 +73,7 @@ xpa1 da1 ir tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xpa2 da2 ith tail tail sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xca1 q1 vss da1 da1 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ holds the pair's drains, no Miller charge on the ramp; own well, so no body effect lifts its source
 xca2 q2 vss da2 da2 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xra1 q1 qa vss rppd w=0.5u l=17.3u b=0                                                  $ six strips a side, 53 kohm; full tail current across one keeps the cascode and the pair out of triode
+xra1 q1 qa vss rppd w=0.5u l=17.3u b=0                                                  $ six strips a side, 53 kohm; with the ramp at rest the whole tail current across one leaves the pair about 60 mV, the edge of triode
 xra2 qa qb vss rppd w=0.5u l=17.3u b=0
 xra3 qb qc vss rppd w=0.5u l=17.3u b=0
 xra4 qc qd vss rppd w=0.5u l=17.3u b=0

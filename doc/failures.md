@@ -567,3 +567,63 @@ node inside them moves: 49.383 uA running against 49.391 uA stopped (same deck a
 9930fec). The stock flow first buffered clk into an H-tree to both gates and hung dummy loads on the
 trees, which would switch with CLK and left two drivers without parasitics; it now builds its tree
 on gated_clk alone, with no dummy loads.
+
+## Avalanches fired at the re-arm
+
+**The fault.** The mismatch rows timed one isolated avalanche, and the second-arrival deck ran without
+mismatch, so neither saw that the dead time moves with the time since the last avalanche. A burst
+deck (benches/rearm_burst.sp: an isolated avalanche, then three, each fired 0.05 to 1 ns after the
+SPAD is armed again, SPAD model alone on ANODE) shows it. Before any change, with every arrival 0.05
+ns after the re-arm, nominal runs gave 20.39 ns isolated and 20.22 to 20.33 ns re-armed at ff with
+0 C, and 28.52 against 29.19 to 29.25 ns at ss_cold; with 30 samples the re-armed ones reached 19.91
+ns at ff with 0 C (2 of 90 below 20 ns) and 30.32 ns at ss_cold (12 above 30 ns) (signoff sim of the
+working tree). Arrivals 0.5 to 1 ns after the re-arm shorten the dead time most at ff with 0 C (19.95
+to 19.96 ns on the third, nominal, scratch runs), which is why the deck spreads the arrivals.
+
+**Causes.** At ss_cold the recharge switch on the ramp (xzr) stayed on until the recharge request
+fell, 0.95 ns after DET fell, which came after the next avalanche's DET at the re-arm: that ramp
+started up to 0.13 ns late, and from xzr's turn-off kick (-2.7 mV) instead of the DET switch's level
+(a few millivolts above 0 V), some 0.5 ns in all. At ff with 0 C the comparator's first stage sits at the edge
+of triode with the ramp at rest (about 58 mV across the pair) and needs nanoseconds to settle after
+each reset. Until it has, its cascode node stands lower and the input device's channel draws less
+charge from the ramp (2.04 against 2.54 fC over the first 8 ns, threshold and tail lines held ideal),
+so the ramp runs faster, by 0.30 ns on the dead time. The threshold and tail lines, each kicked by the
+comparator on every ramp and settling over tens of nanoseconds, add about 0.13 ns more after three
+avalanches in a row.
+
+**Attempt 1, kept: the recharge switch lets go as DET falls.** xzr's gate is now a NOR of the request
+latch's inverse and detb, so it holds the ramp only while the request and DET are both high, and
+every ramp starts from the DET switch's level. Nominal at ss_cold the re-armed dead times are 28.32 to
+28.65 ns against 28.50 ns isolated, and at ff with 0 C 19.93 to 20.15 ns against 20.39 ns. With 30
+samples ss_cold stays inside (at most 29.87 ns), but ff with 0 C reaches 19.56 ns (31 of 90 below 20
+ns) (signoff sim of the working tree, with the deck's spread arrivals). The active current rises by
+0.25 uA to 49.64 uA (signoff sim at tt).
+
+**Attempt 2: the first stage settled before each ramp.** Two ways, in scratch runs of the extracted
+netlist with attempt 1: an NMOS across the lower half of each load while DET is low, so the stage
+rests at half its load and settles before every ramp alike; or 14 um load strips with cascodes of 1
+um length, which keep the cascode saturated, with RTH at 48.6 um to recentre. The shift at ff with 0 C
+fell from -0.46 to -0.11 and -0.22 ns, but the channel's extra charge at the ramp's start also went,
+which had lengthened the fast end more than the slow one. The switch gave 19.33 ns at ff with 0 C and
+29.81 ns at ss_cold under mismatch; the loads and cascodes gave 19.88 and 30.30 ns, with the
+isolated spread at ss_cold up from +1.19 to +1.42 ns over the nominal point. Neither fits 20 to 30 ns,
+so neither is kept.
+
+**Attempt 3: stiffer threshold and tail lines.** With attempt 1, CTH and the tail line's capacitor at
+twice their area: the shift after three avalanches fell from -0.46 to -0.36 ns, and 30 samples gave
+19.55 ns at ff with 0 C and 29.77 ns at ss_cold (scratch runs). The spread, 10.22 ns against 10.31,
+still does not fit 20 to 30 ns by any RTH, and one ss_cold sample stopped ('timestep too small'), so
+this is not kept either.
+
+The row dead_time_rearm_mismatch stays in signoff/pending with attempt 1's figure. Each attempt that
+settles the first stage faster costs the fast end the charge that now lengthens it, and the core's
+sigma at ss_cold, already a listed miss, leaves no room for a wider slow end.
+
+**Burst deck stopped at ff with 0 C.** With the rig's 0.5 ns step limit, one of 30 samples at ff with
+0 C stopped ('timestep too small') at 123 ns, as an avalanche fired while the front end's release
+latch was switching. At that point its two nodes stood 0.45 V outside the rails (kb at 4.05 V, kbb at
+-0.44 V), driven by the anode's edges through 2.8 fF of wiring and by each other through 3.8 fF, and
+they go as far at every recharge at ff. Any small change to the netlist (one device 1% shorter, the
+anode's coupling taken out, a slower avalanche) let the run pass, so the device that stopped it was
+not found. The deck runs with a 0.1 ns step limit, where all 60 samples finish; this moves the stop
+and is not a fix. The release latch's excursions are not mended here.
