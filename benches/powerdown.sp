@@ -1,6 +1,7 @@
 Power-down entered during a hold-off, then released
 .include rig.spice
-.include untimed.spice
+* The rig's charge tolerance: with the untimed decks' 1e-15 the run at ff_hot took 0.5 ns steps
+* through the reference-good edge and stopped there ('timestep too small').
 .include channel.spice
 .include awake_state.spice
 .include awake_sequencer.spice

@@ -76,11 +76,43 @@ ANODE the 30 samples at ff with 0 C give 20.21 to 21.05 ns and the nominal point
 runs of the same netlist without the 80 fF of the rig). A run's draws follow its netlist, so every
 netlist change redraws them.
 
+### Dead time after an avalanche
+
+The dead time moves with the time since the last avalanche. After each ramp the comparator's first
+stage, which sits at the edge of triode with the ramp at rest (about 58 mV across the pair at ff
+with 0 C and 56 mV at ss_cold), takes some nanoseconds to settle, and until it has, the input
+device's channel draws less charge from the next ramp: 2.04 against 2.54 fC over a ramp's first 8 ns
+at ff with 0 C, with the threshold and tail lines held ideal. The threshold line, lifted about 12 mV
+by the pair during each ramp and settling with RTH times CTH (60 ns), and the tail line, kicked by
+the second stage's tail switch, add a slower part. At ss_cold an avalanche that fires at once also
+takes 0.46 ns longer from its firing to the ramp's start; that part was not traced.
+
+The second avalanche's dead time, fired a time d after the SPAD is armed again (past half its excess
+bias), nominal, SPAD model alone on ANODE, in ns (burst deck with a fixed d, scratch runs of the
+extracted core of commit 15bf469):
+
+| d | 0.05 ns | 0.5 ns | 1 ns | 3 ns | 10 ns | 30 ns | isolated |
+|---|---|---|---|---|---|---|---|
+| ff, 1.32 V, 0 C | 20.16 | 20.05 | 20.06 | 20.10 | 20.18 | 20.25 | 20.40 |
+| ss_cold | 28.66 | 28.37 | 28.40 | 28.43 | 28.45 | 28.45 | 28.51 |
+
+Each further avalanche in a row, fired at its re-arm, takes some 0.05 ns more off at ff with 0 C
+(19.94 ns for the third at d = 0.5 ns). The ramp's recharge switch holds the ramp only while the
+recharge request and DET are both high, so a ramp that starts at the re-arm is released by DET and
+starts from the DET switch's level like any other; before, it waited for the request to fall, which
+made such an avalanche up to 0.75 ns longer at ss_cold (failure notes, Avalanches fired at the
+re-arm).
+
+The burst deck (benches/rearm_burst.sp) times an isolated avalanche and three fired 0.05 ns after
+the re-arm up to 95 ns and 0.05 to 1 ns after it later, and the rows dead_time_isolated_mismatch and
+dead_time_rearm_mismatch hold them with 30 samples at ss_cold and at ff with 0 C. RESULTS_BURST
+
 ## The core
 
 The core keeps logic out of both timing paths. DET drives the ramp's DET switch directly, and the
-ramp also stays reset while the recharge request is high or the channel is disarmed, so Hold is not
-a latch: it is DET high, armed and no recharge pending, and PULSE is that state.
+ramp also stays reset while the channel is disarmed, and through a NOR while the recharge request and
+DET are both high, so Hold is not a latch: it is DET high, armed and no recharge pending, and PULSE
+is that state.
 
 ### Comparator
 
@@ -88,10 +120,11 @@ The comparator has two stages. The first always runs, on about 9 uA at tt: a PMO
 one well on its tail, PMOS cascodes with their gates at VSS in wells on their own sources, and 53
 kohm rppd loads, so its gain is about 5 and its lag follows R. A first stage whose tail switched on
 at DET kicked the ramp by some 0.2 V through the input device's gate, which is why it never switches.
-Its loads are chosen so that the whole tail current across one of them, with the ramp at rest, still
-leaves the cascode and the pair in saturation; with larger loads the pair sat in triode at rest, and
-its recovery after each reset lifted the next ramp, which made an arrival right after a dead time up
-to 0.9 ns shorter at ff_hot (failure notes). The ramp device stays small, because its gate
+With the ramp at rest the whole tail current crosses one load and leaves about 56 to 58 mV across
+the pair at ss_cold and at ff with 0 C, the edge of triode, so the stage settles for nanoseconds
+after each reset and shortens a ramp that starts soon after (Dead time after an avalanche). Larger
+loads put the pair deeper in triode and made such a ramp up to 0.9 ns shorter at ff_hot; smaller ones
+cost gain and widen the spread at ss_cold (failure notes). The ramp device stays small, because its gate
 capacitance adds to CH and its share changes with the pair's offset near the crossing.
 
 The second stage is the first version's regenerative comparator on the first stage's outputs, with
@@ -277,9 +310,10 @@ cell on VDDS in the sequencer's place, since the idle sequencer's 356 devices co
 time step (failure notes, The idle sequencer in every step). The wakeup, powerdown, gate_open and
 active_current decks take the whole channel (benches/channel.spice), so the sequencer's wake-up,
 reset, clock gate and supply current are judged on transistors there. The decks that time no
-dead-time term (counting, rearm, gate_glitch, gate_arrival, powerdown) include
-benches/untimed.spice, which sets chgtol 1e-15; deadtime, wakeup, gate_open, active_current and the
-reference decks keep the rig's 1e-16 (failure notes, Counting with looser step control). The wakeup
+dead-time term (counting, rearm, gate_glitch, gate_arrival) include benches/untimed.spice, which sets
+chgtol 1e-15; deadtime, wakeup, gate_open, active_current, powerdown, rearm_burst and the reference
+decks keep the rig's 1e-16 (failure notes, Counting with looser step control, and Burst deck stopped
+at ff with 0 C). The wakeup
 deck is the one deck that times dead times after a wake-up.
 
 In the sign-off run of commit 65f8fad one run needed ngspice's transient fallback for its operating

@@ -627,3 +627,11 @@ they go as far at every recharge at ff. Any small change to the netlist (one dev
 anode's coupling taken out, a slower avalanche) let the run pass, so the device that stopped it was
 not found. The deck runs with a 0.1 ns step limit, where all 60 samples finish; this moves the stop
 and is not a fix. The release latch's excursions are not mended here.
+
+**Power-down deck stopped at ff_hot.** The CI run of commit 15bf469 stopped the powerdown deck at
+ff_hot at 2.077 us ('timestep too small'), as REFOK rose after the release: the untimed decks'
+chgtol of 1e-15 let the step stay at the 0.5 ns limit through that edge (0.12 to 0.52 V in three
+steps), and every node was NaN at the next step. With the new gate in the core the
+steps had moved, and the run of commit 9930fec had passed. Fix: the deck keeps the rig's 1e-16,
+which ran it through in 248 s of CPU (scratch run of the same deck), about its time before.
+
