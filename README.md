@@ -40,7 +40,7 @@ timer. `spad_channel` adds the supply switch, the reference, the bias and the sy
 
 ## Results
 
-Every figure comes from the CI run of commit 9930fec (`.ci/run`, whose `make test` runs the channel
+Every figure comes from the CI run of commit 08e3a1c (`.ci/run`, whose `make test` runs the channel
 and core configurations, on this machine). The channel's benches simulate spad_core as drawn and extracted,
 and the supply switch, reference, bias and the synthesised sequencer from their schematics; the
 decks that hold READY high throughout put a kit tie-high cell in the sequencer's place (design notes,
@@ -49,27 +49,29 @@ and the design notes give every term at every point.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Dead time, every corner, vex 2.0 and 2.5 V, VDDH 3.0 and 3.6 V | 20 to 30 ns | 21.54 to 28.69 ns | channel, extracted core |
-| Dead time, ss at 70 C and ff at 0 C | 20 to 30 ns | 28.79 to 28.87 ns, 20.48 ns | channel, extracted core |
-| Dead time under mismatch, 30 samples at tt | 20 to 30 ns | 23.79 to 24.90 ns | channel, extracted core |
-| Dead time under mismatch, 30 samples at ss_cold and ff_hot | 20 to 30 ns | 27.84 to 29.67 ns, 21.40 to 22.12 ns | channel, extracted core |
-| Dead time under mismatch, 30 samples at ff with 0 C | 20 to 30 ns | 20.30 to 21.13 ns | channel, extracted core |
-| Dead time of every arrival in the first microsecond after READY, every corner and ff at 0 C | 20 to 30 ns | 20.41 to 28.57 ns | channel, from power-down |
+| Dead time, every corner, vex 2.0 and 2.5 V, VDDH 3.0 and 3.6 V | 20 to 30 ns | 21.54 to 28.67 ns | channel, extracted core |
+| Dead time, ss at 70 C and ff at 0 C | 20 to 30 ns | 28.78 to 28.85 ns, 20.48 ns | channel, extracted core |
+| Dead time under mismatch, 30 samples at tt | 20 to 30 ns | 23.63 to 24.88 ns | channel, extracted core |
+| Dead time under mismatch, 30 samples at ss_cold and ff_hot | 20 to 30 ns | 27.67 to 29.79 ns, 21.19 to 22.08 ns | channel, extracted core |
+| Dead time under mismatch, 30 samples at ff with 0 C | 20 to 30 ns | 20.09 to 21.05 ns | channel, extracted core |
+| Dead time of an isolated avalanche under mismatch, 30 samples at ss_cold and ff at 0 C, SPAD model alone | 20 to 30 ns | 27.57 to 29.70 ns, 20.01 to 20.97 ns | channel, extracted core |
+| Dead time of three avalanches fired 0.05 to 1 ns after the re-arm, same | 20 to 30 ns | 27.37 to 29.87 ns, **19.56** to 20.70 ns, **open** at ff with 0 C | channel, extracted core |
+| Dead time of every arrival in the first microsecond after READY, every corner and ff at 0 C | 20 to 30 ns | 20.41 to 28.55 ns | channel, from power-down |
 | Dead time over supply and temperature at tt (stretch) | 22.5 to 27.5 ns | 23.86 to 24.87 ns | channel, extracted core |
-| Dead time of a second arrival 0.5, 1 and 3 ns after the dead-time end | 20 to 30 ns | 20.88 to 28.92 ns | channel, extracted core |
+| Dead time of a second arrival 0.5, 1 and 3 ns after the dead-time end | 20 to 30 ns | 20.86 to 28.47 ns | channel, extracted core |
 | Recharge tail, every corner and point | at most 0.5 ns | 0.19 to 0.46 ns | channel, extracted core |
-| Dead time of the core alone | 20 to 30 ns | 21.32 to 28.67 ns | core bench, extracted |
-| Dead time of the core alone under mismatch, ss_cold and ff_hot | 20 to 30 ns | 20.86 to 29.79 ns | core bench, extracted |
-| Sigma of the core's dead time under mismatch, tt | at most 0.5 ns | 0.28 ns | core bench, extracted |
-| Sigma of the core's dead time under mismatch, every corner | at most 0.35 ns | 0.19 to 0.49 ns, **open** at ss_cold | core bench, extracted |
+| Dead time of the core alone | 20 to 30 ns | 21.33 to 28.65 ns | core bench, extracted |
+| Dead time of the core alone under mismatch, ss_cold and ff_hot | 20 to 30 ns | 20.97 to 29.19 ns | core bench, extracted |
+| Sigma of the core's dead time under mismatch, tt | at most 0.5 ns | 0.20 ns | core bench, extracted |
+| Sigma of the core's dead time under mismatch, every corner | at most 0.35 ns | 0.16 to 0.34 ns | core bench, extracted |
 | Count errors, 200 arrivals at 20 MHz with gate closings, tt | 0 | 0 | channel, extracted core |
 | Count errors, same, every corner | 0 | 0 | channel, extracted core |
 | Count errors, re-arm, short gate closings, arrivals after opening, gate windows of 3 to 8 ns | 0 | 0, 0, 0, 0 | channel, extracted core |
 | Gate opening, gate pin to 90% of excess bias | at most 2 ns | 1.28 to 1.65 ns | channel, extracted core |
 | Wake-up, PD release to READY | at most 2 us | 1.03 to 1.33 us | channel |
-| Active current, 10 MHz count rate, gate open, tt, CLK stopped after READY | at most 50 uA | 49.39 uA | channel |
-| Active current, same, CLK running on at 50 MHz | at most 50 uA | 49.38 uA | channel |
-| Power-down current, ff_hot | at most 100 nA | 3.54 nA | channel |
+| Active current, 10 MHz count rate, gate open, tt, CLK stopped after READY | at most 50 uA | 49.64 uA | channel |
+| Active current, same, CLK running on at 50 MHz | at most 50 uA | 49.63 uA | channel |
+| Power-down current, ff_hot | at most 100 nA | 3.56 nA | channel |
 | Reference start-up | at most 1.2 us | 0.36 to 0.67 us | switch and reference |
 | Reference loop gain | at most 0.9 | 0.43 to 0.44 | switch and reference |
 | Switched-rail dip | at most 30 mV | 16.4 mV | channel |
@@ -81,12 +83,14 @@ and the design notes give every term at every point.
 | Model against transistors, arrivals of a 60-photon replay that differ | at most 2 | 0 | model bench |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, RTL and netlist |
 | Sequencer route violations, setup and hold slack at slow and fast, 5% derate | 0, at least 0 | 0; 8.921, 0.253, 9.435, 0.077 ns | stock OpenROAD flow |
-| Core layout | DRC, LVS | clean, matched; 141.4 x 230.6 um | core |
+| Core layout | DRC, LVS | clean, matched; 141.4 x 231.6 um | core |
 
-In that run every row of the channel is met, and it ends with SIGNOFF PASS for the channel and
-SIGNOFF OPEN for the core. The core stays open on one pending row at ss_cold, its sigma under
-mismatch, after three recorded comparator attempts (failure notes). All four planted faults, two in circuits, one in the layout and
-one in the sequencer, are caught.
+In that run every row of the channel but one is met, and the channel ends with SIGNOFF OPEN on that
+row, which stands in signoff/pending: avalanches fired at the re-arm come down to 19.56 ns at ff with
+0 C under mismatch, after three recorded attempts (failure notes). Every row of the core is met
+there, its sigma at ss_cold with samples drawn again by the new netlist, so its spec check failed
+only on its pending row for that sigma, which was then taken out of signoff/pending. All four
+planted faults, two in circuits, one in the layout and one in the sequencer, are caught.
 
 ## Use
 
@@ -109,12 +113,11 @@ To work on one bench at one corner, run `signoff sim signoff/channel.toml BENCH 
 temperature and passive ranges, and `make candidates` runs the hold-off comparator's candidates on
 their own bench, both outside CI (see the design notes and failure notes).
 
-A dead-time deck runs for about 15 s, a model run for about 4 minutes, a wake-up deck for about 11
-minutes and a counting deck for about 13 minutes. In the sign-off run of commit 65f8fad `make test`
-took 38 minutes and 215 CPU-minutes on 8 cores; the CI run of commit 08308d4 took 44 minutes and 256
-CPU-minutes. Both are past the
-project's aims of 30 minutes and 150 CPU-minutes, and on a 2-core machine a CI run would take over
-two hours. The design notes give the run time of each bench and where it goes.
+A dead-time deck runs for about 11 s, a burst deck for about 25 s, a model run for about 4 minutes,
+a wake-up deck for about 7 minutes and a counting deck for about 9 minutes. The CI run of commit
+08e3a1c took 28 minutes 33 s and 174 CPU-minutes on 8 cores, within the project's aim of 30 minutes
+but past its 150 CPU-minutes; on a 2-core machine it would take at least 87 minutes. The design
+notes give the run time of each bench and where it goes.
 
 ## Files
 

@@ -48,32 +48,34 @@ Over 1.08 to 1.32 V on VDD, 3.0 to 3.6 V on VDDH, 0 to 70 C and 2.0 to 2.5 V of 
 typical, slow (ss, 1.08 V, 0 C, resistors and capacitors at their high end) and fast (ff, 1.32 V, 70
 C, passives low) corners, unless a condition says otherwise. Typical is tt at 1.2 V, 3.3 V, 27 C and
 2.25 V, and Typ is the mean of the tt points where a figure is taken at several. The figures come
-from the CI run of commit 9930fec (`.ci/run`, whose `make test` runs the channel and core
+from the CI run of commit 08e3a1c (`.ci/run`, whose `make test` runs the channel and core
 configurations, on this machine). In the Source column, extracted means the whole channel on
 transistors with the core as drawn and extracted and the other blocks from their schematics,
 schematic means the supply switch and reference alone from their schematics, and model means the
 real-number model with its parameters from block runs at the same corner. In the channel benches
 ANODE carries the SPAD model of the specification and 80 fF of pad and lead; the core-alone bench
-has the SPAD model alone. More capacitance there lengthens the gate opening and the dead time: with
-1 pF in place of the 80 fF, the gate opening at ss_cold grows from 1.65 to 2.05 ns and the dead time
-at ss with 70 C from 28.87 to 30.06 ns, both past their limits (scratch runs of the netlist of
-commit 9930fec).
+and the rows of isolated avalanches and avalanches fired at the re-arm have the SPAD model alone.
+More capacitance there lengthens the gate opening and the dead time: with 1 pF in place of the 80
+fF, the gate opening at ss_cold grows from 1.65 to 2.05 ns and the dead time at ss with 70 C from
+28.87 to 30.06 ns, both past their limits (scratch runs of the netlist of commit 9930fec).
 
 | Parameter | Condition | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Dead time | every corner, excess bias 2.0 and 2.5 V, VDDH 3.0 and 3.6 V | 21.54 ns | 24.19 ns | 28.69 ns | 20 to 30 ns | extracted |
-| Dead time | ss at 70 C, ff at 0 C | 20.48 ns | | 28.87 ns | 20 to 30 ns | extracted |
-| Dead time | 30 mismatch samples at tt | 23.79 ns | | 24.90 ns | 20 to 30 ns | extracted |
-| Dead time | 30 mismatch samples at ss_cold and at ff_hot | 21.40 ns | | 29.67 ns | 20 to 30 ns | extracted |
-| Dead time | 30 mismatch samples at ff with 0 C | 20.30 ns | | 21.13 ns | 20 to 30 ns | extracted |
-| Dead time after READY | each of the ten arrivals of the first microsecond after READY, gate open through the wake-up, every corner and ff at 0 C | 20.41 ns | 24.08 ns | 28.57 ns | 20 to 30 ns | extracted |
+| Dead time | every corner, excess bias 2.0 and 2.5 V, VDDH 3.0 and 3.6 V | 21.54 ns | 24.18 ns | 28.67 ns | 20 to 30 ns | extracted |
+| Dead time | ss at 70 C, ff at 0 C | 20.48 ns | | 28.85 ns | 20 to 30 ns | extracted |
+| Dead time | 30 mismatch samples at tt | 23.63 ns | | 24.88 ns | 20 to 30 ns | extracted |
+| Dead time | 30 mismatch samples at ss_cold and at ff_hot | 21.19 ns | | 29.79 ns | 20 to 30 ns | extracted |
+| Dead time | 30 mismatch samples at ff with 0 C | 20.09 ns | | 21.05 ns | 20 to 30 ns | extracted |
+| Dead time, isolated avalanche | 30 mismatch samples at ss_cold and at ff with 0 C, SPAD model alone | 20.01 ns | | 29.70 ns | 20 to 30 ns | extracted |
+| Dead time, avalanches fired at the re-arm | three in a row, each 0.05 to 1 ns after the SPAD is armed again, 30 mismatch samples at ss_cold and at ff with 0 C, SPAD model alone | 19.56 ns | | 29.87 ns | 20 to 30 ns, **not met** at ff with 0 C | extracted |
+| Dead time after READY | each of the ten arrivals of the first microsecond after READY, gate open through the wake-up, every corner and ff at 0 C | 20.41 ns | 24.07 ns | 28.55 ns | 20 to 30 ns | extracted |
 | Dead time | tt over VDD, VDDH and 0 to 70 C | 23.86 ns | | 24.87 ns | 22.5 to 27.5 ns (stretch) | extracted |
-| Dead time of a second arrival | 0.5, 1 and 3 ns after the first's dead-time end, every corner | 20.88 ns | 23.94 ns | 28.92 ns | 20 to 30 ns | extracted |
+| Dead time of a second arrival | 0.5, 1 and 3 ns after the first's dead-time end, every corner | 20.86 ns | 23.91 ns | 28.47 ns | 20 to 30 ns | extracted |
 | Recharge tail | recharge gate off after the anode is back at 90%, every corner and point | 0.19 ns | 0.33 ns | 0.46 ns | 0.5 ns | extracted |
-| Dead time, core alone | every corner and point, two events | 21.32 ns | | 28.67 ns | 20 to 30 ns | extracted core, bench bias |
-| Dead time, core alone | 30 mismatch samples at ss_cold and at ff_hot | 20.86 ns | | 29.79 ns | 20 to 30 ns | extracted core, bench bias |
-| Dead-time sigma, core alone | 30 mismatch samples at tt | | 0.28 ns | | 0.5 ns | extracted core, bench bias |
-| Dead-time sigma, core alone | 30 mismatch samples at ss_cold and at ff_hot | 0.19 ns | | 0.49 ns | 0.35 ns, **not met** | extracted core, bench bias |
+| Dead time, core alone | every corner and point, two events | 21.33 ns | | 28.65 ns | 20 to 30 ns | extracted core, bench bias |
+| Dead time, core alone | 30 mismatch samples at ss_cold and at ff_hot | 20.97 ns | | 29.19 ns | 20 to 30 ns | extracted core, bench bias |
+| Dead-time sigma, core alone | 30 mismatch samples at tt | | 0.20 ns | | 0.5 ns | extracted core, bench bias |
+| Dead-time sigma, core alone | 30 mismatch samples at ss_cold and at ff_hot | 0.16 ns | | 0.34 ns | 0.35 ns | extracted core, bench bias |
 | Dead-time jitter, rms | estimate from .noise | 45 ps | 59 ps | 82 ps | | extracted, estimate |
 | Re-arm after the dead time | SPAD above half its excess bias, after the anode is back | -0.04 ns | 0.03 ns | 0.08 ns | | extracted |
 | Gate opening | GATE pin to anode at 90% of excess bias | 1.28 ns | 1.37 ns | 1.65 ns | 2 ns | extracted |
@@ -86,27 +88,31 @@ commit 9930fec).
 | Reference start-up | to reference-good, switch and reference | 0.36 us | 0.48 us | 0.67 us | 1.2 us | schematic |
 | Reference loop gain | at its operating point | 0.43 | 0.43 | 0.44 | 0.9 | schematic |
 | READY after PD | PD rising to READY low | 0.45 ns | 0.63 ns | 1.00 ns | 20 ns | extracted |
-| Active current | VDD plus VDDH, tt, 10 MHz count rate (one arrival every 100 ns), gate open, PULSE and READY each into one sg13g2_inv_1, CLK stopped after READY | | 49.39 uA | | 50 uA | extracted |
-| Active current | same, CLK running on at 50 MHz after READY | | 49.38 uA | | 50 uA | extracted |
-| Power-down current | VDD plus VDDH, ff at 70 C | | | 3.54 nA | 100 nA | extracted |
+| Active current | VDD plus VDDH, tt, 10 MHz count rate (one arrival every 100 ns), gate open, PULSE and READY each into one sg13g2_inv_1, CLK stopped after READY | | 49.64 uA | | 50 uA | extracted |
+| Active current | same, CLK running on at 50 MHz after READY | | 49.63 uA | | 50 uA | extracted |
+| Power-down current | VDD plus VDDH, ff at 70 C | | | 3.56 nA | 100 nA | extracted |
 | Switched rail dip | below VDD, wake-up, events and counting | | | 16.4 mV | 30 mV | extracted |
 | Sequencer setup slack | slow and fast library corners, 5% derate | 8.921 ns | | | 0 | routed sequencer |
 | Sequencer hold slack | slow and fast library corners, 5% derate | 0.077 ns | | | 0 | routed sequencer |
 
-One figure is not met: the sigma of the core alone under mismatch at ss_cold is 0.49 ns against
-0.35 ns, although its 30 samples there stay inside 20 to 30 ns. In the whole channel every row is
-met, with 30 mismatch samples a corner inside 20 to 30 ns (sigma 0.25 ns at tt, 0.45 ns at ss_cold,
-0.17 ns at ff_hot and 0.19 ns at ff with 0 C). The fastest sample, at ff with 0 C, keeps 0.30 ns
-above 20 ns (0.21 ns with the SPAD model alone on ANODE), and the slowest, at ss_cold, 0.33 ns below
-30 ns. The active current keeps 0.61 uA to its limit, with CLK stopped or running. The design notes
-give every dead-time term at every point.
+One figure is not met: avalanches fired at the re-arm, at ff with 0 C under mismatch. Of three in a
+row, each fired 0.05 to 1 ns after the SPAD is armed again, 31 of the 90 dead times in 30 samples
+come below 20 ns, down to 19.56 ns, with the SPAD model alone on ANODE; at ss_cold they stay inside
+(29.87 ns at most). An isolated avalanche stays inside at both ends (20.01 to 29.70 ns). Every other
+row is met. In the channel's 30 mismatch samples a corner the fastest, at ff with 0 C, keeps 0.09 ns
+above 20 ns, and the slowest, at ss_cold, 0.21 ns below 30 ns. The core's sigma at ss_cold is 0.34
+ns against 0.35 ns; the samples were drawn again with this netlist, and the draws of the run before
+gave 0.49 ns, so expect that figure to move with each change. The active current keeps 0.36 uA to
+its limit, with CLK stopped or running. The design notes give every dead-time term at every point.
 
 | Dead time under mismatch, 30 samples | tt | ss_cold | ff_hot | ff at 0 C |
 |---|---|---|---|---|
-| Channel, range | 23.79 to 24.90 ns | 27.84 to 29.67 ns | 21.40 to 22.12 ns | 20.30 to 21.13 ns |
-| Channel, sigma | 0.25 ns | 0.45 ns | 0.17 ns | 0.19 ns |
-| Core alone, range (both events) | 23.39 to 24.71 ns | 27.65 to 29.79 ns | 20.86 to 21.83 ns | |
-| Core alone, sigma | 0.28 ns | 0.49 ns | 0.19 ns | |
+| Channel, range | 23.63 to 24.88 ns | 27.67 to 29.79 ns | 21.19 to 22.08 ns | 20.09 to 21.05 ns |
+| Channel, sigma | 0.31 ns | 0.50 ns | 0.23 ns | 0.25 ns |
+| Channel, isolated avalanche, SPAD model alone | | 27.57 to 29.70 ns | | 20.01 to 20.97 ns |
+| Channel, three fired at the re-arm, SPAD model alone | | 27.37 to 29.87 ns | | **19.56** to 20.70 ns |
+| Core alone, range (both events) | 23.52 to 24.32 ns | 27.82 to 29.19 ns | 20.97 to 21.73 ns | |
+| Core alone, sigma | 0.20 ns | 0.34 ns | 0.16 ns | |
 
 ## Dead time
 
@@ -123,14 +129,32 @@ corner and at ff with 0 C, the second arrivals and the counts after READY (repea
 The ramp time is CH x RTH x ITH / IR, and IR and ITH are equal copies of one current, so it follows
 R times C. The kit moves rppd and cap_cmim by 10% each, which with rppd's +170 ppm/K spans the ramp
 time over 0.85 to 1.18 of typical, and the detection, comparator, logic and recharge add 3.6 to 5.5
-ns. The dead time keeps 0.48 ns above 20 ns at ff with 0 C, and 1.13 ns below 30 ns at ss with 70 C
-and VDDH 3.6 V. Under mismatch the slow corner spreads most (sigma 0.45 ns in the channel), and the
-ends under mismatch keep 0.30 ns at ff with 0 C and 0.33 ns at ss_cold. A second arrival soon after a
-dead time gets a full dead time of its own (20.88 to 28.92 ns), because the recharge ends within 0.5
+ns. The dead time keeps 0.48 ns above 20 ns at ff with 0 C, and 1.15 ns below 30 ns at ss with 70 C
+and VDDH 3.6 V. Under mismatch the slow corner spreads most (sigma 0.50 ns in the channel), and the
+ends under mismatch keep 0.09 ns at ff with 0 C and 0.21 ns at ss_cold. A second arrival soon after a
+dead time gets a full dead time of its own (20.86 to 28.47 ns), because the recharge ends within 0.5
 ns of the anode's return. The first counts after READY get the settled dead time too: with an
 arrival every 100 ns from the release of PD, the ten counts of the first microsecond after READY come
 within 0.04 ns of the settled dead time, except the first three at ss_cold, which come up to 0.08 ns
 short.
+
+The dead time depends on the time since the last avalanche. An avalanche that fires soon after the
+SPAD is armed again starts its ramp while the comparator and its threshold line are still settling
+from the ramp before, and at ff with 0 C that ramp ends early. The table gives the dead time of the
+second of two avalanches, fired a time d after the SPAD is armed again (past half its excess bias),
+nominal, with the SPAD model alone on ANODE (scratch runs of the extracted core of commit 15bf469):
+
+| d | 0.05 ns | 0.5 ns | 1 ns | 3 ns | 10 ns | 30 ns | isolated |
+|---|---|---|---|---|---|---|---|
+| ff, 1.32 V, 0 C | 20.16 ns | 20.05 ns | 20.06 ns | 20.10 ns | 20.18 ns | 20.25 ns | 20.40 ns |
+| ss_cold | 28.66 ns | 28.37 ns | 28.40 ns | 28.43 ns | 28.45 ns | 28.45 ns | 28.51 ns |
+
+Each further avalanche fired at its re-arm takes some 0.05 ns more off at ff with 0 C (19.94 ns for
+the third at d = 0.5 ns). Under mismatch, three in a row fired 0.05 to 1 ns after the re-arm come
+down to 19.56 ns there, so this dead time is **not met** at ff with 0 C (Electrical
+characteristics). If your count rate puts many arrivals within tens of nanoseconds of a dead time's
+end, expect the dead time at a fast, cold die to be up to 0.5 ns shorter than the isolated figure,
+and take t_dead for the correction from your own rate.
 
 ## Count-rate linearity
 
@@ -187,6 +211,6 @@ event-to-event spread.
 ![Core layout](spad_core_layout.png)
 
 The core (anode front end, both level shifters, the discriminator and the hold-off timer) is drawn
-in 141.4 x 230.6 um, DRC clean and LVS matched, and every channel figure above uses its extracted
+in 141.4 x 231.6 um, DRC clean and LVS matched, and every channel figure above uses its extracted
 netlist. The supply switch, reference, bias and sequencer are not drawn yet. The sequencer routes
 with no violation in a 60 x 60 um core of kit cells.

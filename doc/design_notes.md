@@ -105,7 +105,11 @@ re-arm).
 
 The burst deck (benches/rearm_burst.sp) times an isolated avalanche and three fired 0.05 ns after
 the re-arm up to 95 ns and 0.05 to 1 ns after it later, and the rows dead_time_isolated_mismatch and
-dead_time_rearm_mismatch hold them with 30 samples at ss_cold and at ff with 0 C. RESULTS_BURST
+dead_time_rearm_mismatch hold them with 30 samples at ss_cold and at ff with 0 C. In the CI run of
+commit 08e3a1c the isolated avalanche gets 27.57 to 29.70 ns at ss_cold and 20.01 to 20.97 ns at ff
+with 0 C, and the three fired at the re-arm 27.37 to 29.87 ns and 19.56 to 20.70 ns. 31 of the 90 at
+ff with 0 C come below 20 ns, so dead_time_rearm_mismatch stays in signoff/pending (failure notes,
+Avalanches fired at the re-arm).
 
 ## The core
 
@@ -198,9 +202,13 @@ its ideal line currents give it about 0.75 of the channel's tail current at tt, 
 ns longer, and its range of 21.32 to 28.67 ns sits close to the channel's (21.54 to 28.69 ns over the
 same points). Under mismatch (30 samples a corner, both events) the core's dead time runs from 23.39
 to 24.71 ns at tt (sigma 0.28 ns), 27.65 to 29.79 ns at ss_cold (sigma 0.49 ns) and 20.86 to 21.83 ns
-at ff_hot (sigma 0.19 ns). core_dead_time_sigma (0.5 ns at tt) and core_dead_time_mismatch_corners
-(20 to 30 ns) are met; core_dead_time_sigma_corners (0.35 ns) misses at ss_cold and stays open
-(failure notes, Second version of the hold-off timer).
+at ff_hot (sigma 0.19 ns), which left core_dead_time_sigma_corners (0.35 ns) open at ss_cold. The
+CI run of commit 08e3a1c, whose new gate in the timer draws the samples again, gives 23.52 to 24.32 ns
+at tt (sigma 0.20 ns), 27.82 to 29.19 ns at ss_cold (sigma 0.34 ns) and 20.97 to 21.73 ns at ff_hot
+(sigma 0.16 ns), so every core row is met there. The gate changes neither the comparator nor the
+ramp of these two isolated events (the core's nominal range is 21.33 to 28.65 ns), so the change in
+sigma is the draw's, and another draw may again miss 0.35 ns at ss_cold (failure notes, Core sigma
+row met on a new draw).
 
 ## Core layout
 
@@ -243,7 +251,7 @@ capacitances, summed over every extracted capacitor on the net:
 
 | Figure | Drawn core |
 |---|---|
-| Size | 141.4 x 230.6 um (32,610 um2) |
+| Size | 141.4 x 230.6 um (32,610 um2); 141.4 x 231.6 um (32,752 um2) with the ramp switch's NOR gate |
 | Wiring capacitance, whole core | 1216 fF |
 | ir, the ramp node | 9.4 fF |
 | ith | 22.3 fF |
@@ -260,8 +268,8 @@ adds most of the 22 fF on ith, which becomes part of its 250 fF filter. The comp
 8 to 19 fF each, more than the few fF each that the drawing aimed at: the loads' two chains right of
 the rows and the cascodes' own wells lengthen these nets. With them t_cmp is 2.1 to 3.0 ns on the
 extracted channel, against 0.84 to 1.40 ns for the same comparator's schematic on the comparator-alone
-bench, and they slow the second stage most at ss_cold, where the core's sigma stays open (failure
-notes). The anode's 42.7 fF (24.5 fF in the first drawing) runs to the recharge switch, the
+bench, and they slow the second stage most at ss_cold, where the core's sigma comes closest to its
+limit (failure notes). The anode's 42.7 fF (24.5 fF in the first drawing) runs to the recharge switch, the
 finishing pull-down, the gate switch and the discriminator across the front end's four rows.
 
 ### Making a netlist change
@@ -389,6 +397,16 @@ within both on this machine, whose runs are faster again (the channel's spec che
 1697 s), while the CI that landed commit 7375c7d took 51 minutes; on 2 cores it would take at least
 70 minutes. Its active_current deck, which now runs a
 second window with CLK running, took 5.1 min.
+
+The CI run of commit 08e3a1c took 28 minutes 33 s and 174 CPU-minutes, past the CPU aim. Its new
+burst deck (rearm_burst) ran 60 runs with a median of 0.42 min and a longest of 0.60 min, 25 minutes
+of run time in all (25 CPU-minutes of analysis). Its 0.1 ns step limit costs little: one run takes
+24 s of CPU at ff with 0 C and 20 s at ss_cold, against 23 and 20 s with 0.2 ns, since its time
+goes to the four avalanches' edges rather than the ramps (scratch runs). The powerdown deck on the
+rig's charge tolerance took 4.1 min a run, as before. The rest of the rise from the 140 CPU-minutes
+of commit 9930fec is this machine's speed, which varies between runs (111 CPU-minutes for the CI of
+commit c4b9ba3 on the netlist of commit 9930fec): the channel's other benches took 110 minutes of
+run time here.
 
 Three things cost the time. The mismatch rows at ss_cold, ff_hot and ff with 0 C add 90 channel runs
 and 60 core runs, and the wakeup deck clocks the sequencer through 2.5 us at four points. And every run of the second version costs about twice its first-version figure: a deadtime run

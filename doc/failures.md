@@ -616,8 +616,15 @@ still does not fit 20 to 30 ns by any RTH, and one ss_cold sample stopped ('time
 this is not kept either.
 
 The row dead_time_rearm_mismatch stays in signoff/pending with attempt 1's figure. Each attempt that
-settles the first stage faster costs the fast end the charge that now lengthens it, and the core's
-sigma at ss_cold, already a listed miss, leaves no room for a wider slow end.
+settles the first stage faster costs the fast end the charge that now lengthens it, and the spread
+at ss_cold (the core's sigma there was a listed miss at 0.49 ns) leaves no room for a wider slow end.
+
+**Core sigma row met on a new draw.** In the CI run of commit 08e3a1c the core's sigma at ss_cold
+came to 0.34 ns against 0.35 ns (0.20 ns at tt, 0.16 ns at ff_hot), so signoff failed the core's spec
+check on its pending row, which no longer covered a miss. The new gate changes the draws of every
+sample but neither the comparator nor the ramp of the core bench's two isolated events, so the
+figure moved with the draw, not the design; the row was taken out of signoff/pending and stands met
+while the draws hold it.
 
 **Burst deck stopped at ff with 0 C.** With the rig's 0.5 ns step limit, one of 30 samples at ff with
 0 C stopped ('timestep too small') at 123 ns, as an avalanche fired while the front end's release
