@@ -23,7 +23,7 @@ rgo go 0 1g
 barrival arrival 0 v = max(v(isolated), 0.5 * (1 + tanh(max(-20, min(20, (v(go) - 0.5) / 0.02)))))
 vrelease release 0 0
 
-.save v(vdd) v(cathode) v(anode) v(fire) v(pulse) v(xchan.ith) v(xchan.icmp) v(xchan.ir)
+.save v(cathode) v(anode) v(fire) v(xchan.ith) v(xchan.icmp)
 
 .control
 * SPAD model alone on ANODE: the rig's 80 fF of pad and lead taken out

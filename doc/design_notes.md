@@ -296,7 +296,8 @@ does not find them. Nets of spad_core itself (detb, rch, gonb) keep their names 
 ## The rig
 
 Every channel bench includes benches/rig.spice, which runs Gear integration with chgtol 1e-16 and
-trtol 3, KLU and a 1 Tohm shunt on every node, and every deck sets a 0.5 ns step limit. The kit's PSP
+trtol 3, KLU and a 1 Tohm shunt on every node, and every deck sets a 0.5 ns step limit (the burst deck
+0.1 ns, failure notes). The kit's PSP
 devices have no Newton limiting, and ngspice starts a rejected step again from its last iterate, so
 one step taken through a full-swing edge or a regeneration leaves every node NaN. The charge tolerance
 below a femtofarad node's charge and the tighter truncation tolerance make the step control follow
