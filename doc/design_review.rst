@@ -237,3 +237,8 @@ run that covers it.
      - Failure in use
      - Recharge switch released as DET falls; fast end still open.
      - dead_time_rearm_mismatch, pending.
+   * - The summaries gave the re-arm miss at ff, 0 C, as one of mismatch alone, though a nominal die
+       gives 19.94 ns, and an isolated 20.01 ns as inside for every die.
+     - Risk
+     - Datasheet, README, pending reason.
+     - Datasheet text.

@@ -86,11 +86,12 @@ and the design notes give every term at every point.
 | Core layout | DRC, LVS | clean, matched; 141.4 x 231.6 um | core |
 
 In that run every row of the channel but one is met, and the channel ends with SIGNOFF OPEN on that
-row, which stands in signoff/pending: avalanches fired at the re-arm come down to 19.56 ns at ff with
-0 C under mismatch, after three recorded attempts (failure notes). Every row of the core is met
-there, its sigma at ss_cold with samples drawn again by the new netlist, so its spec check failed
-only on its pending row for that sigma, which was then taken out of signoff/pending. All four
-planted faults, two in circuits, one in the layout and one in the sequencer, are caught.
+row, which stands in signoff/pending: avalanches fired at the re-arm come down to 19.56 ns at ff
+with 0 C under mismatch and below 20 ns without mismatch too (19.94 ns), after three recorded
+attempts (failure notes). Every row of the core is met there, its sigma at ss_cold with samples
+drawn again by the new netlist, so its spec check failed only on its pending row for that sigma,
+which was then taken out of signoff/pending. All four planted faults, two in circuits, one in the
+layout and one in the sequencer, are caught.
 
 ## Use
 

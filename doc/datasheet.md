@@ -95,15 +95,18 @@ fF, the gate opening at ss_cold grows from 1.65 to 2.05 ns and the dead time at 
 | Sequencer setup slack | slow and fast library corners, 5% derate | 8.921 ns | | | 0 | routed sequencer |
 | Sequencer hold slack | slow and fast library corners, 5% derate | 0.077 ns | | | 0 | routed sequencer |
 
-One figure is not met: avalanches fired at the re-arm, at ff with 0 C under mismatch. Of three in a
-row, each fired 0.05 to 1 ns after the SPAD is armed again, 31 of the 90 dead times in 30 samples
-come below 20 ns, down to 19.56 ns, with the SPAD model alone on ANODE; at ss_cold they stay inside
-(29.87 ns at most). An isolated avalanche stays inside at both ends (20.01 to 29.70 ns). Every other
-row is met. In the channel's 30 mismatch samples a corner the fastest, at ff with 0 C, keeps 0.09 ns
-above 20 ns, and the slowest, at ss_cold, 0.21 ns below 30 ns. The core's sigma at ss_cold is 0.34
-ns against 0.35 ns; the samples were drawn again with this netlist, and the draws of the run before
-gave 0.49 ns, so expect that figure to move with each change. The active current keeps 0.36 uA to
-its limit, with CLK stopped or running. The design notes give every dead-time term at every point.
+One figure is not met: the dead time of avalanches fired at the re-arm at ff with 0 C. It comes
+below 20 ns on a nominal die (19.94 ns for the third at d = 0.5 ns) and down to 19.56 ns under
+mismatch. Of three in a row, each fired 0.05 to 1 ns after the SPAD is armed again, 31 of the 90
+dead times in 30 samples come below 20 ns, with the SPAD model alone on ANODE; at ss_cold they stay
+inside (29.87 ns at most). An isolated avalanche came to 20.01 to 29.70 ns in these samples, only
+0.01 ns above 20 ns at ff with 0 C, so some dies there also give isolated dead times just below
+20 ns. Every other row is met. In the channel's 30 mismatch samples a corner the fastest, at ff with
+0 C, keeps 0.09 ns above 20 ns, and the slowest, at ss_cold, 0.21 ns below 30 ns. The core's sigma
+at ss_cold is 0.34 ns against 0.35 ns; the samples were drawn again with this netlist, and the draws
+of the run before gave 0.49 ns, so expect that figure to move with each change. The active current
+keeps 0.36 uA to its limit, with CLK stopped or running. The design notes give every dead-time term
+at every point.
 
 | Dead time under mismatch, 30 samples | tt | ss_cold | ff_hot | ff at 0 C |
 |---|---|---|---|---|
@@ -150,11 +153,10 @@ nominal, with the SPAD model alone on ANODE (scratch runs of the extracted core 
 | ss_cold | 28.66 ns | 28.37 ns | 28.40 ns | 28.43 ns | 28.45 ns | 28.45 ns | 28.51 ns |
 
 Each further avalanche fired at its re-arm takes some 0.05 ns more off at ff with 0 C (19.94 ns for
-the third at d = 0.5 ns). Under mismatch, three in a row fired 0.05 to 1 ns after the re-arm come
-down to 19.56 ns there, so this dead time is **not met** at ff with 0 C (Electrical
-characteristics). If your count rate puts many arrivals within tens of nanoseconds of a dead time's
-end, expect the dead time at a fast, cold die to be up to 0.5 ns shorter than the isolated figure,
-and take t_dead for the correction from your own rate.
+the third at d = 0.5 ns), so this dead time is **not met** at ff with 0 C, on a nominal die as under
+mismatch (Electrical characteristics). If your count rate puts many arrivals within tens of
+nanoseconds of a dead time's end, expect the dead time at a fast, cold die to be up to 0.5 ns
+shorter than the isolated figure, and take t_dead for the correction from your own rate.
 
 ## Count-rate linearity
 
