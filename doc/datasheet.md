@@ -96,11 +96,11 @@ fF, the gate opening at ss_cold grows from 1.65 to 2.05 ns and the dead time at 
 | Sequencer hold slack | slow and fast library corners, 5% derate | 0.077 ns | | | 0 | routed sequencer |
 
 One figure is not met: the dead time of avalanches fired at the re-arm at ff with 0 C. It comes
-below 20 ns on a nominal die (19.94 ns for the third at d = 0.5 ns) and down to 19.56 ns under
-mismatch. Of three in a row, each fired 0.05 to 1 ns after the SPAD is armed again, 31 of the 90
-dead times in 30 samples come below 20 ns, with the SPAD model alone on ANODE; at ss_cold they stay
-inside (29.87 ns at most). An isolated avalanche came to 20.01 to 29.70 ns in these samples, only
-0.01 ns above 20 ns at ff with 0 C, so some dies there also give isolated dead times just below
+below 20 ns on a nominal die (19.94 ns for the third at d = 0.5 ns, Dead time) and down to 19.56 ns
+under mismatch. Of three in a row, each fired 0.05 to 1 ns after the SPAD is armed again, 31 of the
+90 dead times in 30 samples come below 20 ns, with the SPAD model alone on ANODE; at ss_cold they
+stay inside (29.87 ns at most). An isolated avalanche came to 20.01 to 29.70 ns in these samples,
+only 0.01 ns above 20 ns at ff with 0 C, so some dies there also give isolated dead times just below
 20 ns. Every other row is met. In the channel's 30 mismatch samples a corner the fastest, at ff with
 0 C, keeps 0.09 ns above 20 ns, and the slowest, at ss_cold, 0.21 ns below 30 ns. The core's sigma
 at ss_cold is 0.34 ns against 0.35 ns; the samples were drawn again with this netlist, and the draws
